@@ -1,0 +1,41 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: setup test unit signoff pending channel tables netlists plots clean
+
+setup:
+	$(PYTHON) -c "import pytest, numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest numpy
+
+test: setup unit signoff pending
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+channel: setup
+	$(SIGNOFF) sim signoff/badtick.toml channel --corner tt --samples 0 --out build/channel
+	@cat build/channel/spec/channel/tt/post.log
+
+netlists:
+	$(PYTHON) tools/array_netlist.py
+
+tables: setup
+	$(PYTHON) tools/gmid.py
+	$(PYTHON) tools/delay_table.py
+
+plots: setup
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) tools/plots.py
+
+clean:
+	rm -rf build

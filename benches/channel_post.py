@@ -1,0 +1,137 @@
+"""Conversion figures of the channel deck: codes against intervals, conversion time and power."""
+
+import statistics
+import sys
+
+from waves import WaveError, crossings, first_after, read_raw, run_folder, value_at
+
+STAGES = 48
+HIT_RATE = 10e6
+IDLE = (85e-9, 100e-9)
+HIT_WINDOW = (-0.1e-9, 16.9e-9)
+REGULAR = 5
+SAMPLE_DELAY = 0.2e-9
+
+
+def line_fit(xs, ys):
+    """Least-squares straight line y = a + b x."""
+    if len(xs) < 2:
+        raise WaveError("a fit needs two hits")
+    mean_x, mean_y = statistics.mean(xs), statistics.mean(ys)
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if spread == 0:
+        raise WaveError("every hit had the same interval")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    return mean_y - slope * mean_x, slope
+
+
+def thermometer(bits):
+    """Code of a word (its count of ones) and its bubbles (ones after the first zero)."""
+    code = sum(bits)
+    bubbles = sum(1 for k, bit in enumerate(bits) if bit and k >= code)
+    return code, bubbles
+
+
+def integral(times, values, start, stop):
+    """Trapezoidal integral over [start, stop]."""
+    total, previous = 0.0, None
+    for when, value in zip(times, values):
+        if when < start:
+            continue
+        if when > stop:
+            break
+        if previous is not None:
+            total += (when - previous[0]) * (value + previous[1]) / 2
+        previous = (when, value)
+    if previous is None:
+        raise WaveError("the window holds no sample")
+    return total
+
+
+def convert(waves, last_is_release=True):
+    """One record a hit: its interval, its words, its codes and its conversion time."""
+    time = waves["time"]
+    high = max(waves["v(vdd)"])
+    half = high / 2
+    hits = crossings(time, waves["v(hit)"], half)
+    words = crossings(time, waves["v(word_valid)"], half)
+    starts = crossings(time, waves["v(xch.start_p)"], half)
+    stops = crossings(time, waves["v(xch.stop_p)"], half)
+    if not hits:
+        raise WaveError("no hit reached the channel")
+    records = []
+    for index, hit in enumerate(hits):
+        following = hits[index + 1] if index + 1 < len(hits) else time[-1]
+        mine = [word for word in words if hit < word <= following]
+        start, stop = first_after(starts, hit), first_after(stops, hit)
+        record = {"hit": hit, "words": len(mine), "release": last_is_release and index == len(hits) - 1}
+        if start is not None and stop is not None and start < following and stop < following:
+            record["interval"] = stop - start
+        if mine:
+            sample = mine[0] + SAMPLE_DELAY
+            bits = [value_at(time, waves[f"v(therm{k})"], sample) > half for k in range(STAGES)]
+            record["code"], record["bubbles"] = thermometer(bits)
+            record["ready"] = mine[0] - hit
+        records.append(record)
+    return records
+
+
+def judge(records):
+    """Figures from the records; a regular hit with no word or two words is a full-scale error."""
+    regular = [record for record in records if not record["release"]]
+    fitted = [record for record in regular if record["words"] == 1 and "interval" in record]
+    offset, slope = line_fit([record["interval"] for record in fitted], [record["code"] for record in fitted])
+    if slope <= 0:
+        raise WaveError("codes fall as intervals grow")
+    errors = []
+    for record in records:
+        if record["words"] == 0 and record["release"]:
+            continue
+        if record["words"] != 1 or "interval" not in record:
+            errors.append(float(STAGES))
+            continue
+        errors.append(abs(record["code"] - (offset + slope * record["interval"])))
+    return {
+        "code_error_lsb": max(errors),
+        "mean_lsb_ps": 1e12 / slope,
+        "ready_ns": max(record["ready"] for record in records if "ready" in record) * 1e9,
+        "word_errors": sum(1 for record in regular if record["words"] != 1),
+        "bubbles": sum(record.get("bubbles", 0) for record in records),
+        "hits": len(records),
+    }
+
+
+def power(waves, hits):
+    """Idle power plus the hit rate times the mean energy of the regular hits, in mW."""
+    time, current, supply = waves["time"], waves["i(vdd)"], waves["v(vdd)"]
+    drawn = [-i * v for i, v in zip(current, supply)]
+    idle = integral(time, drawn, *IDLE) / (IDLE[1] - IDLE[0])
+    energies = []
+    for hit in hits:
+        start, stop = hit + HIT_WINDOW[0], hit + HIT_WINDOW[1]
+        energies.append(integral(time, drawn, start, stop) - idle * (stop - start))
+    energy = statistics.mean(energies)
+    return {"idle_power_mw": idle * 1e3, "hit_energy_pj": energy * 1e12, "power_mw": (idle + HIT_RATE * energy) * 1e3}
+
+
+def main():
+    try:
+        waves = read_raw(run_folder() / "channel.raw")
+        records = convert(waves)
+        result = judge(records)
+        regular = [record["hit"] for record in records[:REGULAR]]
+        result |= power(waves, regular)
+    except (WaveError, KeyError) as error:
+        print(f"channel_post: {error}", file=sys.stderr)
+        return 1
+    for number, record in enumerate(records):
+        interval = f"{record['interval'] * 1e12:.1f} ps" if "interval" in record else "none"
+        code = record.get("code", "none")
+        print(f"hit {number}: at {record['hit'] * 1e9:.3f} ns, interval {interval}, words {record['words']}, code {code}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

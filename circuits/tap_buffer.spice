@@ -1,0 +1,13 @@
+.subckt tap_buffer in out vdd vss
+* the first stage matches the arbiter's input stage, so a replica tap loads its cell as a line tap does
+xp1 mid in vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=2
+* as the arbiter's first tap stage, about 1.5 ff on the rail
+xn1 mid in vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
+* as the arbiter's first tap stage
+xp2 out mid vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=2
+* fan-out 2.7, as the arbiter's second stage
+xn2 out mid vss vss sg13_lv_nmos w=0.8u l=0.13u ng=2
+* 2:1 for equal edges
+cw_mid mid vss 0.5f
+cw_out out vss 1f
+.ends

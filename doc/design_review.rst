@@ -1,0 +1,133 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was designed. Each finding below came with a worked
+failing case, and the architecture was changed for it. No limit of the specification was eased. The
+last column names the bench, figure or later part that covers the case. A later part that is not built
+yet is on the pending list.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 28 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - End cells of a replica chain ran about 30 % fast, since the last locked cell drove nothing and the
+       first was driven by the clock buffer. The LSB read 26.8 ps and an interval of 1155 ps read 3 codes low.
+     - blocks
+     - A shaping cell and a load cell on each replica chain, head and tail tiles on the lines, and PFD inputs
+       from the tap buffers of the shaping cell and of the last locked cell.
+     - dll_slow and dll_fast benches, channel mean_lsb_ps and code_error_lsb
+   * - R2
+     - A hit 1 to 5 ns after ready fired a second STOP before the 500 MHz logic had read the word, so the
+       timestamp mixed two hits (about 5 % of hits at a 10 MHz Poisson rate).
+     - blocks
+     - word_valid and ack handshake, and the sequencer re-arms only after ack has returned.
+     - channel deck, hit 1 ns after ready; the logic's bench when the logic is built
+   * - R3
+     - A hit held high past the conversion set the level-sensitive latches again at each re-arm, giving a
+       phantom word every 7 ns.
+     - blocks
+     - The hit latch is set by a rising edge while armed, and re-arm waits for hit low.
+     - channel deck, a hit held for 50 ns must give exactly one word
+   * - R4
+     - A reset that began 0 to 200 ps after a reference edge left the sampler at 1, and the gate set STOP
+       again with no START, about one hit in five.
+     - blocks
+     - Reset also clears the sampler output and the enable latch, and dominates.
+     - synchroniser bench, reset_stop_without_start
+   * - R5
+     - A hit edge in the last 100 ps of a reset reached the START latch after release while the hit latch
+       had missed it, so START ran with no STOP and the channel hung.
+     - blocks
+     - START is driven from the hit latch output, and the sampler samples the same path.
+     - channel deck, hit at the reset release
+   * - R6
+     - The fast DLL at ss, 1.08 V and 0 C needed vctrl near 1.0 V, above the pump's ceiling, and could not lock.
+     - blocks
+     - A replica-bias copy four times wider than the starving NMOS, a locked vctrl window of 0.35 to 0.75 V,
+       fastest delays taken at the pump's ceiling, and reset holding vctrl there.
+     - delay table, dll benches (vctrl_locked_v, vctrl_ceiling_v, compliance_margin_v)
+   * - R7
+     - Static phase errors of 4.5 ps of opposite sign gave an LSB of 23.99 ps, a full scale short of the
+       interval, and a 1.6 LSB step at the period boundary.
+     - blocks
+     - An LSB error budget of 0.5 ps, identical DLL controls, tap-buffered PFD inputs, and the interval
+       window moved to 40 to 1060 ps.
+     - dll benches phase_error_ps, channel mean_lsb_ps; the model's period-boundary step when the model is built
+   * - R8
+     - The line takes its mean delay from 8 and 10 replica cells, so the range end had a sigma of 47 ps
+       against 45 ps of margin and one channel in six clipped its top codes.
+     - costs margin
+     - A cell delay sigma of 0.9 %, an accumulated sigma of 26 ps and 110 ps of margin at the top of the range.
+     - the mismatch model (model_mismatch), not built yet
+   * - R9
+     - At a loop gain of 0.05 a DLL needed 117 to 159 cycles, so hits from cycle 100 met an unlocked line.
+     - costs margin
+     - Pump current that tracks the replica-bias current above an rppd floor, a loop gain of 0.15 to 0.5 a
+       cycle and a lock budget of 60 cycles.
+     - dll benches lock_cycles and loop_gain
+   * - R10
+     - Two bias-diode poles near 2 ns inside the loop left 2 to 12 degrees of phase margin at a loop gain of 0.5.
+     - blocks
+     - Every bias pole in the loop at least four times above the crossover, and decoupling spread along the column.
+     - dll benches overshoot_ps
+   * - R11
+     - A 2 mV bias disturbance moved a slow cell by 1.25 ps, or 2.2 LSB at code 44.
+     - costs margin
+     - A budget of 0.1 ps a cell for disturbance that the replica does not share.
+     - delay_cell bench slope_ps_per_mv, channel code_error_lsb
+   * - R12
+     - 40 x coarse - fine went negative when the Gray count was 0.
+     - blocks
+     - Timestamp modulo 163840, with flags for all-ones and all-zeros words.
+     - the logic's bench at coarse 0 and 4095, not built yet
+   * - R13
+     - The channel deck was estimated at 33 CPU minutes against a 12-minute budget and the 30-minute run limit.
+     - costs CI
+     - A 25-minute budget for the channel deck and 35 for the model, with minutes = 60, power from idle power
+       plus the energy of one hit, and the channel deck's CPU measured at the first landing.
+     - the channel deck's CPU time in the README
+
+Suggestions that were not taken: four more tiles, because the specification fixes 48 stages, so the window
+and the mismatch budget moved instead; the filter node on the NMOS starving gates, because it conflicts with
+R6; a holding register in place of the handshake, because the handshake cannot be overrun at any rate; hits
+after cycle 200 in the channel deck, because the lock budget is 60 cycles and the DLL rows keep 200.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 28 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A valid hit at the bottom of the range can reach the first arbiter with STOP ahead of START, so the
+       word is all zeros, which a logic that flags all-zeros words would discard. The head tile takes
+       another 25 ps from the interval at the array's inputs.
+     - costs function
+     - The shortest interval at the line inputs is 54 to 70 ps over the corners (synchroniser bench), which
+       leaves 4 to 20 ps at the first arbiter, inside its aperture spread. The logic must read an all-zeros
+       word as code 0 and flag only an all-ones word. The logic is not built yet, and the rule stands in its
+       pending row.
+     - synchroniser bench interval_min_ps; the logic's bench when it is built
+   * - S2
+     - After rst_n the sequencer arms as soon as the lines are reset, before the DLLs have locked. A hit in
+       the first tens of cycles is converted with the wrong LSB, and nothing flags the word.
+     - blocks
+     - Not fixed yet. The sequencer needs a hold of at least 200 reference cycles after rst_n, or a lock
+       detector, before arm and ready rise. The case is on the pending list (ready-before-lock).
+     - the channel deck's hit at the reset release gives no word only because that hit is still high when
+       arm would rise

@@ -1,0 +1,158 @@
+Design failures
+===============
+
+Each entry is a failure met while the blocks were designed, with its cause and the fix that was made.
+
+Delay cell and replica bias
+---------------------------
+
+Cell too slow at ss to reach the fast line's floor
+   With 2 um starvers at l = 0.5 um the cell bottomed out at 115 ps at ss, 1.08 V and 0 C, above the
+   fast line's 100 ps. The starvers were widened to 4 um and 8 um at l = 0.26 um and the switches to
+   0.8 um and 1.5 um, which brought the floor to about 88 ps (delay table).
+
+Delay table run aborted at low vctrl
+   Below about 0.35 V the chain never switched within the run, so its measures failed and the run was
+   voided. The table script now records an empty row for such a point instead of stopping.
+
+DLL
+---
+
+Loop oscillated at typical
+   With the pump copying one whole cell current, the loop gain at typical was above 1 a cycle and vctrl
+   swung between 0.41 and 0.63 V with a period of about 50 ns. The pump copy in the replica bias was
+   cut to a third of one starving PMOS, which gives about 0.2 a cycle at typical.
+
+Static phase error of 67 ps
+   The first pump put a net down charge on vctrl every cycle with ref and dly aligned, mostly from
+   switch charge injection, so the slow DLL settled 67 ps late. (Entry below under the charge pump.)
+
+Time step of the benches
+   A transient with a 1 ps print step caps ngspice's internal step at 1 ps and ran seven times slower than
+   one with 10 ps, for delays that agreed within 0.25 ps. Every bench uses a print step of 5 or 10 ps.
+
+Arbiter
+-------
+
+PWL stimulus filled with a ramp
+   ngspice's vector(n) returns 0 to n-1, not zeros, so every PWL entry not written explicitly was wrong.
+   The bench uses 0*vector(n).
+
+Skewed data rails in the bench
+   With unmatched starved pull-up and pull-down, d_n fell well after d_p rose, and the latch decided on the
+   d_n edge with its boundary above 45 ps. The bench's PMOS starvers are biased from a diode that carries
+   the NMOS starver current.
+
+Decision depended on the previous one
+   The SR latch loaded the StrongARM outputs differently in each state, and the nodes above the input pair
+   were not precharged. Inverters now sit between the StrongARM and the SR latch, and those nodes are
+   precharged.
+
+Latch stuck near mid-rail after late data
+   When data turned after the clock, the losing side floated and one output sat near 0.5 V for over 300 ps.
+   An always-on NMOS between the two lower nodes removes the floating state.
+
+Aperture offset with equal buffers
+   The latch's integration time put the boundary at -25 to -40 ps. The data buffers now drive about 1.5
+   times the clock load, which trims it to -1.1 ps at typical, but not over corners (-12.5 ps at ss).
+
+Bench clock too short at ss
+   With 500 ps of clock-high time, slow decisions near the boundary were wiped by precharge. The bench
+   clock is now high for 1.3 ns.
+
+Settling read as kickback
+   A rail that had just switched was still settling in the window and read as 81 mV of kickback. Kickback
+   is now taken only in cycles where the data edge comes at least 150 ps after the clock.
+
+Charge pump and phase detector
+------------------------------
+
+Both pump currents 12 % low
+   The plain NMOS diode sat at a drain voltage of 0.4 V while its cascoded copies sat at 0.15 V. The diode
+   is now cascoded with the same bias and device as the sink.
+
+Floor current twice its target
+   The rppd was sized with a wrong sheet resistance. At about 255 ohm a square its length became 230 um.
+
+Reset pulse of 205 ps at typical
+   The PFD's reset loop had five loaded stages. An OAI21 taken straight from both storage nodes, stronger
+   series PMOS and discharge devices and a separate output inverter leave three stages.
+
+Buffer phase margin of 28 degrees at 0.35 V
+   The output pole sat too close to the slow mirror poles. A 0.38 pF cap_cmim on the buffer's output gives
+   64 degrees or more at every corner.
+
+Start mask lost at ss
+   Released 280 ps before a dly edge, the dn flip-flop's precharge node reached only mid-rail and the edge
+   was lost. The precharge stack was widened from 1 um to 3 um.
+
+dn enabled at reset release
+   A release shortly after a ref edge let dn take the previous dly edge, which paired dly n-1 with ref n+1.
+   dn is now enabled from the mask stage that takes the first ref edge after release, and releases swept
+   over a whole period give no wrong pairing at any corner.
+
+Pump switches steering at their own thresholds
+   The switch gates cross near mid-rail, where both switches of a pair are off, so each pair steers at its
+   own threshold (about 0.45 V for the PMOS pair and 0.7 V for the NMOS pair) on 60 to 100 ps edges. The
+   effective up and down pulses differed (105 against 78 ps at 60 uA), which left a net charge every cycle
+   and a static offset that moved with corner. Both vctrl switches are now driven through matched paths,
+   which cut the offset from -98 ps to +8 ps at typical, but not yet at ss.
+
+Unequal up and down driver stages
+   A pass gate drove the up switch and an inverter the down switch, which gave -2 fC a cycle. Both vctrl
+   switches are now driven from matched pass gates.
+
+Synchroniser, sequencer and clock buffer
+----------------------------------------
+
+Sampler kickback moved START
+   The START delay varied by 30 ps with the hit phase, because the sampler's input gates kicked charge into
+   the starved outputs of the first cell. An inverter tap buffer on each sampler input cut the spread to 4 ps.
+
+Gate clock ahead of the enable
+   Every STOP went to the next edge, because the gate clock (ref plus one cell) arrived before the sampler and
+   its cell had finished. A second free-running cell and a long-channel trim delay the gate clock, with a
+   matching START delay.
+
+Late STOP near the decision boundary
+   Within about 30 ps of the boundary the sampler resolved 60 to 100 ps late, and its slow edge at the enable
+   latch met the gate clock and delayed STOP by 20 to 50 ps. A two-inverter edge sharpener after the STOP cell
+   and about 60 ps more trim fixed it.
+
+word_valid ahead of the end of reset
+   word_valid rose 66 ps before reset fell, because of the reset driver's delay. word_valid now takes a later
+   copy of the timing signal.
+
+START delay and gate clock did not track
+   Both were long-channel inverter chains of different lengths, so the interval window moved to 77 to
+   1077 ps at ss and 0 C. Both are now built from fast-biased delay cells, which keeps the window inside
+   40 to 1060 ps at every corner within the 10 ps resolution of the bench.
+
+Tap buffer delay in the boundary but not in START
+   The sampler's tap buffers (96 ps at typical on slow cell edges) delayed the decision but not START, so
+   the interval offset spread by 100 ps over the corners. The second START cell is now driven from the
+   same tap buffers.
+
+Sequencer pulse set by static gates
+   An rppd and cap_cmim timer replaced the long-channel inverter chain, but the static gates around it
+   still set most of the pulse, which is 0.55 to 1.11 ns over the corners.
+
+Clock buffer skew
+   The pass-gate path of each complementary pair was 9 ps late on one edge. A wider pass-gate NMOS and a
+   resized second inverter in the other path bring the skew under 4.2 ps at every corner.
+
+Bench post script assumed STOP within a period
+   At ss the STOP delay is 1.11 to 1.15 ns after the chosen edge. The post script finds the chosen edge from
+   the shortest STOP delay.
+
+Delay cell bench
+----------------
+
+Bias shift read as first-edge error
+   In a single-chain bench the 1 GHz train shifted the bench's own bias while the first edge saw a quiet
+   one, and the shift was counted as first-edge error. A replica chain now runs on the same bias all the
+   time while the line chain fires once, as in the array.
+
+A failed measure voided the run
+   The measure that picks the slope point failed where the chain drops 1 GHz edges. The deck counts the
+   rail's transitions with vector operations before it measures.

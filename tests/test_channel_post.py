@@ -1,0 +1,135 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import channel_post  # noqa: E402
+from waves import WaveError  # noqa: E402
+
+VDD = 1.2
+STEP = 10e-12
+EDGE = 40e-12
+LSB = 25e-12
+
+
+def pulses(times, rises, width):
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise, 0.0), (rise + EDGE, VDD), (rise + width, VDD), (rise + width + EDGE, 0.0)]
+    when, level = zip(*sorted(points))
+    return np.interp(times, when, level)
+
+
+def channel(intervals, lsb=LSB, offset_codes=-1, words=None, bubble_at=None, idle_ma=1.0, hit_pc=1.0):
+    """Waves of a channel whose code is offset + interval / lsb, rounded down, one hit every 20 ns."""
+    stop = 100e-9 + 20e-9 * len(intervals) + 10e-9
+    times = np.arange(0.0, stop, STEP)
+    hits = [100.15e-9 + 20e-9 * k for k in range(len(intervals))]
+    starts = [hit + 0.3e-9 for hit in hits]
+    stops = [start + interval for start, interval in zip(starts, intervals)]
+    valid = [hit + 7e-9 for hit in hits]
+    waves = {"time": list(times), "v(vdd)": [VDD] * len(times)}
+    waves["v(hit)"] = list(pulses(times, hits, 2e-9))
+    waves["v(xch.start_p)"] = list(pulses(times, starts, 6e-9))
+    waves["v(xch.stop_p)"] = list(pulses(times, stops, 6e-9))
+    produced = valid if words is None else [when for k, when in enumerate(valid) for _ in range(words[k])]
+    offsets = [0.0] * len(produced)
+    if words is not None:
+        seen = {}
+        for index, when in enumerate(produced):
+            seen[when] = seen.get(when, -1) + 1
+            offsets[index] = seen[when] * 3e-9
+    waves["v(word_valid)"] = list(pulses(times, [when + extra for when, extra in zip(produced, offsets)], 1e-9))
+    codes = [max(0, min(48, int(offset_codes + interval / lsb))) for interval in intervals]
+    for bit in range(48):
+        level = np.zeros(len(times))
+        for k, code in enumerate(codes):
+            on = bit < code or (bubble_at == (k, bit))
+            if on:
+                level[(times >= valid[k] - 1e-9) & (times < valid[k] + 5e-9)] = VDD
+        waves[f"v(therm{bit})"] = list(level)
+    current = np.full(len(times), -idle_ma * 1e-3)
+    for hit in hits:
+        # a square current pulse of hit_pc picocoulomb over 1 ns after each hit
+        current[(times >= hit + 1e-9) & (times < hit + 2e-9)] -= hit_pc * 1e-12 / 1e-9
+    waves["i(vdd)"] = list(current)
+    return waves, codes
+
+
+INTERVALS = [80e-12, 300e-12, 510e-12, 720e-12, 930e-12, 1140e-12]
+
+
+def test_codes_and_scale():
+    waves, codes = channel(INTERVALS)
+    records = channel_post.convert(waves, last_is_release=False)
+    assert [record["code"] for record in records] == codes
+    result = channel_post.judge(records)
+    assert result["mean_lsb_ps"] == pytest.approx(25, abs=0.8)
+    assert result["code_error_lsb"] < 1
+    assert result["ready_ns"] == pytest.approx(7.0, abs=0.05)
+
+
+def test_a_wider_lsb_reads_wider():
+    waves, _ = channel(INTERVALS, lsb=50e-12)
+    result = channel_post.judge(channel_post.convert(waves, last_is_release=False))
+    assert result["mean_lsb_ps"] == pytest.approx(50, abs=2)
+
+
+def test_a_wrong_code_is_seen_in_either_place():
+    for wrong in (1, 4):
+        intervals = list(INTERVALS)
+        intervals[wrong] += 150e-12
+        waves, _ = channel(intervals)
+        records = channel_post.convert(waves, last_is_release=False)
+        for record, true in zip(records, INTERVALS):
+            record["interval"] = true
+        assert channel_post.judge(records)["code_error_lsb"] > 4
+
+
+def test_a_missing_or_double_word_is_full_scale():
+    for words in ([1, 1, 0, 1, 1, 1], [1, 1, 1, 2, 1, 1]):
+        waves, _ = channel(INTERVALS, words=words)
+        result = channel_post.judge(channel_post.convert(waves, last_is_release=False))
+        assert result["code_error_lsb"] == 48
+        assert result["word_errors"] == 1
+
+
+def test_release_hit_may_give_no_word():
+    waves, _ = channel(INTERVALS + [400e-12], words=[1, 1, 1, 1, 1, 1, 0])
+    result = channel_post.judge(channel_post.convert(waves, last_is_release=True))
+    assert result["code_error_lsb"] < 1
+    assert result["word_errors"] == 0
+
+
+def test_bubble_counts_but_code_is_the_count_of_ones():
+    assert channel_post.thermometer([True, True, False, True, False]) == (3, 1)
+    assert channel_post.thermometer([True, True, True, False, False]) == (3, 0)
+
+
+def test_power_is_idle_plus_rate_times_energy():
+    waves, _ = channel(INTERVALS, idle_ma=1.0, hit_pc=2.0)
+    result = channel_post.power(waves, [100.15e-9 + 20e-9 * k for k in range(6)])
+    assert result["idle_power_mw"] == pytest.approx(1.2, rel=0.01)
+    assert result["hit_energy_pj"] == pytest.approx(2.4, rel=0.02)
+    assert result["power_mw"] == pytest.approx(1.2 + 10e6 * 2.4e-12 * 1e3, rel=0.01)
+
+
+def test_falling_codes_fail():
+    waves, _ = channel(INTERVALS)
+    records = channel_post.convert(waves, last_is_release=False)
+    for record in records:
+        record["code"] = 48 - record["code"]
+    with pytest.raises(WaveError):
+        channel_post.judge(records)
+
+
+def test_missing_and_garbled_raw_fail(tmp_path):
+    command = [sys.executable, str(ROOT / "benches" / "channel_post.py")]
+    environment = {"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}
+    assert subprocess.run(command, env=environment, capture_output=True).returncode != 0
+    (tmp_path / "channel.raw").write_text("Title: x\nNo. Variables: 2\nNo. Points: 9\nVariables:\n\t0\ttime\ttime\nBinary:\n")
+    assert subprocess.run(command, env=environment, capture_output=True).returncode != 0
