@@ -1,4 +1,4 @@
-channel: the whole badtick channel converting hits after lock from reset
+channel: the whole badtick channel converting six hits after lock from reset
 .include levels.sp
 
 vdd vdd 0 {vdd}
@@ -8,29 +8,19 @@ vddl vddl 0 {vdd}
 vref ref_src 0 pulse(0 {vdd} 0.3n 40p 40p 460p 1n)
 rref ref_src ref_clk 100
 
-* channel reset, released at 5 ns and pulsed again to test a hit at its release
-vrst rst_src 0 pwl(0 0 5n 0 5.04n {vdd} 259n {vdd} 259.04n 0 262n 0 262.04n {vdd})
+* channel reset, released at 5 ns
+vrst rst_src 0 pwl(0 0 5n 0 5.04n {vdd})
 rrst rst_src rst_n 200
 
-* scheduled hits, 330 to 1230 ps before a reference edge so that six intervals span the range;
-* the sixth is held for 50 ns, and the last comes at the reset release
-vhit_a hit_a 0 pwl(0 0
+* hits from cycle 100, 330 to 1230 ps before a reference edge so that six intervals span the range,
+* 18 ns apart so that each finds the channel armed again at every corner
+vhit hit_src 0 pwl(0 0
 + 100.970n 0 101.010n {vdd} 102.970n {vdd} 103.010n 0
 + 118.780n 0 118.820n {vdd} 120.780n {vdd} 120.820n 0
 + 136.590n 0 136.630n {vdd} 138.590n {vdd} 138.630n 0
 + 154.400n 0 154.440n {vdd} 156.400n {vdd} 156.440n 0
 + 172.210n 0 172.250n {vdd} 174.210n {vdd} 174.250n 0
-+ 190.070n 0 190.110n {vdd} 240.070n {vdd} 240.110n 0
-+ 261.950n 0 261.990n {vdd} 263.950n {vdd} 264.000n 0)
-
-* one hit 1 ns after ready rises, while the window is open
-bready ready_copy 0 v=v(ready)
-tlate ready_copy 0 ready_late 0 z0=50 td=1n
-rlate ready_late 0 50
-vwindow window 0 pwl(0 0 240.2n 0 240.25n 1 250n 1 250.05n 0)
-bhit_b hit_b 0 v={vdd}*v(window)*(0.5+0.5*tanh((v(ready_late)-{vdd/2})/0.02))
-
-bhit hit_src 0 v=max(v(hit_a),v(hit_b))
++ 190.070n 0 190.110n {vdd} 192.070n {vdd} 192.110n 0)
 rhit hit_src hit 200
 
 * the logic: a two-flop synchroniser at 500 mhz returns ack, inverters read the word
@@ -90,10 +80,10 @@ xread47 read47 therm47 vddl 0 sg13g2_inv_1
 
 xch vdd 0 ref_clk hit rst_n ack therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30 therm31 therm32 therm33 therm34 therm35 therm36 therm37 therm38 therm39 therm40 therm41 therm42 therm43 therm44 therm45 therm46 therm47 stop_out word_valid ready channel
 
-* klu and a 20 ps step limit: about 13 cpu seconds a simulated ns at tt with 4300 transistors,
-* and cell delays within 0.5 ps of a 10 ps limit
+* klu and a 20 ps step limit: about 20 cpu seconds a simulated ns with 4300 transistors, since some
+* replica cell always switches; cell delays agree within 0.5 ps with a 10 ps limit
 .options method=gear reltol=1e-3 klu
-.tran 20p 272n
+.tran 20p 204n
 .save v(vdd) v(hit) v(rst_n) v(xch.start_p) v(xch.stop_p) v(word_valid) v(ready) v(ack) v(xch.vctrl_s) v(xch.vctrl_f) i(vdd) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(therm15) v(therm16) v(therm17) v(therm18) v(therm19) v(therm20) v(therm21) v(therm22) v(therm23) v(therm24) v(therm25) v(therm26) v(therm27) v(therm28) v(therm29) v(therm30) v(therm31) v(therm32) v(therm33) v(therm34) v(therm35) v(therm36) v(therm37) v(therm38) v(therm39) v(therm40) v(therm41) v(therm42) v(therm43) v(therm44) v(therm45) v(therm46) v(therm47)
 .control
 run

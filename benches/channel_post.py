@@ -48,7 +48,7 @@ def integral(times, values, start, stop):
     return total
 
 
-def convert(waves, last_is_release=True):
+def convert(waves, last_is_release):
     """One record a hit: its interval, its words, its codes and its conversion time."""
     time = waves["time"]
     high = max(waves["v(vdd)"])
@@ -101,6 +101,15 @@ def judge(records):
     }
 
 
+def cases(records):
+    """Figures of the handshake cases: every hit gives exactly one word, the last (at reset release) one or none."""
+    errors = sum(1 for record in records if record["words"] > 1 or (record["words"] == 0 and not record["release"]))
+    ready = [record["ready"] for record in records if "ready" in record]
+    if not ready:
+        raise WaveError("no hit gave a word")
+    return {"word_errors": errors, "ready_ns": max(ready) * 1e9, "hits": len(records)}
+
+
 def power(waves, hits):
     """Idle power plus the hit rate times the mean energy of the regular hits, in mW."""
     time, current, supply = waves["time"], waves["i(vdd)"], waves["v(vdd)"]
@@ -114,13 +123,17 @@ def power(waves, hits):
     return {"idle_power_mw": idle * 1e3, "hit_energy_pj": energy * 1e12, "power_mw": (idle + HIT_RATE * energy) * 1e3}
 
 
-def main():
+def main(argv):
     try:
+        if argv[1:] not in ([], ["cases"]):
+            raise WaveError(f"unknown mode {' '.join(argv[1:])}")
         waves = read_raw(run_folder() / "channel.raw")
-        records = convert(waves)
-        result = judge(records)
-        regular = [record["hit"] for record in records[:REGULAR]]
-        result |= power(waves, regular)
+        records = convert(waves, last_is_release=argv[1:] == ["cases"])
+        if argv[1:] == ["cases"]:
+            result = cases(records)
+        else:
+            result = judge(records)
+            result |= power(waves, [record["hit"] for record in records[:REGULAR]])
     except (WaveError, KeyError) as error:
         print(f"channel_post: {error}", file=sys.stderr)
         return 1
@@ -134,4 +147,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

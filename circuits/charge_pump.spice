@@ -44,6 +44,7 @@ xmnsc sn vbnc ns vss sg13_lv_nmos w=16u l=0.5u ng=8
 xmk nk ibias vss vss sg13_lv_nmos w=6u l=1u ng=3
 * three quarters of the pump current: vctrl settles where the source has lost a quarter, at the top of its compliance
 xmkc nkc vbnc nk vss sg13_lv_nmos w=12u l=0.5u ng=6
+* three quarters of xmnsc, as xmk is of xmns
 xmks vctrl rst nkc vss sg13_lv_nmos w=1u l=0.13u ng=2
 * small switch, vctrl sits high under reset
 
@@ -52,9 +53,11 @@ xmks vctrl rst nkc vss sg13_lv_nmos w=1u l=0.13u ng=2
 xmsu vctrl upc sp vdd sg13_lv_pmos w=2u l=0.13u ng=2
 * 0.26 v drop at 60 uA and 1.2 v, inside the source headroom up to vctrl 0.75 v
 xmsui idle upt sp vdd sg13_lv_pmos w=2u l=0.13u ng=2
+* matched to xmsu, so sp sees the same drop on either branch
 xmsd vctrl dnt sn vss sg13_lv_nmos w=1u l=0.13u ng=2
 * 0.2 v drop at 60 uA, inside the sink headroom down to vctrl 0.35 v
 xmsdi idle dnc sn vss sg13_lv_nmos w=1u l=0.13u ng=2
+* matched to xmsd, so sn sees the same drop on either branch
 
 * gate loads of the other switch type, so all four switch gates carry the same load
 * the two on vctrl are driven in antiphase to its switches and take back part of their feedthrough
@@ -69,7 +72,9 @@ xld2 vctrl dnc vctrl vdd sg13_lv_pmos w=1u l=0.13u ng=2
 
 * reset forces up on
 xmi1 rst rst_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=2
+* minimum size, rst only moves at reset
 xmi2 rst rst_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=2
+* half the pmos width for its mobility
 
 * up driver
 * every switch pair is driven by an inverter and a pass gate from one node, so its two gates
@@ -77,39 +82,65 @@ xmi2 rst rst_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=2
 xmo1 no1 up vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 * nor input as the dn driver's, so the pfd sees equal loads
 xmo2 nu rst no1 vdd sg13_lv_pmos w=2u l=0.13u ng=2
+* as xmo1, the series pair of the nor
 xmo3 nu up vss vss sg13_lv_nmos w=1u l=0.13u ng=2
+* logic ratio, half of xmo1
 xmo4 nu rst vss vss sg13_lv_nmos w=1u l=0.13u ng=2
+* as xmo3
 xmo5 bu nu vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+* logic ratio, twice xmo6 for mobility
 xmo6 bu nu vss vss sg13_lv_nmos w=1u l=0.13u ng=2
+* half of xmo5, logic ratio
 xmo15 au bu vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+* as xmo5
 xmo16 au bu vss vss sg13_lv_nmos w=1u l=0.13u ng=2
+* as xmo6
 xmo7 upt au vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=2
 * 1:1 inverter: a slower rise here trims the up width to the dn width
 xmo8 upt au vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2
+* 1:1 with xmo7
 xmo9 upc vdd au vss sg13_lv_nmos w=1u l=0.13u ng=2
+* pass gate nmos, logic ratio with xmo10
 xmo10 upc vss au vdd sg13_lv_pmos w=2u l=0.13u ng=2
+* pass gate pmos, twice xmo9 for mobility
 xmo11 upt upc vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=2
 * weak cross-coupled pair pulls the two gates into one crossing
 xmo12 upt upc vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
+* as xmo11
 xmo13 upc upt vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=2
+* as xmo11
 xmo14 upc upt vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
+* as xmo11
 
 * dn driver, the same stages less one inverter
 xma1 na1 dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+* as xmo1, so dn and up load the pfd alike
 xma2 nd2 vss na1 vdd sg13_lv_pmos w=2u l=0.13u ng=2
 * held on, stands in for the reset input of the up nor
 xma3 nd2 dn vss vss sg13_lv_nmos w=1u l=0.13u ng=2
+* as xmo3
 xma4 nd2 vss vss vss sg13_lv_nmos w=1u l=0.13u ng=2
+* as xmo4, held off in place of the reset input
 xma5 ad nd2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+* as xmo5
 xma6 ad nd2 vss vss sg13_lv_nmos w=1u l=0.13u ng=2
+* as xmo6
 xma7 dnc ad vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=2
+* as xmo7
 xma8 dnc ad vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2
+* as xmo8
 xma9 dnt vdd ad vss sg13_lv_nmos w=1u l=0.13u ng=2
+* as xmo9
 xma10 dnt vss ad vdd sg13_lv_pmos w=2u l=0.13u ng=2
+* as xmo10
 xma11 dnt dnc vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=2
+* as xmo11
 xma12 dnt dnc vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
+* as xmo12
 xma13 dnc dnt vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=2
+* as xmo13
 xma14 dnc dnt vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
+* as xmo14
 
 * idle node buffer, unity gain
 xbuf vctrl idle idle ibias vbp vdd vss cp_buffer

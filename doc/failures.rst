@@ -156,3 +156,49 @@ Bias shift read as first-edge error
 A failed measure voided the run
    The measure that picks the slope point failed where the chain drops 1 GHz edges. The deck counts the
    rail's transitions with vector operations before it measures.
+
+Charge pump, second attempt
+---------------------------
+
+Pulses never reach the full pump current
+   With a 60 to 160 ps reset pulse and 60 to 90 ps switch-gate edges, the tail of a steering pair sits near
+   0.27 V at ss and takes about 500 ps to recover, so the current peaks near 15 of 25 uA. The net charge
+   then follows small differences between the pairs rather than the pulse width. Not fixed; the switch
+   gates need to cross where both switches of a pair conduct.
+
+Identical NMOS steering pairs still differed at ss
+   The up pair's drains sat on mirror diodes at different voltages, and DIBL at l = 0.13 um shifted their
+   thresholds apart; an idle diode eight times wider halved that. At 2 um the switch channel charge was
+   close to the pulse charge, and 0.6 um switches cost headroom at 50 uA and ss. This version (offset
+   about +10 ps at ss) is not in the design yet.
+
+Low-swing switch drive too slow at ss
+   Switch gates pulled down to a 0.55 V rail kept only about 0.5 V of gate drive at 1.08 V, the pulses
+   stretched to about 400 ps and the offset reached -86 ps. Abandoned.
+
+Internal net named like a bias net
+   A driver net named nd shorted to the cascode node of the ibias diode and gave 164 uA of up current.
+   Internal nets of the pump no longer reuse names from its bias section.
+
+Arbiter, leaner attempt
+-----------------------
+
+A 26-transistor arbiter that remembers its last decision
+   To cut the channel deck's CPU, arbiters of 22 to 26 transistors were tried against the 44 of the design.
+   The best (single-inverter data taps, no output inverters, a latch set directly from the StrongARM
+   outputs) resolved faster (24 ps at typical) but its decision depended on the previous one by 1.5 to
+   2 ps, because the set device loads each StrongARM output differently in the two held states. PMOS-input
+   versions were too slow (385 to 460 ps clock to q). The 44-transistor arbiter stays.
+
+Channel deck
+------------
+
+Channel deck far over its CPU budget
+   With 4300 PSP transistors the deck needs about 170 time points a simulated nanosecond, since some replica
+   cell is always switching, and each Newton iteration costs about 22 ms of device evaluation. A 20 ps
+   step limit, reltol 1e-3 and the KLU solver halved the cost against a 10 ps limit with the sparse solver;
+   a 50 ps limit gained nothing more, and trtol had no effect.
+
+Operating point with the sparse solver
+   With the sparse solver the channel's operating point needed gmin and source stepping, took about 100 s,
+   and settled 0.63 mA of contention current in the logic's flip-flops. KLU found a clean point in 18 s.

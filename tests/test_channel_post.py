@@ -133,3 +133,17 @@ def test_missing_and_garbled_raw_fail(tmp_path):
     assert subprocess.run(command, env=environment, capture_output=True).returncode != 0
     (tmp_path / "channel.raw").write_text("Title: x\nNo. Variables: 2\nNo. Points: 9\nVariables:\n\t0\ttime\ttime\nBinary:\n")
     assert subprocess.run(command, env=environment, capture_output=True).returncode != 0
+
+
+def test_cases_count_words():
+    waves, _ = channel(INTERVALS[:3], words=[1, 1, 0])
+    assert channel_post.cases(channel_post.convert(waves, last_is_release=True))["word_errors"] == 0
+    for words in ([1, 0, 0], [2, 1, 1], [1, 1, 2]):
+        waves, _ = channel(INTERVALS[:3], words=words)
+        assert channel_post.cases(channel_post.convert(waves, last_is_release=True))["word_errors"] == 1
+
+
+def test_unknown_mode_fails(tmp_path):
+    command = [sys.executable, str(ROOT / "benches" / "channel_post.py"), "nokind"]
+    environment = {"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}
+    assert subprocess.run(command, env=environment, capture_output=True).returncode != 0

@@ -58,7 +58,7 @@ def lock_curves(runs, out):
 
 
 def code_curve(runs, out):
-    records = channel_post.convert(read_raw(runs / "spec" / "channel" / "tt" / "channel.raw"))
+    records = channel_post.convert(read_raw(runs / "spec" / "channel" / "tt" / "channel.raw"), last_is_release=False)
     points = [(record["interval"] * 1e12, record["code"]) for record in records if "code" in record and "interval" in record]
     figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
     axes.plot(*zip(*points), "o")

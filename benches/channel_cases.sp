@@ -1,0 +1,97 @@
+channel_cases: a hit held for 50 ns, a hit 1 ns after ready and a hit at the reset release
+.include levels.sp
+
+vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
+
+* 1 ghz reference through 100 ohm with 40 ps edges, rising edges at 0.3 ns + n
+vref ref_src 0 pulse(0 {vdd} 0.3n 40p 40p 460p 1n)
+rref ref_src ref_clk 100
+
+* channel reset, released at 5 ns and pulsed again to test a hit at its release
+vrst rst_src 0 pwl(0 0 5n 0 5.04n {vdd} 89n {vdd} 89.04n 0 92n 0 92.04n {vdd})
+rrst rst_src rst_n 200
+
+* a hit held for 50 ns, then a hit 50 ps before the reset release; the loops need not be locked,
+* since only the count of words is judged here
+vhit_a hit_a 0 pwl(0 0
++ 20.070n 0 20.110n {vdd} 70.070n {vdd} 70.110n 0
++ 91.950n 0 91.990n {vdd} 93.950n {vdd} 94.000n 0)
+
+* one hit 1 ns after ready rises, while the window is open
+bready ready_copy 0 v=v(ready)
+tlate ready_copy 0 ready_late 0 z0=50 td=1n
+rlate ready_late 0 50
+vwindow window 0 pwl(0 0 70.2n 0 70.25n 1 80n 1 80.05n 0)
+bhit_b hit_b 0 v={vdd}*v(window)*(0.5+0.5*tanh((v(ready_late)-{vdd/2})/0.02))
+
+bhit hit_src 0 v=max(v(hit_a),v(hit_b))
+rhit hit_src hit 200
+
+* the logic: a two-flop synchroniser at 500 mhz returns ack, inverters read the word
+vclk clk_src 0 pulse(0 {vdd} 0.1n 50p 50p 950p 2n)
+rclk clk_src clk_logic 100
+xsync1 sync1 sync1_n clk_logic word_valid rst_n vddl 0 sg13g2_dfrbp_1
+xsync2 ack ack_n clk_logic sync1 rst_n vddl 0 sg13g2_dfrbp_1
+xgray stop_read stop_out vddl 0 sg13g2_inv_1
+xread0 read0 therm0 vddl 0 sg13g2_inv_1
+xread1 read1 therm1 vddl 0 sg13g2_inv_1
+xread2 read2 therm2 vddl 0 sg13g2_inv_1
+xread3 read3 therm3 vddl 0 sg13g2_inv_1
+xread4 read4 therm4 vddl 0 sg13g2_inv_1
+xread5 read5 therm5 vddl 0 sg13g2_inv_1
+xread6 read6 therm6 vddl 0 sg13g2_inv_1
+xread7 read7 therm7 vddl 0 sg13g2_inv_1
+xread8 read8 therm8 vddl 0 sg13g2_inv_1
+xread9 read9 therm9 vddl 0 sg13g2_inv_1
+xread10 read10 therm10 vddl 0 sg13g2_inv_1
+xread11 read11 therm11 vddl 0 sg13g2_inv_1
+xread12 read12 therm12 vddl 0 sg13g2_inv_1
+xread13 read13 therm13 vddl 0 sg13g2_inv_1
+xread14 read14 therm14 vddl 0 sg13g2_inv_1
+xread15 read15 therm15 vddl 0 sg13g2_inv_1
+xread16 read16 therm16 vddl 0 sg13g2_inv_1
+xread17 read17 therm17 vddl 0 sg13g2_inv_1
+xread18 read18 therm18 vddl 0 sg13g2_inv_1
+xread19 read19 therm19 vddl 0 sg13g2_inv_1
+xread20 read20 therm20 vddl 0 sg13g2_inv_1
+xread21 read21 therm21 vddl 0 sg13g2_inv_1
+xread22 read22 therm22 vddl 0 sg13g2_inv_1
+xread23 read23 therm23 vddl 0 sg13g2_inv_1
+xread24 read24 therm24 vddl 0 sg13g2_inv_1
+xread25 read25 therm25 vddl 0 sg13g2_inv_1
+xread26 read26 therm26 vddl 0 sg13g2_inv_1
+xread27 read27 therm27 vddl 0 sg13g2_inv_1
+xread28 read28 therm28 vddl 0 sg13g2_inv_1
+xread29 read29 therm29 vddl 0 sg13g2_inv_1
+xread30 read30 therm30 vddl 0 sg13g2_inv_1
+xread31 read31 therm31 vddl 0 sg13g2_inv_1
+xread32 read32 therm32 vddl 0 sg13g2_inv_1
+xread33 read33 therm33 vddl 0 sg13g2_inv_1
+xread34 read34 therm34 vddl 0 sg13g2_inv_1
+xread35 read35 therm35 vddl 0 sg13g2_inv_1
+xread36 read36 therm36 vddl 0 sg13g2_inv_1
+xread37 read37 therm37 vddl 0 sg13g2_inv_1
+xread38 read38 therm38 vddl 0 sg13g2_inv_1
+xread39 read39 therm39 vddl 0 sg13g2_inv_1
+xread40 read40 therm40 vddl 0 sg13g2_inv_1
+xread41 read41 therm41 vddl 0 sg13g2_inv_1
+xread42 read42 therm42 vddl 0 sg13g2_inv_1
+xread43 read43 therm43 vddl 0 sg13g2_inv_1
+xread44 read44 therm44 vddl 0 sg13g2_inv_1
+xread45 read45 therm45 vddl 0 sg13g2_inv_1
+xread46 read46 therm46 vddl 0 sg13g2_inv_1
+xread47 read47 therm47 vddl 0 sg13g2_inv_1
+
+xch vdd 0 ref_clk hit rst_n ack therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30 therm31 therm32 therm33 therm34 therm35 therm36 therm37 therm38 therm39 therm40 therm41 therm42 therm43 therm44 therm45 therm46 therm47 stop_out word_valid ready channel
+
+* klu and a 20 ps step limit: about 20 cpu seconds a simulated ns with 4300 transistors, since some
+* replica cell always switches; cell delays agree within 0.5 ps with a 10 ps limit
+.options method=gear reltol=1e-3 klu
+.tran 20p 100n
+.save v(vdd) v(hit) v(rst_n) v(xch.start_p) v(xch.stop_p) v(word_valid) v(ready) v(ack) v(xch.vctrl_s) v(xch.vctrl_f) i(vdd) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(therm15) v(therm16) v(therm17) v(therm18) v(therm19) v(therm20) v(therm21) v(therm22) v(therm23) v(therm24) v(therm25) v(therm26) v(therm27) v(therm28) v(therm29) v(therm30) v(therm31) v(therm32) v(therm33) v(therm34) v(therm35) v(therm36) v(therm37) v(therm38) v(therm39) v(therm40) v(therm41) v(therm42) v(therm43) v(therm44) v(therm45) v(therm46) v(therm47)
+.control
+run
+write channel.raw
+.endc
+.end
