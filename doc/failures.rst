@@ -202,3 +202,15 @@ Channel deck far over its CPU budget
 Operating point with the sparse solver
    With the sparse solver the channel's operating point needed gmin and source stepping, took about 100 s,
    and settled 0.63 mA of contention current in the logic's flip-flops. KLU found a clean point in 18 s.
+
+Channel deck over the sign-off time
+   The first channel deck (reset, lock, six hits, a hit held for 50 ns, a hit after ready and a hit at the
+   reset release, 272 ns) measured 242 time points and 25 CPU seconds a simulated nanosecond, which put it
+   near 110 minutes at every corner and the sign-off run near its 120-minute limit. The six hits stay in
+   the channel deck at every corner (204 ns), and the three handshake cases moved to a deck of their own
+   at typical.
+
+Fault aimed at a row that already failed
+   The pump fault was first aimed at dll_slow_lock, which fails at ss and ff because of the pump's offset,
+   so the fault could catch nothing there. It now aims at the locked control voltage, which holds inside
+   its window at every corner.

@@ -39,7 +39,7 @@ and each device has the reason for its size beside it.
 | array | head tile, 48 tiles, tail tile and both replica chains, with bias and reset straps |
 | pfd | tri-state phase-frequency detector with a start mask that drops the first reference edge after reset |
 | charge_pump, cp_buffer | current-steering pump with cascoded sources, an rppd floor plus the replica-bias copy, and a unity-gain buffer holding the idle branch at vctrl |
-| replica_bias | vctrl drives a copy four times wider than the starving NMOS, whose current sets vbp and vbn through diodes, and a third of a cell current goes to the pump |
+| replica_bias | vctrl drives a copy four times wider than the starving NMOS, whose current sets vbp and vbn through diodes, and a sixth of a cell current goes to the pump |
 | dll_control | pfd, charge_pump, a 0.73 pF cap_cmim filter and replica_bias; both loops use identical instances |
 | synchroniser | hit latch, START path, sampler, STOP gate with its enable latch, START and STOP latches |
 | sequencer | done, reset pulse, word_valid and ack handshake, re-arm after ack has returned and hit is low |
@@ -67,6 +67,48 @@ and each device has the reason for its size beside it.
 of the limits file, with the replica bias and the array's tap loads (`tables/delay_cell.csv`). Both are
 generated files, rebuilt with `make tables`.
 
+## Results
+
+Every figure is from the schematic (transistors with estimated wire loads; the array is not drawn yet)
+and comes from the sign-off run of this landing, `signoff run signoff/badtick.toml`, at the corners of
+the limits file. The datasheet (`doc/datasheet.rst`) has the block figures at every corner.
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| function_typical, code error at tt | 1 LSB | 0.53 LSB | met |
+| function, code error at every corner | 1 LSB | 0.53 at tt, 0.41 at ff_cold; at ss_hot and ss_cold one and two hits fell inside the dead time and gave no word (counted as 48), the words given lie within 0.5 LSB | pending |
+| conversion, hit to word with the lines reset | 10 ns | 8.10 at tt, 8.92 at ss_hot, 9.14 at ss_cold, 7.69 ns at ff_cold | met |
+| mean_lsb | 22 to 28 ps on the extracted array | 25.45 at tt, 24.72 at ss_hot, 25.05 at ss_cold, 25.87 ps at ff_cold (schematic) | met on the schematic; the array is not drawn yet |
+| power at tt with 10 MHz hits | 3 mW | 4.08 mW (3.96 mW idle, 12.3 pJ a hit) | pending |
+| dll_slow_lock, dll_fast_lock | 200 cycles | 43.7 and 45.7 at tt; never within 5 ps at ss and ff | pending |
+| dll_slow_phase_error, dll_fast_phase_error | 5 ps | -0.87 and -2.81 ps at tt; -20.0 to +15.2 ps at ss and ff | pending |
+| dll_slow_phase_error_mismatch (8 seeds) | 5 ps | within 5 ps | met |
+| dll_fast_phase_error_mismatch (8 seeds) | 5 ps | worst -10.4 ps, 5 of 8 outside | pending |
+| cp_buffer_stability | 45 deg | 62.9 deg worst (ff_cold) | met |
+| inl, precision, model_agreement | 2 LSB, 12 ps, 1 LSB | the model is not built | pending |
+| logic and flow rows | | the logic is not built | pending |
+| area | reported | the array is not drawn | pending |
+
+The project adds rows of its own for cases of the design review: the synchroniser never leaves a STOP
+without a START for resets swept across a reference edge, never gives two STOPs or none for hits swept
+across its decision boundary, the PFD never pairs the wrong edges for releases swept over a period, the
+start mask holds, both loops lock inside the 0.35 to 0.75 V control window, and the handshake cases
+(a hit held for 50 ns, a hit 1 ns after ready and a hit at the reset release) give one word each, the last
+one or none. All of these are met. Stretch rows print the architecture's budgets that are not met yet:
+the pump's offset, the PFD's reset pulse, the first edge after rest and the arbiter's time constant.
+
+## CPU
+
+The channel deck simulates 204 ns (reset, lock, hits from cycle 100 at six phases) with about 4300
+transistors, one ngspice thread a corner. In the sign-off run it took 32.6 minutes at typical, 29.2 and
+29.8 at ss_hot and ss_cold and 39.8 at ff_cold, against the 25 minutes budgeted at typical. Device
+evaluation in the kit's PSP models dominates it: some replica cell is always switching, so a 30 ns run of
+the deck needed about 240 time points a simulated nanosecond, and each Newton iteration evaluates every
+transistor. The
+handshake cases run as a second deck of 100 ns at typical only. The whole sign-off run took CI_WALL on 8
+cores (budget 60 minutes). signoff's time-outs are doubled (patience = 2) to keep a margin over the slow
+corner.
+
 ## Running
 
 Two commands do all the set-up on a fresh machine and then run. They need the tools below, and they
@@ -87,3 +129,14 @@ mismatch samples, plants the faults and holds each figure to the specification. 
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
 pending list, `signoff/pending`, which `make test` prints.
 
+## Documents
+
+| File | Contents |
+|---|---|
+| `doc/datasheet.rst` | figures of every bench at every corner, and the main curves |
+| `doc/design_review.rst` | the review's failing cases, their fixes and the runs that cover them |
+| `doc/failures.rst` | design failures met so far, with their causes and fixes |
+| `signoff/pending` | every row, part and fault that is not met or not built yet, with its reason |
+
+The reference for the technique is Timing Circuits for HEP experiments (B. Markovic, HEPIC Summer Week
+2022), sections VCDC propagation delay control (trimming, PLL, DLL) and Vernier Delay Line.
