@@ -1,4 +1,4 @@
-channel_cases: a hit held for 50 ns, a hit 1 ns after ready and a hit at the reset release
+channel_cases: a hit held for 50 ns, a hit just after ready and a hit at the reset release
 .include levels.sp
 
 vdd vdd 0 {vdd}
@@ -12,20 +12,13 @@ rref ref_src ref_clk 100
 vrst rst_src 0 pwl(0 0 5n 0 5.04n {vdd} 89n {vdd} 89.04n 0 92n 0 92.04n {vdd})
 rrst rst_src rst_n 200
 
-* a hit held for 50 ns, then a hit 50 ps before the reset release; the loops need not be locked,
+* a hit held for 50 ns, a hit 1.2 ns after ready rises again (ready follows the held hit's fall by
+* about 1.3 ns at typical) and a hit 50 ps before the reset release; the loops need not be locked,
 * since only the count of words is judged here
-vhit_a hit_a 0 pwl(0 0
+vhit hit_src 0 pwl(0 0
 + 20.070n 0 20.110n {vdd} 70.070n {vdd} 70.110n 0
++ 72.600n 0 72.640n {vdd} 74.600n {vdd} 74.640n 0
 + 91.950n 0 91.990n {vdd} 93.950n {vdd} 94.000n 0)
-
-* one hit 1 ns after ready rises, while the window is open
-bready ready_copy 0 v=v(ready)
-tlate ready_copy 0 ready_late 0 z0=50 td=1n
-rlate ready_late 0 50
-vwindow window 0 pwl(0 0 70.2n 0 70.25n 1 80n 1 80.05n 0)
-bhit_b hit_b 0 v={vdd}*v(window)*(0.5+0.5*tanh((v(ready_late)-{vdd/2})/0.02))
-
-bhit hit_src 0 v=max(v(hit_a),v(hit_b))
 rhit hit_src hit 200
 
 * the logic: a two-flop synchroniser at 500 mhz returns ack, inverters read the word

@@ -214,3 +214,9 @@ Fault aimed at a row that already failed
    The pump fault was first aimed at dll_slow_lock, which fails at ss and ff because of the pump's offset,
    so the fault could catch nothing there. It now aims at the locked control voltage, which holds inside
    its window at every corner.
+
+Handshake-case deck slowed by its delayed-ready stimulus
+   The deck fires a hit 1 ns after ready through a lossless transmission line and a behavioural source in
+   the testbench. The line sets a breakpoint 1 ns after every slope change of its input, so the 100 ns deck
+   had not finished after 47 minutes, against 33 for the 204 ns channel deck. The hit after ready is now a
+   scheduled pulse 2.5 ns after the held hit falls, which is about 1.2 ns after ready rises at typical.

@@ -93,8 +93,8 @@ The project adds rows of its own for cases of the design review: the synchronise
 without a START for resets swept across a reference edge, never gives two STOPs or none for hits swept
 across its decision boundary, the PFD never pairs the wrong edges for releases swept over a period, the
 start mask holds, both loops lock inside the 0.35 to 0.75 V control window, and the handshake cases
-(a hit held for 50 ns, a hit 1 ns after ready and a hit at the reset release) give one word each, the last
-one or none. All of these are met. Stretch rows print the architecture's budgets that are not met yet:
+(a hit held for 50 ns, a hit just after ready and a hit at the reset release) give one word each, the
+last one or none. All of these are met. Stretch rows print the architecture's budgets that are not met yet:
 the pump's offset, the PFD's reset pulse, the first edge after rest and the arbiter's time constant.
 
 ## CPU
