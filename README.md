@@ -105,9 +105,11 @@ transistors, one ngspice thread a corner. In the sign-off run it took 32.6 minut
 evaluation in the kit's PSP models dominates it: some replica cell is always switching, so a 30 ns run of
 the deck needed about 240 time points a simulated nanosecond, and each Newton iteration evaluates every
 transistor. The
-handshake cases run as a second deck of 100 ns at typical only. The whole sign-off run took CI_WALL on 8
-cores (budget 60 minutes). signoff's time-outs are doubled (patience = 2) to keep a margin over the slow
-corner.
+handshake cases run as a second deck of 100 ns at typical only. In the sign-off run of this landing the
+spec check took 79 minutes on 8 cores against the 60 budgeted, held up by the handshake-case deck with its
+earlier delayed-ready stimulus, which was stopped after 47 minutes (doc/failures.rst). Without it the
+longest job is the channel deck at ff_cold (39.8 minutes), and the fault check adds about 7 minutes.
+signoff's time-outs are doubled (patience = 2) to keep a margin over the slow corner.
 
 ## Running
 
