@@ -107,7 +107,9 @@ the deck needed about 240 time points a simulated nanosecond, and each Newton it
 transistor. The
 handshake cases run as a second deck of 100 ns at typical only. In the sign-off run of this landing the
 spec check took 79 minutes on 8 cores against the 60 budgeted, held up by the handshake-case deck with its
-earlier delayed-ready stimulus, which was stopped after 47 minutes (doc/failures.rst). Without it the
+earlier delayed-ready stimulus, which was stopped after 47 minutes (doc/failures.rst). The deck with the
+scheduled hit that replaced it took 16 minutes at typical in a `signoff sim` run of its own, where its row
+was met (three hits, one word each for the first two and none at the reset release). Without it the
 longest job is the channel deck at ff_cold (39.8 minutes), and the fault check adds about 7 minutes.
 signoff's time-outs are doubled (patience = 2) to keep a margin over the slow corner.
 
