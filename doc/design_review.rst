@@ -30,13 +30,13 @@ First review
        timestamp mixed two hits (about 5 % of hits at a 10 MHz Poisson rate).
      - blocks
      - word_valid and ack handshake, and the sequencer re-arms only after ack has returned.
-     - channel deck, hit 1 ns after ready; the logic's bench when the logic is built
+     - handshake-case deck (handshake_cases), a hit about 1.2 ns after ready; the logic's bench when the logic is built
    * - R3
      - A hit held high past the conversion set the level-sensitive latches again at each re-arm, giving a
        phantom word every 7 ns.
      - blocks
      - The hit latch is set by a rising edge while armed, and re-arm waits for hit low.
-     - channel deck, a hit held for 50 ns must give exactly one word
+     - handshake-case deck (handshake_cases), a hit held for 50 ns must give exactly one word
    * - R4
      - A reset that began 0 to 200 ps after a reference edge left the sampler at 1, and the gate set STOP
        again with no START, about one hit in five.
@@ -48,7 +48,7 @@ First review
        had missed it, so START ran with no STOP and the channel hung.
      - blocks
      - START is driven from the hit latch output, and the sampler samples the same path.
-     - channel deck, hit at the reset release
+     - handshake-case deck (handshake_cases), hit at the reset release
    * - R6
      - The fast DLL at ss, 1.08 V and 0 C needed vctrl near 1.0 V, above the pump's ceiling, and could not lock.
      - blocks
