@@ -129,5 +129,5 @@ Second review
      - blocks
      - Not fixed yet. The sequencer needs a hold of at least 200 reference cycles after rst_n, or a lock
        detector, before arm and ready rise. The case is on the pending list (ready-before-lock).
-     - the channel deck's hit at the reset release gives no word only because that hit is still high when
+     - the handshake-case deck's hit at the reset release gives no word only because that hit is still high when
        arm would rise
