@@ -32,7 +32,7 @@ xslow_shape ref_s_p ref_s_n slow_shape_p slow_shape_n 0 vbn vbp vdd 0 delay_cell
 xsync_load ref_sync sync_load vdd 0 tap_buffer
 
 .options method=gear reltol=1e-4 klu
-.tran 10p 255n
+.tran 10p 155n
 .save v(rst_n) v(rep_ref) v(rep_dly) v(vctrl) v(xrep.c0_p) v(xrep.c1_p) v(xrep.c2_p) v(xrep.c3_p) v(xrep.c4_p) v(xrep.c5_p) v(xrep.c6_p) v(xrep.c7_p) v(xrep.c8_p) v(xrep.c9_p) v(xrep.c10_p)
 .control
 run

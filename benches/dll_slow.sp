@@ -27,7 +27,7 @@ xfast_shape ref_f_p ref_f_n fast_shape_p fast_shape_n 0 vbn vbp vdd 0 delay_cell
 xsync_load ref_sync sync_load vdd 0 tap_buffer
 
 .options method=gear reltol=1e-4 klu
-.tran 10p 255n
+.tran 10p 155n
 .save v(rst_n) v(rep_ref) v(rep_dly) v(vctrl) v(xrep.c0_p) v(xrep.c1_p) v(xrep.c2_p) v(xrep.c3_p) v(xrep.c4_p) v(xrep.c5_p) v(xrep.c6_p) v(xrep.c7_p) v(xrep.c8_p)
 .control
 run
