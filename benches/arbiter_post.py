@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from waves import WaveError, read_table
+
 COLUMNS = ("time", "v(d_p)", "v(d_n)", "v(clk)", "v(q)", "v(qb)", "v(vdd)")
 FIT_WINDOW = 10e-12
 LARGE_LEAD = 50e-12
@@ -14,31 +16,6 @@ HELD_LEAD = 150e-12
 KICK_BEFORE = 20e-12
 KICK_AFTER = 200e-12
 MIN_SIDE_POINTS = 3
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def read_waves(path):
-    """Columns of the deck's wrdata file by name; a missing, short or garbled file raises."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path} is missing")
-    lines = path.read_text().splitlines()
-    if not lines or tuple(lines[0].split()) != COLUMNS:
-        raise BenchError(f"{path} does not start with the columns {' '.join(COLUMNS)}")
-    try:
-        data = np.loadtxt(lines[1:], ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path} is garbled: {error}") from None
-    if data.shape[0] < 100 or data.shape[1] != len(COLUMNS):
-        raise BenchError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns")
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path} holds values that are not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise BenchError(f"{path} has a time column that does not rise")
-    return {name: data[:, k] for k, name in enumerate(COLUMNS)}
 
 
 def crossings(time, wave, level, rising):
@@ -63,7 +40,7 @@ def decisions(waves):
     clocks = crossings(time, waves["v(clk)"], half, True)
     data = crossings(time, waves["v(d_p)"], half, True)
     if len(clocks) < 2 * MIN_SIDE_POINTS:
-        raise BenchError(f"only {len(clocks)} clock edges")
+        raise WaveError(f"only {len(clocks)} clock edges")
     q_rise = crossings(time, waves["v(q)"], half, True)
     qb_rise = crossings(time, waves["v(qb)"], half, True)
     records = []
@@ -75,12 +52,12 @@ def decisions(waves):
         upper = time[-1] if last else 0.5 * (clock + right)
         near = data[(data > lower) & (data < upper)]
         if len(near) != 1:
-            raise BenchError(f"{len(near)} data edges around the clock edge at {clock * 1e9:.3f} ns")
+            raise WaveError(f"{len(near)} data edges around the clock edge at {clock * 1e9:.3f} ns")
         sample = right if last else right - 1e-12
         q = value_at(time, waves["v(q)"], sample)
         qb = value_at(time, waves["v(qb)"], sample)
         if abs(q - qb) < 1.6 * half:
-            raise BenchError(f"outputs unresolved after the clock edge at {clock * 1e9:.3f} ns "
+            raise WaveError(f"outputs unresolved after the clock edge at {clock * 1e9:.3f} ns "
                              f"(q {q:.3f} V, qb {qb:.3f} V)")
         decision = int(q > qb)
         delay = None
@@ -88,7 +65,7 @@ def decisions(waves):
             edges = q_rise if decision else qb_rise
             edges = edges[(edges > clock) & (edges < right)]
             if len(edges) != 1:
-                raise BenchError(f"no single output edge after the clock edge at {clock * 1e9:.3f} ns")
+                raise WaveError(f"no single output edge after the clock edge at {clock * 1e9:.3f} ns")
             delay = float(edges[0] - clock)
         records.append({"clock": float(clock), "lead": float(clock - near[0]),
                         "decision": decision, "delay": delay})
@@ -101,10 +78,10 @@ def boundary(records):
     ordered = sorted(records, key=lambda record: record["lead"])
     flags = [record["decision"] for record in ordered]
     if 0 not in flags or 1 not in flags:
-        raise BenchError("the decision never flips over the swept leads")
+        raise WaveError("the decision never flips over the swept leads")
     first_one = flags.index(1)
     if 0 in flags[first_one:]:
-        raise BenchError("the decision is not monotonic in the data lead")
+        raise WaveError("the decision is not monotonic in the data lead")
     return 0.5 * (ordered[first_one - 1]["lead"] + ordered[first_one]["lead"])
 
 
@@ -115,7 +92,7 @@ def resolution_fit(records, center, window=FIT_WINDOW):
     below = [lead for lead, _ in points if lead < center]
     above = [lead for lead, _ in points if lead > center]
     if len(below) < MIN_SIDE_POINTS or len(above) < MIN_SIDE_POINTS:
-        raise BenchError(f"{len(below)} and {len(above)} delays on the two sides of the boundary, "
+        raise WaveError(f"{len(below)} and {len(above)} delays on the two sides of the boundary, "
                          f"{MIN_SIDE_POINTS} needed on each")
     lead = np.array([point[0] for point in points])
     delay = np.array([point[1] for point in points])
@@ -130,7 +107,7 @@ def resolution_fit(records, center, window=FIT_WINDOW):
             best = (error, float(solution[1]), float(solution[0]), float(edge))
     _, tau, t0, edge = best
     if not tau > 0:
-        raise BenchError(f"the clock-to-q delay does not grow towards the boundary (tau {tau:.3g} s)")
+        raise WaveError(f"the clock-to-q delay does not grow towards the boundary (tau {tau:.3g} s)")
     return tau, t0, edge
 
 
@@ -140,7 +117,7 @@ def clock_to_q(records, lead=LARGE_LEAD):
              if record["delay"] is not None and record["decision"] == 1
              and abs(record["lead"] - lead) < 0.2 * lead]
     if not found:
-        raise BenchError(f"no q edge near a data lead of {lead * 1e12:.0f} ps")
+        raise WaveError(f"no q edge near a data lead of {lead * 1e12:.0f} ps")
     return min(found, key=lambda record: abs(record["lead"] - lead))["delay"]
 
 
@@ -162,12 +139,12 @@ def kickback(waves, records, held=HELD_LEAD):
             excursion = float(np.max(np.abs(waves[name][window] - level)))
             worst = excursion if worst is None else max(worst, excursion)
     if worst is None:
-        raise BenchError(f"no cycle holds the data more than {held * 1e12:.0f} ps from the clock")
+        raise WaveError(f"no cycle holds the data more than {held * 1e12:.0f} ps from the clock")
     return worst
 
 
 def figures(path):
-    waves = read_waves(path)
+    waves = read_table(path, COLUMNS, least_rows=100)
     records = decisions(waves)
     center = boundary(records)
     tau, _, _ = resolution_fit(records, center)
@@ -186,7 +163,7 @@ def main():
         return 1
     try:
         values = figures(Path(folder) / "arbiter.txt")
-    except BenchError as error:
+    except WaveError as error:
         print(f"arbiter_post: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():

@@ -1,4 +1,4 @@
-channel_cases: a hit held for 50 ns, a hit just after ready and a hit at the reset release
+channel_cases: a hit held past one re-arm, a hit just after ready and a hit at the reset release
 .include levels.sp
 
 vdd vdd 0 {vdd}
@@ -9,16 +9,16 @@ vref ref_src 0 pulse(0 {vdd} 0.3n 40p 40p 460p 1n)
 rref ref_src ref_clk 100
 
 * channel reset, released at 5 ns and pulsed again to test a hit at its release
-vrst rst_src 0 pwl(0 0 5n 0 5.04n {vdd} 89n {vdd} 89.04n 0 92n 0 92.04n {vdd})
+vrst rst_src 0 pwl(0 0 5n 0 5.04n {vdd} 56n {vdd} 56.04n 0 59n 0 59.04n {vdd})
 rrst rst_src rst_n 200
 
-* a hit held for 50 ns, a hit 1.2 ns after ready rises again (ready follows the held hit's fall by
-* about 1.3 ns at typical) and a hit 50 ps before the reset release; the loops need not be locked,
-* since only the count of words is judged here
+* a hit held for 24 ns, past the point where the channel would re-arm at typical, a hit 1.2 ns after
+* ready rises again (ready follows the held hit's fall by about 1.3 ns at typical) and a hit 50 ps
+* before the reset release; the loops need not be locked, since only the count of words is judged here
 vhit hit_src 0 pwl(0 0
-+ 20.070n 0 20.110n {vdd} 70.070n {vdd} 70.110n 0
-+ 72.600n 0 72.640n {vdd} 74.600n {vdd} 74.640n 0
-+ 91.950n 0 91.990n {vdd} 93.950n {vdd} 94.000n 0)
++ 12.070n 0 12.110n {vdd} 36.070n {vdd} 36.110n 0
++ 38.600n 0 38.640n {vdd} 40.600n {vdd} 40.640n 0
++ 58.950n 0 58.990n {vdd} 60.950n {vdd} 61.000n 0)
 rhit hit_src hit 200
 
 * the logic: a two-flop synchroniser at 500 mhz returns ack, inverters read the word
@@ -81,7 +81,7 @@ xch vdd 0 ref_clk hit rst_n ack therm0 therm1 therm2 therm3 therm4 therm5 therm6
 * klu and a 20 ps step limit: about 20 cpu seconds a simulated ns with 4300 transistors, since some
 * replica cell always switches; cell delays agree within 0.5 ps with a 10 ps limit
 .options method=gear reltol=1e-3 klu
-.tran 20p 100n
+.tran 20p 68n
 .save v(vdd) v(hit) v(rst_n) v(xch.start_p) v(xch.stop_p) v(word_valid) v(ready) v(ack) v(xch.vctrl_s) v(xch.vctrl_f) i(vdd) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(therm15) v(therm16) v(therm17) v(therm18) v(therm19) v(therm20) v(therm21) v(therm22) v(therm23) v(therm24) v(therm25) v(therm26) v(therm27) v(therm28) v(therm29) v(therm30) v(therm31) v(therm32) v(therm33) v(therm34) v(therm35) v(therm36) v(therm37) v(therm38) v(therm39) v(therm40) v(therm41) v(therm42) v(therm43) v(therm44) v(therm45) v(therm46) v(therm47)
 .control
 run

@@ -7,10 +7,15 @@ from waves import WaveError, crossings, first_after, read_raw, run_folder, value
 
 STAGES = 48
 HIT_RATE = 10e6
-IDLE = (85e-9, 100e-9)
-HIT_WINDOW = (-0.1e-9, 16.9e-9)
+PERIOD = 1e-9
+IDLE_SPAN = 15e-9
+IDLE_GUARD = 0.5e-9
+HIT_LEAD = 0.1e-9
+HIT_GUARD = 0.2e-9
 REGULAR = 5
 SAMPLE_DELAY = 0.2e-9
+BIAS_NETS = ("vbn_s", "vbp_s", "vbn_f", "vbp_f")
+AVERAGE_STEP = 0.05e-9
 
 
 def line_fit(xs, ys):
@@ -111,16 +116,110 @@ def cases(records):
 
 
 def power(waves, hits):
-    """Idle power plus the hit rate times the mean energy of the regular hits, in mW."""
+    """Idle power before the first hit plus the hit rate times the mean energy of the regular hits, in mW.
+
+    Each hit's energy is taken up to the next hit, so the window holds the line reset and the re-arm.
+    """
     time, current, supply = waves["time"], waves["i(vdd)"], waves["v(vdd)"]
     drawn = [-i * v for i, v in zip(current, supply)]
-    idle = integral(time, drawn, *IDLE) / (IDLE[1] - IDLE[0])
+    idle_stop = hits[0] - IDLE_GUARD
+    idle_start = idle_stop - IDLE_SPAN
+    if idle_start < time[0]:
+        raise WaveError("the first hit leaves no idle window after lock")
+    idle = integral(time, drawn, idle_start, idle_stop) / IDLE_SPAN
     energies = []
-    for hit in hits:
-        start, stop = hit + HIT_WINDOW[0], hit + HIT_WINDOW[1]
+    for index, hit in enumerate(hits):
+        if index + 1 >= len(hits):
+            break
+        start, stop = hit - HIT_LEAD, hits[index + 1] - HIT_GUARD
         energies.append(integral(time, drawn, start, stop) - idle * (stop - start))
+    if not energies:
+        raise WaveError("the energy of a hit needs two hits")
     energy = statistics.mean(energies)
     return {"idle_power_mw": idle * 1e3, "hit_energy_pj": energy * 1e12, "power_mw": (idle + HIT_RATE * energy) * 1e3}
+
+
+def stop_out_delays(waves, hits):
+    """Earliest and latest stop_out after the rising reference edge that became STOP, in ns.
+
+    That edge is the last one before the sampler's output latch sets, so the figure holds even where
+    stop_out comes more than a period after its edge.
+    """
+    time = waves["time"]
+    half = max(waves["v(vdd)"]) / 2
+    references = crossings(time, waves["v(ref_clk)"], half)
+    decisions = crossings(time, waves["v(xch.xsync.sq)"], half)
+    outputs = crossings(time, waves["v(stop_out)"], half)
+    delays = []
+    for index, hit in enumerate(hits):
+        following = hits[index + 1] if index + 1 < len(hits) else time[-1]
+        decision, output = first_after(decisions, hit), first_after(outputs, hit)
+        if decision is None or output is None or decision >= following or output >= following:
+            continue
+        edges = [edge for edge in references if edge <= decision]
+        if not edges or output < edges[-1]:
+            raise WaveError(f"stop_out of the hit at {hit * 1e9:.3f} ns comes before its reference edge")
+        delays.append(output - edges[-1])
+    if not delays:
+        raise WaveError("no hit gave a stop_out")
+    return {"stop_out_min_ns": min(delays) * 1e9, "stop_out_max_ns": max(delays) * 1e9}
+
+
+def period_average(times, values, starts):
+    """Mean of the wave over one reference period from each start, which takes out the 1 GHz ripple."""
+    import numpy
+
+    times, values = numpy.asarray(times), numpy.asarray(values)
+    steps = numpy.diff(times) * (values[1:] + values[:-1]) / 2
+    cumulative = numpy.concatenate(([0.0], numpy.cumsum(steps)))
+    starts = numpy.asarray(starts)
+    return (numpy.interp(starts + PERIOD, times, cumulative) - numpy.interp(starts, times, cumulative)) / PERIOD
+
+
+def bias_excursions(waves, hits):
+    """Largest excursion of each bias net's period average during a conversion, in mV.
+
+    A conversion runs from the hit until ready rises again, so the sag while the lines run and the
+    overshoot after the line reset both count; the reference is the period just before the hit.
+    """
+    import numpy
+
+    time = waves["time"]
+    half = max(waves["v(vdd)"]) / 2
+    readies = crossings(time, waves["v(ready)"], half)
+    result = {}
+    for net in BIAS_NETS:
+        values = waves[f"v(xch.{net})"]
+        worst = None
+        for index, hit in enumerate(hits):
+            following = hits[index + 1] if index + 1 < len(hits) else time[-1]
+            ready = first_after(readies, hit)
+            if ready is None or ready >= following or hit - PERIOD < time[0]:
+                continue
+            before = period_average(time, values, [hit - PERIOD])[0]
+            starts = numpy.arange(hit, ready - PERIOD, AVERAGE_STEP)
+            if len(starts) == 0:
+                continue
+            excursion = float(numpy.max(numpy.abs(period_average(time, values, starts) - before)))
+            worst = excursion if worst is None else max(worst, excursion)
+        if worst is None:
+            raise WaveError(f"no conversion re-armed within the run, so {net} has no excursion")
+        result[f"bias_{net}_mv"] = worst * 1e3
+    result["bias_excursion_mv"] = max(result.values())
+    return result
+
+
+def dead_time(waves, hits):
+    """Longest time from a hit to ready rising again, in ns."""
+    time = waves["time"]
+    readies = crossings(time, waves["v(ready)"], max(waves["v(vdd)"]) / 2)
+    times = []
+    for hit in hits:
+        ready = first_after(readies, hit)
+        if ready is None:
+            raise WaveError(f"the channel never re-armed after the hit at {hit * 1e9:.3f} ns")
+        times.append(ready - hit)
+    return {"dead_time_ns": max(times) * 1e9}
 
 
 def main(argv):
@@ -132,8 +231,12 @@ def main(argv):
         if argv[1:] == ["cases"]:
             result = cases(records)
         else:
+            hits = [record["hit"] for record in records]
             result = judge(records)
-            result |= power(waves, [record["hit"] for record in records[:REGULAR]])
+            result |= power(waves, hits[:REGULAR + 1])
+            result |= stop_out_delays(waves, hits)
+            result |= bias_excursions(waves, hits)
+            result |= dead_time(waves, hits[:-1])
     except (WaveError, KeyError) as error:
         print(f"channel_post: {error}", file=sys.stderr)
         return 1

@@ -44,6 +44,32 @@ def read(path, names):
     return {name: (times, column) for name, column in zip(names, columns)}
 
 
+def read_table(path, columns, least_rows=2):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames as numpy arrays by name.
+
+    The first line must name exactly the expected columns, time first.
+    """
+    import numpy
+
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if not lines or tuple(lines[0].split()) != tuple(columns):
+        raise WaveError(f"{path} does not start with the columns {' '.join(columns)}")
+    try:
+        data = numpy.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise WaveError(f"{path} is garbled: {error}") from None
+    if data.shape[0] < least_rows or data.shape[1] != len(columns):
+        raise WaveError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns")
+    if not numpy.all(numpy.isfinite(data)):
+        raise WaveError(f"{path} holds values that are not finite")
+    if numpy.any(numpy.diff(data[:, 0]) <= 0):
+        raise WaveError(f"{path} has a first column that does not rise")
+    return {name: data[:, k] for k, name in enumerate(columns)}
+
+
 def crossings(times, values, level, rising=True, start=None):
     """Interpolated times where the signal crosses level in the given direction."""
     found = []

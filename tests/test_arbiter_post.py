@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import arbiter_post  # noqa: E402
+from waves import WaveError  # noqa: E402
 
 VDD = 1.2
 PERIOD = 1.2e-9
@@ -112,7 +113,7 @@ def test_kickback_ignores_a_rail_that_has_just_switched(tmp_path):
 
 
 def test_missing_file_fails(tmp_path):
-    with pytest.raises(arbiter_post.BenchError, match="missing"):
+    with pytest.raises(WaveError, match="missing"):
         arbiter_post.figures(tmp_path / "arbiter.txt")
 
 
@@ -121,20 +122,20 @@ def test_garbled_and_short_files_fail(tmp_path):
     synthesize(path, schedule())
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:1] + ["1.0 x 2.0"] + lines[2:]) + "\n")
-    with pytest.raises(arbiter_post.BenchError, match="garbled"):
+    with pytest.raises(WaveError, match="garbled"):
         arbiter_post.figures(path)
     path.write_text("\n".join(lines[:50]) + "\n")
-    with pytest.raises(arbiter_post.BenchError):
+    with pytest.raises(WaveError):
         arbiter_post.figures(path)
     path.write_text("time v(d_p)\n0 0\n")
-    with pytest.raises(arbiter_post.BenchError, match="columns"):
+    with pytest.raises(WaveError, match="columns"):
         arbiter_post.figures(path)
 
 
 def test_missing_data_edge_fails(tmp_path):
     path = tmp_path / "arbiter.txt"
     synthesize(path, schedule(), skip=(5,))
-    with pytest.raises(arbiter_post.BenchError, match="data edges"):
+    with pytest.raises(WaveError, match="data edges"):
         arbiter_post.figures(path)
 
 
@@ -142,28 +143,28 @@ def test_unresolved_output_fails(tmp_path):
     path = tmp_path / "arbiter.txt"
     leads = schedule()
     synthesize(path, leads, unresolved=(len(leads) - 1,))
-    with pytest.raises(arbiter_post.BenchError, match="unresolved"):
+    with pytest.raises(WaveError, match="unresolved"):
         arbiter_post.figures(path)
 
 
 def test_decision_that_never_flips_fails(tmp_path):
     path = tmp_path / "arbiter.txt"
     synthesize(path, schedule(), edge=400e-12)
-    with pytest.raises(arbiter_post.BenchError, match="never flips"):
+    with pytest.raises(WaveError, match="never flips"):
         arbiter_post.figures(path)
 
 
 def test_non_monotonic_decisions_fail():
     records = [{"lead": lead, "decision": decision, "delay": None, "clock": 0.0}
                for lead, decision in ((-2e-12, 0), (-1e-12, 1), (0.0, 0), (1e-12, 1))]
-    with pytest.raises(arbiter_post.BenchError, match="monotonic"):
+    with pytest.raises(WaveError, match="monotonic"):
         arbiter_post.boundary(records)
 
 
 def test_too_few_delays_near_the_boundary_fail(tmp_path):
     path = tmp_path / "arbiter.txt"
     synthesize(path, schedule(fine=np.array([-1e-12, 1e-12])), edge=0.0)
-    with pytest.raises(arbiter_post.BenchError, match="needed on each"):
+    with pytest.raises(WaveError, match="needed on each"):
         arbiter_post.figures(path)
 
 

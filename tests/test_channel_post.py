@@ -24,11 +24,21 @@ def pulses(times, rises, width):
     return np.interp(times, when, level)
 
 
-def channel(intervals, lsb=LSB, offset_codes=-1, words=None, bubble_at=None, idle_ma=1.0, hit_pc=1.0):
+BOUNDARY = 0.265e-9
+
+
+def chosen_edges(hits):
+    """The first reference edge (0.3 ns + n) at least the decision boundary after each hit."""
+    return [np.ceil((hit + BOUNDARY - 0.3e-9) / 1e-9) * 1e-9 + 0.3e-9 for hit in hits]
+
+
+def channel(intervals, lsb=LSB, offset_codes=-1, words=None, bubble_at=None, idle_ma=1.0, hit_pc=1.0,
+            stop_delay=0.7e-9, sag_mv=None, ready_after=15e-9):
     """Waves of a channel whose code is offset + interval / lsb, rounded down, one hit every 20 ns."""
     stop = 100e-9 + 20e-9 * len(intervals) + 10e-9
     times = np.arange(0.0, stop, STEP)
     hits = [100.15e-9 + 20e-9 * k for k in range(len(intervals))]
+    edges = chosen_edges(hits)
     starts = [hit + 0.3e-9 for hit in hits]
     stops = [start + interval for start, interval in zip(starts, intervals)]
     valid = [hit + 7e-9 for hit in hits]
@@ -57,6 +67,17 @@ def channel(intervals, lsb=LSB, offset_codes=-1, words=None, bubble_at=None, idl
         # a square current pulse of hit_pc picocoulomb over 1 ns after each hit
         current[(times >= hit + 1e-9) & (times < hit + 2e-9)] -= hit_pc * 1e-12 / 1e-9
     waves["i(vdd)"] = list(current)
+    waves["v(ref_clk)"] = list(pulses(times, np.arange(0.3e-9, stop, 1e-9), 0.5e-9))
+    waves["v(xch.xsync.sq)"] = list(pulses(times, [edge + 0.15e-9 for edge in edges], 3e-9))
+    waves["v(stop_out)"] = list(pulses(times, [edge + stop_delay for edge in edges], 5e-9))
+    waves["v(ready)"] = list(VDD - pulses(times, hits, ready_after))
+    sag_mv = sag_mv or {}
+    for number, net in enumerate(channel_post.BIAS_NETS):
+        # each net at its level with 3 mV of 1 GHz ripple, less a 2 ns sag of sag_mv from 2 ns after each hit
+        level = 0.4 + 0.1 * number + 3e-3 * np.sin(2 * np.pi * times / 1e-9)
+        for hit in hits:
+            level = level - sag_mv.get(net, 0.0) * 1e-3 * ((times >= hit + 2e-9) & (times < hit + 4e-9))
+        waves[f"v(xch.{net})"] = list(level)
     return waves, codes
 
 
@@ -147,3 +168,69 @@ def test_unknown_mode_fails(tmp_path):
     command = [sys.executable, str(ROOT / "benches" / "channel_post.py"), "nokind"]
     environment = {"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}
     assert subprocess.run(command, env=environment, capture_output=True).returncode != 0
+
+
+def hit_times(count=6):
+    return [100.15e-9 + 20e-9 * k for k in range(count)]
+
+
+def test_stop_out_from_its_own_edge():
+    waves, _ = channel(INTERVALS, stop_delay=0.7e-9)
+    result = channel_post.stop_out_delays(waves, hit_times())
+    assert result["stop_out_min_ns"] == pytest.approx(0.7, abs=0.01)
+    assert result["stop_out_max_ns"] == pytest.approx(0.7, abs=0.01)
+
+
+def test_stop_out_later_than_a_period_is_not_folded():
+    waves, _ = channel(INTERVALS, stop_delay=1.15e-9)
+    result = channel_post.stop_out_delays(waves, hit_times())
+    assert result["stop_out_max_ns"] == pytest.approx(1.15, abs=0.01)
+    assert result["stop_out_min_ns"] == pytest.approx(1.15, abs=0.01)
+
+
+def test_stop_out_without_a_decision_fails():
+    waves, _ = channel(INTERVALS)
+    waves["v(xch.xsync.sq)"] = [0.0] * len(waves["time"])
+    with pytest.raises(WaveError):
+        channel_post.stop_out_delays(waves, hit_times())
+
+
+def test_bias_ripple_alone_is_no_excursion():
+    waves, _ = channel(INTERVALS)
+    result = channel_post.bias_excursions(waves, hit_times())
+    assert result["bias_excursion_mv"] < 0.05
+
+
+def test_bias_sag_is_found_on_its_net_in_either_order():
+    for worst, other in (("vbn_s", "vbp_f"), ("vbp_f", "vbn_s")):
+        waves, _ = channel(INTERVALS, sag_mv={worst: 2.0, other: 0.5})
+        result = channel_post.bias_excursions(waves, hit_times())
+        assert result[f"bias_{worst}_mv"] == pytest.approx(2.0, abs=0.05)
+        assert result[f"bias_{other}_mv"] == pytest.approx(0.5, abs=0.05)
+        assert result["bias_excursion_mv"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_bias_net_missing_fails():
+    waves, _ = channel(INTERVALS)
+    del waves["v(xch.vbp_s)"]
+    with pytest.raises(KeyError):
+        channel_post.bias_excursions(waves, hit_times())
+
+
+def test_dead_time_is_hit_to_ready():
+    for after in (12e-9, 17e-9):
+        waves, _ = channel(INTERVALS, ready_after=after)
+        assert channel_post.dead_time(waves, hit_times()[:-1])["dead_time_ns"] == pytest.approx(after * 1e9, abs=0.05)
+
+
+def test_never_re_armed_fails():
+    waves, _ = channel(INTERVALS)
+    waves["v(ready)"] = [0.0] * len(waves["time"])
+    with pytest.raises(WaveError):
+        channel_post.dead_time(waves, hit_times())
+
+
+def test_no_idle_window_fails():
+    waves, _ = channel(INTERVALS)
+    with pytest.raises(WaveError):
+        channel_post.power(waves, [5e-9, 25e-9])

@@ -85,3 +85,30 @@ def test_raw_with_wrong_count_fails(tmp_path):
     raw_file(path, ["time", "v(a)"], [(0.0, 1.0), (1e-9, 2.0)], points=5)
     with pytest.raises(WaveError):
         read_raw(path)
+
+
+def test_table_by_column_name(tmp_path):
+    from waves import read_table
+
+    path = tmp_path / "table.txt"
+    path.write_text("time v(a) v(b)\n0 1 2\n1e-9 3 4\n2e-9 5 6\n")
+    table = read_table(path, ("time", "v(a)", "v(b)"))
+    assert list(table["v(b)"]) == [2, 4, 6]
+    assert list(table["v(a)"]) == [1, 3, 5]
+
+
+def test_table_with_other_columns_or_garbage_fails(tmp_path):
+    from waves import read_table
+
+    path = tmp_path / "table.txt"
+    path.write_text("time v(b) v(a)\n0 1 2\n1e-9 3 4\n")
+    with pytest.raises(WaveError, match="columns"):
+        read_table(path, ("time", "v(a)", "v(b)"))
+    path.write_text("time v(a) v(b)\n0 1 2\n1e-9 x 4\n")
+    with pytest.raises(WaveError, match="garbled"):
+        read_table(path, ("time", "v(a)", "v(b)"))
+    path.write_text("time v(a) v(b)\n0 1 2\n0 3 4\n")
+    with pytest.raises(WaveError, match="does not rise"):
+        read_table(path, ("time", "v(a)", "v(b)"))
+    with pytest.raises(WaveError, match="missing"):
+        read_table(tmp_path / "none.txt", ("time",))
