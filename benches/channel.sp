@@ -12,15 +12,29 @@ rref ref_src ref_clk 100
 vrst rst_src 0 pwl(0 0 5n 0 5.04n {vdd})
 rrst rst_src rst_n 200
 
-* hits from cycle 100, 330 to 1230 ps before a reference edge so that six intervals span the range,
-* 18 ns apart so that each finds the channel armed again at every corner
+* hits lead a reference source edge by the decision boundary plus 25 to 975 ps, so that the six
+* intervals span the window at every corner; the boundary against the source edge is the synchroniser
+* bench's boundary less the clock buffer's delay (101 ps at 1.2 v, 126 and 134 ps at 1.08 v hot and
+* cold, 87 ps at 1.32 v); hits start once both loops have locked at the slowest corner and come
+* 22 ns apart, beyond the slowest corner's dead time
+.param boundary = {vdd < 1.14 ? 130p : vdd < 1.26 ? 101p : 87p}
+.param first = 70.3n
+.param spacing = 22n
+.param width = 2n
+.param lead = {boundary + 20p}
+.param hit0 = {first + 0*spacing - lead - 25p}
+.param hit1 = {first + 1*spacing - lead - 215p}
+.param hit2 = {first + 2*spacing - lead - 405p}
+.param hit3 = {first + 3*spacing - lead - 595p}
+.param hit4 = {first + 4*spacing - lead - 785p}
+.param hit5 = {first + 5*spacing - lead - 975p}
 vhit hit_src 0 pwl(0 0
-+ 100.970n 0 101.010n {vdd} 102.970n {vdd} 103.010n 0
-+ 118.780n 0 118.820n {vdd} 120.780n {vdd} 120.820n 0
-+ 136.590n 0 136.630n {vdd} 138.590n {vdd} 138.630n 0
-+ 154.400n 0 154.440n {vdd} 156.400n {vdd} 156.440n 0
-+ 172.210n 0 172.250n {vdd} 174.210n {vdd} 174.250n 0
-+ 190.070n 0 190.110n {vdd} 192.070n {vdd} 192.110n 0)
++ {hit0} 0 {hit0 + 40p} {vdd} {hit0 + width} {vdd} {hit0 + width + 40p} 0
++ {hit1} 0 {hit1 + 40p} {vdd} {hit1 + width} {vdd} {hit1 + width + 40p} 0
++ {hit2} 0 {hit2 + 40p} {vdd} {hit2 + width} {vdd} {hit2 + width + 40p} 0
++ {hit3} 0 {hit3 + 40p} {vdd} {hit3 + width} {vdd} {hit3 + width + 40p} 0
++ {hit4} 0 {hit4 + 40p} {vdd} {hit4 + width} {vdd} {hit4 + width + 40p} 0
++ {hit5} 0 {hit5 + 40p} {vdd} {hit5 + width} {vdd} {hit5 + width + 40p} 0)
 rhit hit_src hit 200
 
 * the logic: a two-flop synchroniser at 500 mhz returns ack, inverters read the word
@@ -83,8 +97,8 @@ xch vdd 0 ref_clk hit rst_n ack therm0 therm1 therm2 therm3 therm4 therm5 therm6
 * klu and a 20 ps step limit: about 20 cpu seconds a simulated ns with 4300 transistors, since some
 * replica cell always switches; cell delays agree within 0.5 ps with a 10 ps limit
 .options method=gear reltol=1e-3 klu
-.tran 20p 204n
-.save v(vdd) v(hit) v(rst_n) v(xch.start_p) v(xch.stop_p) v(word_valid) v(ready) v(ack) v(xch.vctrl_s) v(xch.vctrl_f) i(vdd) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(therm15) v(therm16) v(therm17) v(therm18) v(therm19) v(therm20) v(therm21) v(therm22) v(therm23) v(therm24) v(therm25) v(therm26) v(therm27) v(therm28) v(therm29) v(therm30) v(therm31) v(therm32) v(therm33) v(therm34) v(therm35) v(therm36) v(therm37) v(therm38) v(therm39) v(therm40) v(therm41) v(therm42) v(therm43) v(therm44) v(therm45) v(therm46) v(therm47)
+.tran 20p 191n
+.save v(vdd) v(hit) v(rst_n) v(ref_clk) v(stop_out) v(xch.xsync.sq) v(xch.vbn_s) v(xch.vbp_s) v(xch.vbn_f) v(xch.vbp_f) v(xch.start_p) v(xch.stop_p) v(word_valid) v(ready) v(ack) v(xch.vctrl_s) v(xch.vctrl_f) i(vdd) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(therm15) v(therm16) v(therm17) v(therm18) v(therm19) v(therm20) v(therm21) v(therm22) v(therm23) v(therm24) v(therm25) v(therm26) v(therm27) v(therm28) v(therm29) v(therm30) v(therm31) v(therm32) v(therm33) v(therm34) v(therm35) v(therm36) v(therm37) v(therm38) v(therm39) v(therm40) v(therm41) v(therm42) v(therm43) v(therm44) v(therm45) v(therm46) v(therm47)
 .control
 run
 write channel.raw
