@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test unit signoff pending channel tables netlists plots clean
+.PHONY: setup test unit signoff pending channel tables netlists plots crossings clean
 
 setup:
 	$(PYTHON) -c "import pytest, numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest numpy
@@ -32,6 +32,9 @@ netlists:
 tables: setup
 	$(PYTHON) tools/gmid.py
 	$(PYTHON) tools/delay_table.py
+
+crossings:
+	$(PYTHON) tools/crossings.py
 
 plots: setup
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib

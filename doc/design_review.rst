@@ -36,7 +36,7 @@ First review
        phantom word every 7 ns.
      - blocks
      - The hit latch is set by a rising edge while armed, and re-arm waits for hit low.
-     - handshake-case deck (handshake_cases), a hit held for 50 ns must give exactly one word
+     - handshake-case deck (handshake_cases), a hit held past one re-arm must give exactly one word
    * - R4
      - A reset that began 0 to 200 ps after a reference edge left the sampler at 1, and the gate set STOP
        again with no START, about one hit in five.
@@ -131,3 +131,67 @@ Second review
        detector, before arm and ready rise. The case is on the pending list (ready-before-lock).
      - the handshake-case deck's hit at the reset release gives no word only because that hit is still high when
        arm would rise
+
+Review of the changes after the first landing
+---------------------------------------------
+
+After the first landing the architecture changed its power, lock, static phase error, CPU and layout
+budgets, and the changed plan was read again with the measured figures. Each finding below was checked
+against the circuits and the measured figures before the plan was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 28 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Both replica biases cut to 0.4 mW leave 83 uA a branch and a gm near 0.6 mS against the 3 pF of 146
+       starving PMOS gates on vbp_f, a pole near 0.19 Grad/s, below a loop crossover of 0.5 Grad/s. The
+       other idle power measured 2.56 mW, so the channel would still draw 3.08 mW.
+     - blocks
+     - The biases keep the current that the pole rule needs at the highest loop gain (1.2 mW budget), and
+       the cut comes from the other blocks, measured one by one in a transient.
+     - power at tt (channel power_mw); the power breakdown bench (make power); dll benches overshoot_ps and
+       loop_gain at every corner
+   * - C2
+     - stop_out is the reference delayed by five fast cells and the gate, 0.6 to 0.75 ns after the rising
+       edge. A Gray count that changes on the falling edge with 0.19 to 0.39 ns of clock to output moves
+       right there, so the logic captures C or C + 1, a 1 ns error.
+     - blocks
+     - The chip's count changes on the rising edge and is stable from 0.4 to 1.2 ns after it, and stop_out
+       is kept between 0.5 and 1.1 ns after its edge at every corner.
+     - channel deck stop_out_min_ns and stop_out_max_ns (rows stop_out_early and stop_out_late); the
+       logic's bench with the count's real timing when the logic is built
+   * - C3
+     - Matched up and down drives still gave +24 to +35 ps at ss, because the steering switches break before
+       they make, the tails collapse and a 156 ps pulse reaches 15 of 25 uA. The budget of 2 ps is 0.05 fC
+       of the 2.3 fC that a pulse carries. Under mismatch the loops' offsets are independent, and -10.4 ps
+       on the fast loop gives a period-boundary step of 17 to 67 ps against 20 ps.
+     - blocks
+     - Make-before-break steering pairs, the net charge a cycle budgeted with mismatch, and e_s/8 - e_f/10
+       with the period-boundary step reported for each mismatch sample.
+     - pump bench pump_offset_ps and reset_pulse_ps at every corner and at the crossings; dll mismatch
+       rows; the mismatch model when it is built
+   * - C4
+     - A ready hold of 256 cycles outlasts the channel deck's hits, so no transistor run shows a word that
+       the chip keeps, and moving the hits past it makes the deck 57 to 78 CPU minutes a corner.
+     - costs CI
+     - A hold of 128 cycles resting on a lock row of the project's own at 100 cycles; both channel decks run
+       the logic itself through d_cosim, and the six hits straddle the end of the hold; the model's
+       transistor run starts from the control voltages that its own loops locked to.
+     - dll benches lock_cycles against 100 at every corner and sample (rows dll_slow_lock_ready,
+       dll_fast_lock_ready and their mismatch rows); the logic in the channel decks and the model when they
+       are built
+   * - C5
+     - The replica chains draw 0.83 mA through the array's one supply pair. A 4 um Metal2 strap over a
+       370 um column is about 8 ohm, so the head tiles run 3.4 % fast and the LSB averages 0.4 ps short,
+       20 ps at the top of the range. A capacitance-only extraction cannot show it.
+     - costs margin
+     - Supply straps of their own for the replica chains from the supply entry, the lines' straps on the
+       thick top metals, the strap resistance printed from the drawn geometry and the unshared drop bounded
+       by a calculation of the project's own.
+     - the layout script's strap resistances and the supply drop calculation with its tests
