@@ -177,35 +177,44 @@ def period_average(times, values, starts):
 
 
 def bias_excursions(waves, hits):
-    """Largest excursion of each bias net's period average during a conversion, in mV.
+    """Largest excursion of each bias net's period average while the lines run, and what is left at re-arm, in mV.
 
-    A conversion runs from the hit until ready rises again, so the sag while the lines run and the
-    overshoot after the line reset both count; the reference is the period just before the hit.
+    The lines run from the hit until done rises at the tail of the fast line; the reference is the period
+    just before the hit. The line reset kicks the bias nets much harder, so the period before ready rises
+    again is reported too, since the next hit may come right then.
     """
     import numpy
 
     time = waves["time"]
     half = max(waves["v(vdd)"]) / 2
+    dones = crossings(time, waves["v(xch.done)"], half)
     readies = crossings(time, waves["v(ready)"], half)
-    result = {}
+    result, residual = {}, {}
     for net in BIAS_NETS:
         values = waves[f"v(xch.{net})"]
-        worst = None
+        worst, left = None, None
         for index, hit in enumerate(hits):
             following = hits[index + 1] if index + 1 < len(hits) else time[-1]
-            ready = first_after(readies, hit)
-            if ready is None or ready >= following or hit - PERIOD < time[0]:
+            done = first_after(dones, hit)
+            if done is None or done >= following or hit - PERIOD < time[0]:
                 continue
             before = period_average(time, values, [hit - PERIOD])[0]
-            starts = numpy.arange(hit, ready - PERIOD, AVERAGE_STEP)
-            if len(starts) == 0:
-                continue
+            starts = numpy.arange(hit, max(hit, done - PERIOD) + AVERAGE_STEP / 2, AVERAGE_STEP)
             excursion = float(numpy.max(numpy.abs(period_average(time, values, starts) - before)))
             worst = excursion if worst is None else max(worst, excursion)
+            ready = first_after(readies, hit)
+            if ready is not None and ready < following:
+                rest = abs(float(period_average(time, values, [ready - PERIOD])[0] - before))
+                left = rest if left is None else max(left, rest)
         if worst is None:
-            raise WaveError(f"no conversion re-armed within the run, so {net} has no excursion")
+            raise WaveError(f"no conversion reached done within the run, so {net} has no excursion")
+        if left is None:
+            raise WaveError(f"no conversion re-armed within the run, so {net} has no residual")
         result[f"bias_{net}_mv"] = worst * 1e3
+        residual[f"bias_{net}_rearm_mv"] = left * 1e3
     result["bias_excursion_mv"] = max(result.values())
+    result |= residual
+    result["bias_rearm_mv"] = max(residual.values())
     return result
 
 

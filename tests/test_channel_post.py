@@ -33,7 +33,7 @@ def chosen_edges(hits):
 
 
 def channel(intervals, lsb=LSB, offset_codes=-1, words=None, bubble_at=None, idle_ma=1.0, hit_pc=1.0,
-            stop_delay=0.7e-9, sag_mv=None, ready_after=15e-9):
+            stop_delay=0.7e-9, sag_mv=None, ready_after=15e-9, kick_mv=0.0, tail_mv=0.0):
     """Waves of a channel whose code is offset + interval / lsb, rounded down, one hit every 20 ns."""
     stop = 100e-9 + 20e-9 * len(intervals) + 10e-9
     times = np.arange(0.0, stop, STEP)
@@ -77,7 +77,11 @@ def channel(intervals, lsb=LSB, offset_codes=-1, words=None, bubble_at=None, idl
         level = 0.4 + 0.1 * number + 3e-3 * np.sin(2 * np.pi * times / 1e-9)
         for hit in hits:
             level = level - sag_mv.get(net, 0.0) * 1e-3 * ((times >= hit + 2e-9) & (times < hit + 4e-9))
+            # the line reset's kick after done, and a tail that is still there at re-arm
+            level = level + kick_mv * 1e-3 * ((times >= hit + 7e-9) & (times < hit + 8e-9))
+            level = level + tail_mv * 1e-3 * ((times >= hit + 8e-9) & (times < hit + ready_after + 1e-9))
         waves[f"v(xch.{net})"] = list(level)
+    waves["v(xch.done)"] = list(pulses(times, [hit + 6e-9 for hit in hits], 2e-9))
     return waves, codes
 
 
@@ -234,3 +238,17 @@ def test_no_idle_window_fails():
     waves, _ = channel(INTERVALS)
     with pytest.raises(WaveError):
         channel_post.power(waves, [5e-9, 25e-9])
+
+
+def test_the_line_reset_kick_is_not_a_running_excursion():
+    waves, _ = channel(INTERVALS, kick_mv=7.0)
+    result = channel_post.bias_excursions(waves, hit_times())
+    assert result["bias_excursion_mv"] < 0.05
+    assert result["bias_rearm_mv"] < 0.05
+
+
+def test_a_tail_at_re_arm_is_reported():
+    waves, _ = channel(INTERVALS, tail_mv=0.4)
+    result = channel_post.bias_excursions(waves, hit_times())
+    assert result["bias_rearm_mv"] == pytest.approx(0.4, abs=0.02)
+    assert result["bias_excursion_mv"] < 0.05
