@@ -55,11 +55,4 @@ xsr_pc qb clr_n vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=2 $ as xsr_ps
 xsr_pq qb q vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=2 $ as xsr_ps
 xsr_nc qb clr_n sr_c vss sg13_lv_nmos w=1.6u l=0.13u ng=2 $ as xsr_ns
 xsr_nq sr_c q vss vss sg13_lv_nmos w=1.6u l=0.13u ng=2 $ as xsr_ns
-
-* wire estimates
-cw_dp_b dp_b vss 1f
-cw_dn_b dn_b vss 1f
-cw_ck_b ck_b vss 1f
-cw_sa_a sa_a vss 0.5f
-cw_sa_b sa_b vss 0.5f
 .ends

@@ -30,9 +30,4 @@ xpre_a vdd ck_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=2 $ as the arbiter's prec
 xpre_b vdd ck_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=2 $ as xpre_a
 xpre_x vdd ck_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=2 $ as xpre_a
 xpre_y vdd ck_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=2 $ as xpre_a
-
-* wire estimates
-cw_dp_b dp_b vss 1f
-cw_dn_b dn_b vss 1f
-cw_ck_b ck_b vss 1f
 .ends

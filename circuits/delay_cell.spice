@@ -30,8 +30,4 @@ xk_n out_n out_p vdd vdd sg13_lv_pmos w=0.3u l=0.26u ng=2
 * reset
 xr_p out_p rst vss vss sg13_lv_nmos w=0.6u l=0.13u ng=2
 * beats the starved pull-up, clears a cell within one cell delay
-
-* wire estimates, 15 um of metal2 a rail
-cw_out_p out_p vss 1.5f
-cw_out_n out_n vss 1.5f
 .ends

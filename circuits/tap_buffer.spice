@@ -8,6 +8,4 @@ xp2 out mid vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=2
 * fan-out 2.7, as the arbiter's second stage
 xn2 out mid vss vss sg13_lv_nmos w=0.8u l=0.13u ng=2
 * 2:1 for equal edges
-cw_mid mid vss 0.5f
-cw_out out vss 1f
 .ends

@@ -43,9 +43,7 @@ def array():
               "", "* replica chains in the same column",
               "xrep_s rep_s_in_p rep_s_in_n rep_s_ref rep_s_dly vbn_s vbp_s vdd vss replica_slow",
               "xrep_f rep_f_in_p rep_f_in_n rep_f_ref rep_f_dly vbn_f vbp_f vdd vss replica_fast",
-              "", "* bias and reset straps along the column, 500 um of metal3 each",
-              "cw_vbn_s vbn_s vss 50f", "cw_vbp_s vbp_s vss 50f", "cw_vbn_f vbn_f vss 50f", "cw_vbp_f vbp_f vss 50f",
-              "cw_rst rst vss 50f", ".ends"]
+              ".ends"]
     return "\n".join(lines) + "\n"
 
 
