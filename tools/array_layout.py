@@ -248,6 +248,7 @@ class Leaf:
     def __init__(self, name, ports, parts, shapes):
         self.name, self.ports = name, ports
         biased = [part for part in parts if part["g"] in ports and part["g"].startswith("vb")]
+        biased.sort(key=lambda part: part["kind"] != "pmos")
         self.parts = biased + [part for part in parts if part not in biased]
         self.shapes = shapes
         self.place()
@@ -419,10 +420,255 @@ def leaf_cells(table):
     return leaves, template, cells
 
 
+# ---------------------------------------------------------------- the array
+
+# Metal3 and Metal5 columns in a delay cell's own x (nm): the chain to the next row, and the
+# reset and bias straps, all left of the supply straps
+CHAIN_X = {"p": 900, "n": 1500}
+STRAP_X = {"rst": 2300, "vbn": 3000, "vbp": 3700}
+CELL_KEEP_OUT = 4400
+# Metal3 drops from the Metal4 runs to the inputs of an arbiter or its dummy, in their own x
+INPUT_X = {"d_p": 1100, "d_n": 1700, "clk": 2300}
+TAP_INPUT_X = 1100
+ARBITER_KEEP_OUT = 3000
+ENTRY = 21000
+
+
+class Array:
+    """The column: replica rows, the supply entry, the head tile, 48 tiles and the tail tile."""
+
+    def __init__(self, leaves, template):
+        self.leaves, self.template = leaves, template
+        self.drawing = Drawing("array")
+        self.cell_width = leaves["delay_cell"].width
+        self.tap_width = leaves["tap_buffer"].width
+        self.slow_x, self.fast_x, self.arbiter_x = 0, self.cell_width, 2 * self.cell_width
+        self.width = self.arbiter_x + leaves["arbiter"].width
+        self.pitch = template.height + ROW_GAP
+        self.replica_rows = 12
+        self.entry_y = self.replica_rows * self.pitch
+        self.line_y = self.entry_y + ENTRY
+        self.rows = []
+        self.straps = []
+        self.cuts_in = {}
+        self.top = self.line_y + (STAGES + 2) * self.pitch - ROW_GAP
+
+        # the Metal4 runs end at the same x in line and replica rows, so both see the same wire
+        taps = [self.arbiter_x + index * self.tap_width + TAP_INPUT_X for index in range(3)]
+        arbiter = [self.arbiter_x + INPUT_X[port] for port in ("d_p", "d_n", "clk")]
+        self.run_end = [max(pair) for pair in zip(taps, arbiter)]
+        self.tap_inputs = taps
+
+    def y_of_row(self, index, replica):
+        return index * self.pitch if replica else self.line_y + index * self.pitch
+
+    def track(self, leaf, net, x, y):
+        return x, y + self.leaves[leaf].track_y(self.template, net)
+
+    def build(self):
+        for row in range(self.replica_rows):
+            self.replica_row(row)
+        self.line_row(0, "head")
+        for stage in range(1, STAGES + 1):
+            self.line_row(stage, "tile")
+        self.line_row(STAGES + 1, "tail")
+        self.bias_straps()
+        self.supply()
+        return self.drawing.cell
+
+    # rows
+
+    def cells_of_row(self, y, slow, fast, loads):
+        """Place the delay cells and loads of one row and wire cell outputs to the loads on Metal4."""
+        drawing, template = self.drawing, self.template
+        if slow:
+            drawing.place(self.leaves["delay_cell"].drawing.cell, self.slow_x, y)
+        if fast:
+            drawing.place(self.leaves["delay_cell"].drawing.cell, self.fast_x, y)
+        runs = []
+        if loads == "taps":
+            if slow:
+                for index in range(2):
+                    drawing.place(self.leaves["tap_buffer"].drawing.cell, self.arbiter_x + index * self.tap_width, y)
+            if fast:
+                drawing.place(self.leaves["tap_buffer"].drawing.cell, self.arbiter_x + 2 * self.tap_width, y)
+            inputs = [("tap_buffer", "in", x) for x in self.tap_inputs]
+        else:
+            drawing.place(self.leaves[loads].drawing.cell, self.arbiter_x, y)
+            inputs = [(loads, port, self.arbiter_x + INPUT_X[port]) for port in ("d_p", "d_n", "clk")]
+        sources = [(slow, self.slow_x, "p"), (slow, self.slow_x, "n"), (fast, self.fast_x, "p")]
+        for index, ((present, cell_x, side), (leaf, port, input_x)) in enumerate(zip(sources, inputs)):
+            if not present:
+                continue
+            level = y + template.p_bottom + 300 + 500 * index
+            source_x = cell_x + CHAIN_X[side]
+            drawing.rect(METAL4, source_x - 145, level - 100, self.run_end[index] + 145, level + 100)
+            drawing.via(VIA3, source_x, level, "v", "h")
+            drawing.via(VIA3, input_x, level, "v", "h")
+            _, input_y = self.track(leaf, port, input_x, y)
+            drawing.via(VIA2, input_x, input_y, "h", "v")
+            drawing.rect(METAL3, input_x - 100, input_y - 145, input_x + 100, level + 145)
+        self.rows.append({"y": y, "slow": slow, "fast": fast,
+                          "end": self.arbiter_x + (3 * self.tap_width if loads == "taps" else self.leaves[loads].width)})
+
+    def chain(self, cell_x, y_from, y_to):
+        """Metal3 from a cell's out tracks in one row to the next cell's in tracks in the row above."""
+        leaf = self.leaves["delay_cell"]
+        for side in ("p", "n"):
+            x = cell_x + CHAIN_X[side]
+            low = y_from + leaf.track_y(self.template, f"out_{side}")
+            high = y_to + leaf.track_y(self.template, f"in_{side}")
+            self.drawing.via(VIA2, x, low, "h", "v")
+            self.drawing.via(VIA2, x, high, "h", "v")
+            self.drawing.rect(METAL3, x - 100, low - 145, x + 100, high + 145)
+
+    def out_via(self, cell_x, y):
+        """The out tracks of a cell that drives no cell above still reach their Metal4 runs."""
+        leaf = self.leaves["delay_cell"]
+        for side in ("p", "n"):
+            x = cell_x + CHAIN_X[side]
+            low = y + leaf.track_y(self.template, f"out_{side}")
+            self.drawing.via(VIA2, x, low, "h", "v")
+            self.drawing.rect(METAL3, x - 100, low - 145, x + 100, y + self.template.p_bottom + 1500)
+
+    def replica_row(self, row):
+        """Row r holds fast replica cell r and slow replica cell r - 1, each with the taps of its outputs."""
+        y = self.y_of_row(row, True)
+        slow = 1 <= row <= 10
+        self.cells_of_row(y, slow, True, "taps")
+        leaf = self.leaves["delay_cell"]
+        for present, cell_x, last in ((slow, self.slow_x, row == 10), (True, self.fast_x, row == 11)):
+            if not present:
+                continue
+            if last:
+                self.out_via(cell_x, y)
+            else:
+                self.chain(cell_x, y, y + self.pitch)
+            # replica cells are never reset: rst goes to the vss rail
+            x = cell_x + STRAP_X["rst"]
+            level = y + leaf.track_y(self.template, "rst")
+            self.drawing.via(VIA2, x, level, "h", "v")
+            self.drawing.via(VIA2, x, y + RAIL // 2, "h", "v")
+            self.drawing.rect(METAL3, x - 100, y + RAIL // 2, x + 100, level)
+        tap = self.leaves["tap_buffer"]
+        outputs = {("slow", 1): "rep_s_ref", ("slow", 9): "rep_s_dly", ("fast", 0): "rep_f_ref", ("fast", 10): "rep_f_dly"}
+        for (line, at), name in outputs.items():
+            if at == row:
+                x = self.arbiter_x + (0 if line == "slow" else 2 * self.tap_width)
+                self.drawing.label(METAL2, name, x + tap.spans["out"][0] + 300, y + tap.track_y(self.template, "out"))
+        if row in (0, 1):
+            prefix, cell_x = ("rep_f", self.fast_x) if row == 0 else ("rep_s", self.slow_x)
+            for side in ("p", "n"):
+                self.drawing.label(METAL2, f"{prefix}_in_{side}", cell_x + 400,
+                                   y + leaf.track_y(self.template, f"in_{side}"))
+
+    def line_row(self, index, kind):
+        y = self.y_of_row(index, False)
+        self.cells_of_row(y, True, True, "arbiter" if kind == "tile" else "arbiter_dummy")
+        leaf = self.leaves["delay_cell"]
+        for cell_x in (self.slow_x, self.fast_x):
+            if kind == "tail":
+                self.out_via(cell_x, y)
+            else:
+                self.chain(cell_x, y, y + self.pitch)
+        if kind == "head":
+            for cell_x, name in ((self.slow_x, "start"), (self.fast_x, "stop")):
+                for side in ("p", "n"):
+                    self.drawing.label(METAL2, f"{name}_{side}", cell_x + 400, y + leaf.track_y(self.template, f"in_{side}"))
+        if kind == "tile":
+            arbiter = self.leaves["arbiter"]
+            self.drawing.label(METAL2, f"therm{index - 1}", self.arbiter_x + arbiter.spans["q"][0] + 300,
+                               y + arbiter.track_y(self.template, "q"))
+        if kind == "tail":
+            self.drawing.label(METAL2, "done", self.fast_x + leaf.spans["out_p"][1] - 300,
+                               y + leaf.track_y(self.template, "out_p"))
+
+    # straps
+
+    def bias_straps(self):
+        """Metal5 straps over each column of cells; reset reaches only the line rows."""
+        drawing, leaf = self.drawing, self.leaves["delay_cell"]
+        top = self.top
+        for cell_x, suffix in ((self.slow_x, "s"), (self.fast_x, "f")):
+            for net in ("vbn", "vbp", "rst"):
+                x = cell_x + STRAP_X[net]
+                bottom = self.line_y if net == "rst" else 0
+                drawing.rect(METAL5, x - STRAP_WIDTH // 2 + 50, bottom, x + STRAP_WIDTH // 2 - 50, top + 1500)
+                self.straps.append({"net": f"{net}_{suffix}" if net != "rst" else "rst", "layer": METAL5,
+                                    "width": STRAP_WIDTH - 100, "length": top + 1500 - bottom})
+                for row in self.rows:
+                    present = row["slow"] if cell_x == self.slow_x else row["fast"]
+                    if not present or (net == "rst" and row["y"] < self.line_y):
+                        continue
+                    level = row["y"] + leaf.track_y(self.template, net)
+                    drawing.via(VIA2, x, level, "h", "v")
+                    drawing.via(VIA3, x, level, "v", "h")
+                    drawing.via(VIA4, x, level, "h", "v")
+                if net != "rst":
+                    drawing.label(METAL5, f"{net}_{suffix}", x, top + 1000)
+
+        # the two reset straps meet above the tail
+        left, right = self.slow_x + STRAP_X["rst"], self.fast_x + STRAP_X["rst"]
+        drawing.rect(METAL4, left - 145, top + 1000 - 100, right + 145, top + 1000 + 100)
+        drawing.via(VIA4, left, top + 1000, "h", "v")
+        drawing.via(VIA4, right, top + 1000, "h", "v")
+        drawing.label(METAL5, "rst", left, top + 500)
+
+    def strap_columns(self):
+        """Supply strap x ranges (nm), vdd and vss by turns, clear of the chain and bias columns."""
+        regions = [(self.slow_x + CELL_KEEP_OUT, self.slow_x + self.cell_width - 300),
+                   (self.fast_x + CELL_KEEP_OUT, self.fast_x + self.cell_width - 300),
+                   (self.arbiter_x + ARBITER_KEEP_OUT, self.width - 300)]
+        columns = []
+        for start, end in regions:
+            count = max(2, 2 * round((end - start) / 40000))
+            width = (end - start - (count - 1) * 2000) // count
+            for index in range(count):
+                x0 = snap(start + index * (width + 2000))
+                columns.append(("vdd" if index % 2 == 0 else "vss", x0, snap(x0 + width)))
+        return columns
+
+    def supply(self):
+        """Topmetal2 straps from the entry: the line's up through the tiles, the replicas' down through their own rows."""
+        drawing = self.drawing
+        vdd_bus = (self.entry_y + 3000, self.entry_y + 9000)
+        vss_bus = (self.entry_y + 11000, self.entry_y + 17000)
+        for low, high in (vdd_bus, vss_bus):
+            drawing.rect(TOPMETAL1, 0, low, self.width, high)
+        drawing.label(TOPMETAL1, "vdd", 2000, sum(vdd_bus) // 2)
+        drawing.label(TOPMETAL1, "vss", 2000, sum(vss_bus) // 2)
+        self.stacks = []
+        for net, x0, x1 in self.strap_columns():
+            bus = vdd_bus if net == "vdd" else vss_bus
+            for side, low, high in (("line", bus[0], self.top), ("replica", 0, bus[1])):
+                drawing.rect(TOPMETAL2, x0, low, x1, high)
+                self.cuts_in.setdefault((net, side), []).append(drawing.cuts(TOPVIA2, x0, bus[0], x1, bus[1]))
+                self.straps.append({"net": f"{net} {side}", "layer": TOPMETAL2, "width": x1 - x0,
+                                    "length": high - low, "x0": x0, "x1": x1})
+                for row in self.rows:
+                    if (row["y"] < self.entry_y) != (side == "replica"):
+                        continue
+                    end = min(x1, row["end"] - 300)
+                    if end - x0 < 3000:
+                        continue
+                    rail = row["y"] + (self.template.height - RAIL if net == "vdd" else 0)
+                    self.stacks.append(self.stack(net, side, row, x0, end, rail))
+
+    def stack(self, net, side, row, x0, x1, rail):
+        """Cut arrays from a row's Metal2 rail up to a Topmetal2 strap."""
+        drawing = self.drawing
+        counts = {}
+        for cut in (VIA2, VIA3, VIA4):
+            counts[cut] = drawing.cuts(cut, x0, rail, x1, rail + RAIL)
+        counts[TOPVIA1] = drawing.cuts(TOPVIA1, x0, rail - 800, x1, rail + RAIL + 800)
+        counts[TOPVIA2] = drawing.cuts(TOPVIA2, x0, rail - 1500, x1, rail + RAIL + 1500)
+        return {"net": net, "side": side, "y": row["y"], "x0": x0, "x1": x1, "counts": counts}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--pcells", nargs=2, metavar=("OUT", "REQUEST"), help=argparse.SUPPRESS)
-    parser.add_argument("--leaf", help="write one leaf alone")
+    parser.add_argument("--leaf", help="write one leaf alone, with its ports labelled")
     parser.add_argument("--out", default=str(BUILD / "array.gds"))
     parser.add_argument("--png")
     args = parser.parse_args()
@@ -431,16 +677,24 @@ def main():
         return
     import gdstk
 
-    table = subckts([CIRCUITS / f"{name}.spice" for name in ["array", "tile", "end_tile", "replica_slow", "replica_fast"] + LEAVES])
+    names = ["array", "tile", "end_tile", "replica_slow", "replica_fast"] + LEAVES
+    table = subckts([CIRCUITS / f"{name}.spice" for name in names])
     leaves, template, cells = leaf_cells(table)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
     if args.leaf:
         leaves[args.leaf].label_ports(leaves[args.leaf].drawing, template)
-        library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(leaves[args.leaf].drawing.cell, *leaves[args.leaf].drawing.cell.dependencies(True))
-        library.write_gds(args.out)
-        print(f"{args.leaf}: {leaves[args.leaf].width / 1000:.2f} x {template.height / 1000:.2f} um, "
-              f"{leaves[args.leaf].tracks} tracks")
+        top = leaves[args.leaf].drawing.cell
+    else:
+        array = Array(leaves, template)
+        top = array.build()
+    library.add(top, *top.dependencies(True))
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(args.out)
+    if args.leaf:
+        print(f"{args.leaf}: {leaves[args.leaf].width / 1000:.2f} x {template.height / 1000:.2f} um")
         return
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"array: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
 
 
 if __name__ == "__main__":
