@@ -604,6 +604,8 @@ class Array:
                     drawing.via(VIA2, x, level, "h", "v")
                     drawing.via(VIA3, x, level, "v", "h")
                     drawing.via(VIA4, x, level, "h", "v")
+                    drawing.rect(METAL3, x - 100, level - 400, x + 100, level + 400)
+                    drawing.rect(METAL4, x - 400, level - 100, x + 400, level + 100)
                 if net != "rst":
                     drawing.label(METAL5, f"{net}_{suffix}", x, top + 1000)
 
