@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test unit signoff pending channel tables netlists plots clean
+.PHONY: setup test unit signoff pending channel tables netlists layout plots clean
 
 setup:
 	$(PYTHON) -c "import pytest, numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest numpy
@@ -12,7 +12,7 @@ test: setup unit signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -22,12 +22,17 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-channel: setup
+channel: setup layout
 	$(SIGNOFF) sim signoff/badtick.toml channel --corner tt --samples 0 --out build/channel
 	@cat build/channel/spec/channel/tt/post.log
 
 netlists:
 	$(PYTHON) tools/array_netlist.py
+
+layout: setup
+	$(PYTHON) -c "import gdstk" 2>/dev/null || $(PYTHON) -m pip install --quiet gdstk
+	$(PYTHON) tools/array_layout.py --png doc/array_layout.png
+	$(PYTHON) tools/supply_drop.py
 
 tables: setup
 	$(PYTHON) tools/gmid.py

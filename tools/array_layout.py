@@ -29,6 +29,8 @@ PIN = 2
 # cut size, cut space, enclosure below, enclosure above (nm)
 CUT_RULES = {VIA1: (190, 220, 50, 50), VIA2: (190, 220, 50, 50), VIA3: (190, 220, 50, 50),
              VIA4: (190, 220, 50, 50), TOPVIA1: (420, 420, 100, 420), TOPVIA2: (900, 1060, 500, 500)}
+# wider cut space inside arrays of four by four or more
+ARRAY_SPACE = {VIA1: 290, VIA2: 290, VIA3: 290, VIA4: 290}
 
 # sheet resistance (ohm/sq) and cut resistance (ohm), from the kit's typical ITF table
 # (libs.tech/parasitics/itf/sg13g2_typ.itf, RPSQ and RPV)
@@ -37,7 +39,7 @@ SHEET = {METAL1: 0.110, METAL2: 0.088, METAL3: 0.088, METAL4: 0.088, METAL5: 0.0
 CUT_OHMS = {VIA1: 9.0, VIA2: 9.0, VIA3: 9.0, VIA4: 9.0, TOPVIA1: 2.2, TOPVIA2: 1.1}
 
 # row template (nm)
-RAIL = 1400
+RAIL = 2000
 TRACK_PITCH = 440
 TRACK_WIDTH = 200
 DEVICE_GAP = 620
@@ -129,6 +131,25 @@ def generate_pcells(out, specs):
     layout.write(str(out))
 
 
+def render(gds, png):
+    """Runs in KLayout's Python: a small picture of the drawn array in the kit's layer colours."""
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.set_config("text-visible", "false")
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(Path(os.environ["PDK_ROOT"]) / KIT / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(png), 240, 1600)
+
+
+def klayout_python(*words):
+    python = os.environ.get("PYTHON_EXE", "python3")
+    environment = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / KIT / "libs.tech" / "klayout"))
+    subprocess.run([python, __file__, *words], check=True, env=environment)
+
+
 def kit_devices(specs, folder):
     """gdstk cells of the kit's PCells, keyed as device_key."""
     import gdstk
@@ -137,9 +158,7 @@ def kit_devices(specs, folder):
     out = folder / "devices.gds"
     request = folder / "devices.json"
     request.write_text(json.dumps(specs, indent=1))
-    python = os.environ.get("PYTHON_EXE", "python3")
-    environment = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / KIT / "libs.tech" / "klayout"))
-    subprocess.run([python, __file__, "--pcells", str(out), str(request)], check=True, env=environment)
+    klayout_python("--pcells", str(out), str(request))
     library = gdstk.read_gds(str(out), unit=1e-6)
     cells = {cell.name: cell for cell in library.cells}
     missing = [spec["key"] for spec in specs if spec["key"] not in cells]
@@ -179,6 +198,10 @@ class Drawing:
         inner = max(below, above)
         columns = (x1 - x0 - 2 * inner + space) // (size + space)
         rows = (y1 - y0 - 2 * inner + space) // (size + space)
+        if cut in ARRAY_SPACE and columns >= 4 and rows >= 4:
+            space = ARRAY_SPACE[cut]
+            columns = (x1 - x0 - 2 * inner + space) // (size + space)
+            rows = (y1 - y0 - 2 * inner + space) // (size + space)
         if columns < 1 or rows < 1:
             raise ValueError(f"no {cut} fits in {x0} {y0} {x1} {y1}")
         width = columns * size + (columns - 1) * space
@@ -380,7 +403,7 @@ class Template:
         self.n_top = RAIL + 600 + self.n_height
         self.p_bar = self.track_y(self.tracks - 1) + 350
         self.p_bottom = self.p_bar + 550
-        self.height = self.p_bottom + self.p_height + 1700
+        self.height = self.p_bottom + self.p_height + 300 + RAIL
 
     def track_y(self, index):
         return self.n_top + 800 + TRACK_PITCH * index
@@ -508,7 +531,7 @@ class Array:
             _, input_y = self.track(leaf, port, input_x, y)
             drawing.via(VIA2, input_x, input_y, "h", "v")
             drawing.rect(METAL3, input_x - 100, input_y - 145, input_x + 100, level + 145)
-        self.rows.append({"y": y, "slow": slow, "fast": fast,
+        self.rows.append({"y": y, "slow": slow, "fast": fast, "start": self.slow_x if slow else self.fast_x,
                           "end": self.arbiter_x + (3 * self.tap_width if loads == "taps" else self.leaves[loads].width)})
 
     def chain(self, cell_x, y_from, y_to):
@@ -631,40 +654,91 @@ class Array:
         return columns
 
     def supply(self):
-        """Topmetal2 straps from the entry: the line's up through the tiles, the replicas' down through their own rows."""
+        """Topmetal straps from the entry: the line's up through the tiles, the replicas' down through their own rows."""
         drawing = self.drawing
         vdd_bus = (self.entry_y + 3000, self.entry_y + 9000)
         vss_bus = (self.entry_y + 11000, self.entry_y + 17000)
+        self.buses = {"vdd": vdd_bus, "vss": vss_bus}
         for low, high in (vdd_bus, vss_bus):
             drawing.rect(TOPMETAL1, 0, low, self.width, high)
         drawing.label(TOPMETAL1, "vdd", 2000, sum(vdd_bus) // 2)
         drawing.label(TOPMETAL1, "vss", 2000, sum(vss_bus) // 2)
         self.stacks = []
         for net, x0, x1 in self.strap_columns():
-            bus = vdd_bus if net == "vdd" else vss_bus
-            for side, low, high in (("line", bus[0], self.top), ("replica", 0, bus[1])):
-                drawing.rect(TOPMETAL2, x0, low, x1, high)
-                self.cuts_in.setdefault((net, side), []).append(drawing.cuts(TOPVIA2, x0, bus[0], x1, bus[1]))
-                self.straps.append({"net": f"{net} {side}", "layer": TOPMETAL2, "width": x1 - x0,
-                                    "length": high - low, "x0": x0, "x1": x1})
-                for row in self.rows:
-                    if (row["y"] < self.entry_y) != (side == "replica"):
-                        continue
+            bus = self.buses[net]
+            drawing.cuts(TOPVIA2, x0, bus[0], x1, bus[1])
+            # Topmetal1 runs under each strap, but stops short of the other net's bus
+            line = {"side": "line", TOPMETAL2: (bus[0], self.top + 1500), TOPMETAL1: (self.line_y - 1500, self.top + 1500)}
+            replica = {"side": "replica", TOPMETAL2: (-1500, bus[1]), TOPMETAL1: (-1500, self.entry_y + 900)}
+            for strap in (line, replica):
+                for layer in (TOPMETAL2, TOPMETAL1):
+                    drawing.rect(layer, x0, strap[layer][0], x1, strap[layer][1])
+                # the resistive run is from the bus edge nearest the rows to the farthest row
+                rows = [row for row in self.rows if (row["y"] < self.entry_y) == (strap["side"] == "replica")]
+                reach = (rows[-1]["y"] + self.template.height - bus[1] if strap["side"] == "line"
+                         else bus[0] - rows[0]["y"])
+                self.straps.append({"net": net, "side": strap["side"], "layers": ["TopMetal2", "TopMetal1"],
+                                    "width": x1 - x0, "length": reach, "x0": x0, "x1": x1,
+                                    "ohms": reach / (x1 - x0) / (1 / SHEET[TOPMETAL2] + 1 / SHEET[TOPMETAL1])})
+                for row in rows:
                     end = min(x1, row["end"] - 300)
-                    if end - x0 < 3000:
+                    if end - x0 < 3000 or x0 < row["start"]:
                         continue
                     rail = row["y"] + (self.template.height - RAIL if net == "vdd" else 0)
-                    self.stacks.append(self.stack(net, side, row, x0, end, rail))
+                    self.stacks.append(self.stack(net, strap["side"], row, x0, end, rail))
 
     def stack(self, net, side, row, x0, x1, rail):
-        """Cut arrays from a row's Metal2 rail up to a Topmetal2 strap."""
+        """Cut arrays from a row's Metal2 rail up to a Topmetal2 strap, and their resistance."""
         drawing = self.drawing
-        counts = {}
+        size, space = CUT_RULES[VIA1][0], ARRAY_SPACE[VIA1]
+        counts = {VIA1: (RAIL - 200 + space) // (size + space) * ((x1 - x0) // (size + space))}
         for cut in (VIA2, VIA3, VIA4):
             counts[cut] = drawing.cuts(cut, x0, rail, x1, rail + RAIL)
         counts[TOPVIA1] = drawing.cuts(TOPVIA1, x0, rail - 800, x1, rail + RAIL + 800)
         counts[TOPVIA2] = drawing.cuts(TOPVIA2, x0, rail - 1500, x1, rail + RAIL + 1500)
-        return {"net": net, "side": side, "y": row["y"], "x0": x0, "x1": x1, "counts": counts}
+        ohms = sum(CUT_OHMS[cut] / count for cut, count in counts.items())
+        return {"net": net, "side": side, "y": row["y"], "x0": x0, "x1": x1, "ohms": ohms,
+                "cuts": {f"{cut[0]}/{cut[1]}": count for cut, count in counts.items()}}
+
+    def report(self):
+        """Strap resistances from the drawn geometry, and the network that the drop calculation reads."""
+        lines = []
+        for strap in self.straps:
+            if "ohms" not in strap:
+                strap["ohms"] = SHEET[strap["layer"]] * strap["length"] / strap["width"]
+                strap["layers"] = ["Metal5"]
+            lines.append(f"strap {strap['net']:<7} {strap.get('side', 'bias'):<8} {'+'.join(strap['layers']):<20} "
+                         f"{strap['width'] / 1000:7.2f} um x {strap['length'] / 1000:7.1f} um  {strap['ohms']:8.4f} ohm")
+        supply = {}
+        for net in ("vdd", "vss"):
+            for side in ("line", "replica"):
+                parallel = [strap for strap in self.straps if strap["net"] == net and strap.get("side") == side]
+                conductance = sum(1 / strap["ohms"] for strap in parallel)
+                stacks = [stack for stack in self.stacks if stack["net"] == net and stack["side"] == side]
+                rows = {}
+                for stack in stacks:
+                    rows[stack["y"]] = rows.get(stack["y"], 0) + 1 / stack["ohms"]
+                supply[f"{net}_{side}"] = {
+                    "strap_ohms": 1 / conductance,
+                    "row_stack_ohms": 1 / min(rows.values()),
+                    "stack_ohms": max(stack["ohms"] for stack in stacks if stack["x1"] <= self.arbiter_x),
+                    "rail_ohms": self.rail_ohms(net),
+                }
+                lines.append(f"{net} {side}: {len(parallel)} straps in parallel {1 / conductance:.4f} ohm, "
+                             f"{len(stacks)} stacks, worst cell stack {supply[f'{net}_{side}']['stack_ohms']:.3f} ohm, "
+                             f"rail to the far end of a cell {supply[f'{net}_{side}']['rail_ohms']:.3f} ohm")
+        (x0, y0), (x1, y1) = self.drawing.cell.bounding_box()
+        figures = {"width_um": x1 - x0, "height_um": y1 - y0, "replica_cells": 22, "line_rows": STAGES + 2}
+        return lines, {"figures": figures, "supply": supply, "straps": self.straps, "stacks": self.stacks}
+
+    def rail_ohms(self, net):
+        """Metal1 and Metal2 rail from the edge of a delay cell's stack to the far end of the cell."""
+        far = 0
+        for _, x0, x1 in [column for column in self.strap_columns() if column[0] == net]:
+            if x1 <= self.slow_x + self.cell_width:
+                far = max(far, x0 - self.slow_x, self.slow_x + self.cell_width - x1)
+        sheet = 1 / (1 / SHEET[METAL1] + 1 / SHEET[METAL2])
+        return sheet * far / RAIL
 
 
 def main():
@@ -672,10 +746,14 @@ def main():
     parser.add_argument("--pcells", nargs=2, metavar=("OUT", "REQUEST"), help=argparse.SUPPRESS)
     parser.add_argument("--leaf", help="write one leaf alone, with its ports labelled")
     parser.add_argument("--out", default=str(BUILD / "array.gds"))
-    parser.add_argument("--png")
+    parser.add_argument("--png", help="also draw a picture of the array")
+    parser.add_argument("--render", nargs=2, metavar=("GDS", "PNG"), help=argparse.SUPPRESS)
     args = parser.parse_args()
     if args.pcells:
         generate_pcells(args.pcells[0], json.loads(Path(args.pcells[1]).read_text()))
+        return
+    if args.render:
+        render(*args.render)
         return
     import gdstk
 
@@ -695,8 +773,14 @@ def main():
     if args.leaf:
         print(f"{args.leaf}: {leaves[args.leaf].width / 1000:.2f} x {template.height / 1000:.2f} um")
         return
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"array: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    lines, network = array.report()
+    (BUILD / "supply.json").write_text(json.dumps(network, indent=1))
+    print("\n".join(lines))
+    figures = network["figures"]
+    print(f"array: {figures['width_um']:.2f} x {figures['height_um']:.2f} um, "
+          f"{figures['width_um'] * figures['height_um']:.0f} um2")
+    if args.png:
+        klayout_python("--render", args.out, args.png)
 
 
 if __name__ == "__main__":
