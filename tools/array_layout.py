@@ -513,6 +513,11 @@ class Array:
             if slow:
                 for index in range(2):
                     drawing.place(self.leaves["tap_buffer"].drawing.cell, self.arbiter_x + index * self.tap_width, y)
+            else:
+                # rails across the empty tap slots, so the fast tap reaches the row's stacks
+                for low in (0, template.height - RAIL):
+                    for metal in (METAL1, METAL2):
+                        drawing.rect(metal, self.arbiter_x, y + low, self.arbiter_x + 2 * self.tap_width, y + low + RAIL)
             if fast:
                 drawing.place(self.leaves["tap_buffer"].drawing.cell, self.arbiter_x + 2 * self.tap_width, y)
             inputs = [("tap_buffer", "in", x) for x in self.tap_inputs]
