@@ -220,3 +220,27 @@ Handshake-case deck slowed by its delayed-ready stimulus
    the testbench. The line sets a breakpoint 1 ns after every slope change of its input, so the 100 ns deck
    had not finished after 47 minutes, against 33 for the 204 ns channel deck. The hit after ready is now a
    scheduled pulse 2.5 ns after the held hit falls, which is about 1.2 ns after ready rises at typical.
+
+Array layout
+------------
+
+Well tap short of its well at the row ends
+   The first leaves drew the vdd tap 0.2 um from the leaf edge, inside a well that ends at the edge, so
+   the kit's extra deck reported NW.e (0.24 um) at both ends of a row. The tap now stops 0.3 um short of
+   each edge.
+
+Isolated landing pads under the minimum area
+   The drops from the Metal5 bias and reset straps to their tracks left single Metal3 and Metal4 pads of
+   0.06 um2, 344 M3.d and M4.d markers against 0.144 um2. Each drop now has a 0.8 um landing bar on both
+   metals.
+
+Dense cut arrays at the old cut space
+   Raising the rails to 2 um for the supply stacks gave cut arrays of four rows, where the kit asks for
+   0.29 um between cuts (V1.b1 to V4.b1, about 400,000 markers). Arrays of four by four or more now use
+   the wider space.
+
+Fast replica tap fed only through the substrate
+   In the first and last replica rows there is no slow replica cell, so the two slow tap slots stayed
+   empty and the fast tap buffer had rails of its own that reached vdd and vss only through its well and
+   substrate taps. The match passed, but the sign-off LVS refused the devices. Rails now run across the
+   empty slots.

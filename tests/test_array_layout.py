@@ -1,0 +1,89 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import array_layout  # noqa: E402
+
+gdstk = pytest.importorskip("gdstk")
+
+INVERTER = """.subckt inv a y vdd vss
+xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=2
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=2
+.ends
+"""
+
+
+def write(tmp_path, text):
+    path = tmp_path / "cell.spice"
+    path.write_text(text)
+    return path
+
+
+def test_reads_devices(tmp_path):
+    table = array_layout.subckts([write(tmp_path, INVERTER)])
+    parts = array_layout.devices(table, "inv")
+    assert table["inv"]["ports"] == ["a", "y", "vdd", "vss"]
+    assert [(part["kind"], part["d"], part["g"], part["s"], part["ng"]) for part in parts] == [
+        ("pmos", "y", "a", "vdd", 2), ("nmos", "y", "a", "vss", 2)]
+
+
+def test_wire_estimate_fails(tmp_path):
+    with pytest.raises(ValueError, match="cw_y"):
+        array_layout.subckts([write(tmp_path, INVERTER.replace(".ends", "cw_y y vss 1f\n.ends"))])
+
+
+def test_odd_fingers_fail(tmp_path):
+    table = array_layout.subckts([write(tmp_path, INVERTER.replace("w=0.5u l=0.13u ng=2", "w=0.5u l=0.13u ng=1"))])
+    with pytest.raises(ValueError, match="even"):
+        array_layout.devices(table, "inv")
+
+
+def test_body_off_its_rail_fails(tmp_path):
+    table = array_layout.subckts([write(tmp_path, INVERTER.replace("y a vss vss", "y a vss vdd"))])
+    with pytest.raises(ValueError, match="body"):
+        array_layout.devices(table, "inv")
+
+
+def test_cut_array_count():
+    drawing = array_layout.Drawing("cuts")
+    # 2 um by 0.5 um: 0.05 um enclosure, cuts of 0.19 um at 0.41 um pitch give 5 by 1
+    assert drawing.cuts(array_layout.VIA2, 0, 0, 2000, 500) == 5
+    # four by four or more take the wider array space
+    assert drawing.cuts(array_layout.VIA2, 0, 0, 2000, 2000) == 16
+
+
+def test_cut_array_too_small_fails():
+    with pytest.raises(ValueError):
+        array_layout.Drawing("cuts").cuts(array_layout.TOPVIA2, 0, 0, 1500, 1500)
+
+
+def shape(width):
+    return {"active": (0, 0, width, 400), "fingers": [(340, -180, 470, 580), (850, -180, 980, 580)],
+            "stripes": [(150, (0, 400)), (660, (0, 400)), (1170, (0, 400))]}
+
+
+def part(name, kind, drain, gate, source):
+    return {"name": name, "kind": kind, "w": "1u", "l": "0.13u", "ng": 2, "d": drain, "g": gate, "s": source}
+
+
+def test_tracks_share_only_without_overlap():
+    parts = [part("x1", "nmos", "a", "in", "vss"), part("x2", "nmos", "b", "in", "vss"),
+             part("x3", "nmos", "c", "a", "vss"), part("x4", "nmos", "out", "b", "vss"),
+             part("x5", "nmos", "out", "c", "vss")]
+    shapes = {array_layout.device_key(one): shape(1320) for one in parts}
+    leaf = array_layout.Leaf("chain", ["in", "out", "vdd", "vss"], parts, shapes)
+    # a runs from x1 to x3 and b from x2 to x4, so they overlap; c starts right of a's end
+    assert leaf.track_of["a"] != leaf.track_of["b"]
+    assert leaf.track_of["c"] == leaf.track_of["a"]
+    # in goes below the inner tracks, out above them
+    assert leaf.track_of["in"] < min(leaf.track_of[net] for net in "abc")
+    assert leaf.track_of["out"] > max(leaf.track_of[net] for net in "abc")
+
+
+def test_rail_net_takes_the_outer_stripes():
+    parts = [part("x1", "nmos", "vss", "in", "out")]
+    leaf = array_layout.Leaf("one", ["in", "out", "vdd", "vss"], parts, {array_layout.device_key(parts[0]): shape(1320)})
+    nets = [(net, rail) for _, _, net, rail in leaf.parts[0]["stripes"]]
+    assert nets == [("vss", True), ("out", False), ("vss", True)]
