@@ -2,16 +2,18 @@ array at rest: supply current with both lines held in reset and the replica inpu
 .options method=gear reltol=1e-4
 .param bias_n=0.6 bias_p=0.6
 
-* the supply ramps up from zero, because an operating point of the whole extracted array does not converge
+* The supply ramps up from zero because the operating point of the whole extracted array was still
+* in gmin stepping after minutes. The array then settles with a time constant near 2 ns, so the
+* current is taken after 14 ns.
 vsup vdd 0 pwl(0 0 500p {vdd})
 
-* biases through the output resistance of a replica bias branch
+* biases through about the output resistance of a replica bias branch
 vbias_n bias_n 0 {bias_n}
 vbias_p bias_p 0 pwl(0 0 500p {vdd - bias_p})
-rbn_s bias_n vbn_s 10k
-rbp_s bias_p vbp_s 10k
-rbn_f bias_n vbn_f 10k
-rbp_f bias_p vbp_f 10k
+rbn_s bias_n vbn_s 1k
+rbp_s bias_p vbp_s 1k
+rbn_f bias_n vbn_f 1k
+rbp_f bias_p vbp_f 1k
 
 * reset held, every input at rest through a driver's resistance
 rrst vdd rst 1k
@@ -48,11 +50,11 @@ xarray start_p start_n stop_p stop_n therm0 therm1 therm2 therm3 therm4 therm5 t
 + v(therm43)=0 v(therm44)=0 v(therm45)=0 v(therm46)=0 v(therm47)=0
 
 .save i(vsup)
-.tran 10p 4n uic
+.tran 10p 16n uic
 
 .control
 run
-meas tran idle avg i(vsup) from=3n to=4n
+meas tran idle avg i(vsup) from=14n to=16n
 let idle_ua = -idle*1e6
 print idle_ua
 .endc

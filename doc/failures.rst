@@ -244,3 +244,9 @@ Fast replica tap fed only through the substrate
    empty and the fast tap buffer had rails of its own that reached vdd and vss only through its well and
    substrate taps. The match passed, but the sign-off LVS refused the devices. Rails now run across the
    empty slots.
+
+Idle current taken before the array had settled
+   The first idle-current bench powered the extracted array up over 0.5 ns and took the current from 3
+   to 4 ns, which read 1.1 mA at typical. A longer run read 227 uA at 6 ns and 41 uA at 9 ns, a decay
+   near 2 ns as the bias nodes and starved cells settle through the bias resistance. The bench now
+   drives the biases through 1 kOhm and takes the current from 14 to 16 ns.

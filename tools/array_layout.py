@@ -27,6 +27,7 @@ VIA1, VIA2, VIA3, VIA4, TOPVIA1, TOPVIA2 = (19, 0), (29, 0), (49, 0), (66, 0), (
 METALS = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2]
 CUTS = [VIA1, VIA2, VIA3, VIA4, TOPVIA1, TOPVIA2]
 PIN = 2
+INPUTS = ["in_p", "in_n", "in", "d_p", "d_n", "clk"]
 
 # cut size, cut space, enclosure below, enclosure above (nm)
 CUT_RULES = {VIA1: (190, 220, 50, 50), VIA2: (190, 220, 50, 50), VIA3: (190, 220, 50, 50),
@@ -281,9 +282,12 @@ class Leaf:
 
     def __init__(self, name, ports, parts, shapes):
         self.name, self.ports = name, ports
+        # input stages first, next to the wires that feed them, and the starving devices last, side by side
+        inputs = [part for port in ports if port in INPUTS for part in parts if part["g"] == port]
+        inputs.sort(key=lambda part: (INPUTS.index(part["g"]), part["kind"] != "pmos"))
         biased = [part for part in parts if part["g"] in ports and part["g"].startswith("vb")]
         biased.sort(key=lambda part: part["kind"] != "pmos")
-        self.parts = biased + [part for part in parts if part not in biased]
+        self.parts = inputs + [part for part in parts if part not in inputs + biased] + biased
         self.shapes = shapes
         self.place()
         self.assign_tracks()
@@ -308,7 +312,21 @@ class Leaf:
             self.pins.setdefault(part["g"], []).append(part["gate_x"])
             x += ax1 - ax0 + DEVICE_GAP
         self.width = snap(x - DEVICE_GAP + 300)
-        self.tie_x = 450
+        self.tie_x = self.width - 450
+        self.access = self.access_points()
+
+    def access_points(self):
+        """Where wires from outside the leaf meet its port tracks (x in the leaf, nm)."""
+        first_gate = lambda port: min(part["gate_x"] for part in self.parts if part["g"] == port)
+        access = {port: first_gate(port) for port in self.ports if port in INPUTS and port in self.pins}
+        if "out_p" in self.ports:
+            # the chain to the next cell: out and in of one rail share a Metal3 column
+            for index, side in enumerate(("p", "n")):
+                access[f"in_{side}"] = access[f"out_{side}"] = MARGIN + 200 + 600 * index
+            # reset and bias straps at the right end, clear of the supply stacks
+            for index, port in enumerate(("rst", "vbn", "vbp")):
+                access[port] = self.width - 2300 + 700 * index
+        return access
 
     def assign_tracks(self):
         first = [port for port in self.ports if port.startswith("in") or port.startswith("d_") or port == "clk"]
@@ -316,7 +334,10 @@ class Leaf:
         middle = [port for port in self.ports if port not in first + last and port not in ("vdd", "vss")]
         order = first + middle
         self.track_of = {net: index for index, net in enumerate(order)}
-        self.spans = {net: (150, self.width - 150) for net in order + last}
+        self.spans = {}
+        for net in order + last:
+            xs = self.pins.get(net, []) + ([self.access[net]] if net in self.access else [])
+            self.spans[net] = (min(xs) - 150, max(xs) + 150)
         lanes = []
         inner = sorted((net for net in self.pins if net not in self.spans), key=lambda net: min(self.pins[net]))
         for net in inner:
@@ -456,15 +477,12 @@ def leaf_cells(table):
 
 # ---------------------------------------------------------------- the array
 
-# Metal3 and Metal5 columns in a delay cell's own x (nm): the chain to the next row, and the
-# reset and bias straps, all left of the supply straps
-CHAIN_X = {"p": 900, "n": 1500}
-STRAP_X = {"rst": 2300, "vbn": 3000, "vbp": 3700}
-CELL_KEEP_OUT = 4400
-# Metal3 drops from the Metal4 runs to the inputs of an arbiter or its dummy, in their own x
-INPUT_X = {"d_p": 1100, "d_n": 1700, "clk": 2300}
-TAP_INPUT_X = 1100
-ARBITER_KEEP_OUT = 3000
+# supply stacks stay this far from the Metal3 and Metal5 columns that cross the rails (nm)
+KEEP_OUT = 700
+# top metal straps over 5 um wide need 5 um to their neighbours (TM2.bR)
+STRAP_SPACE = 5000
+NARROW_STRAP = 4900
+NARROW_SPACE = 2000
 ENTRY = 21000
 
 
@@ -488,9 +506,12 @@ class Array:
         self.top = self.line_y + (STAGES + 2) * self.pitch - ROW_GAP
 
         # the Metal4 runs end at the same x in line and replica rows, so both see the same wire
-        taps = [self.arbiter_x + index * self.tap_width + TAP_INPUT_X for index in range(3)]
-        arbiter = [self.arbiter_x + INPUT_X[port] for port in ("d_p", "d_n", "clk")]
-        self.run_end = [max(pair) for pair in zip(taps, arbiter)]
+        self.chain_x = {side: leaves["delay_cell"].access[f"out_{side}"] for side in ("p", "n")}
+        self.strap_x = {net: leaves["delay_cell"].access[net] for net in ("rst", "vbn", "vbp")}
+        taps = [self.arbiter_x + index * self.tap_width + leaves["tap_buffer"].access["in"] for index in range(3)]
+        loads = [[self.arbiter_x + leaves[name].access[port] for port in ("d_p", "d_n", "clk")]
+                 for name in ("arbiter", "arbiter_dummy")]
+        self.run_end = [max(ends) for ends in zip(taps, *loads)]
         self.tap_inputs = taps
 
     def y_of_row(self, index, replica):
@@ -534,13 +555,13 @@ class Array:
             inputs = [("tap_buffer", "in", x) for x in self.tap_inputs]
         else:
             drawing.place(self.leaves[loads].drawing.cell, self.arbiter_x, y)
-            inputs = [(loads, port, self.arbiter_x + INPUT_X[port]) for port in ("d_p", "d_n", "clk")]
+            inputs = [(loads, port, self.arbiter_x + self.leaves[loads].access[port]) for port in ("d_p", "d_n", "clk")]
         sources = [(slow, self.slow_x, "p"), (slow, self.slow_x, "n"), (fast, self.fast_x, "p")]
         for index, ((present, cell_x, side), (leaf, port, input_x)) in enumerate(zip(sources, inputs)):
             if not present:
                 continue
             level = y + template.p_bottom + 300 + 500 * index
-            source_x = cell_x + CHAIN_X[side]
+            source_x = cell_x + self.chain_x[side]
             drawing.rect(METAL4, source_x - 145, level - 100, self.run_end[index] + 145, level + 100)
             drawing.via(VIA3, source_x, level, "v", "h")
             drawing.via(VIA3, input_x, level, "v", "h")
@@ -554,7 +575,7 @@ class Array:
         """Metal3 from a cell's out tracks in one row to the next cell's in tracks in the row above."""
         leaf = self.leaves["delay_cell"]
         for side in ("p", "n"):
-            x = cell_x + CHAIN_X[side]
+            x = cell_x + self.chain_x[side]
             low = y_from + leaf.track_y(self.template, f"out_{side}")
             high = y_to + leaf.track_y(self.template, f"in_{side}")
             self.drawing.via(VIA2, x, low, "h", "v")
@@ -565,7 +586,7 @@ class Array:
         """The out tracks of a cell that drives no cell above still reach their Metal4 runs."""
         leaf = self.leaves["delay_cell"]
         for side in ("p", "n"):
-            x = cell_x + CHAIN_X[side]
+            x = cell_x + self.chain_x[side]
             low = y + leaf.track_y(self.template, f"out_{side}")
             self.drawing.via(VIA2, x, low, "h", "v")
             self.drawing.rect(METAL3, x - 100, low - 145, x + 100, y + self.template.p_bottom + 1500)
@@ -584,7 +605,7 @@ class Array:
             else:
                 self.chain(cell_x, y, y + self.pitch)
             # replica cells are never reset: rst goes to the vss rail
-            x = cell_x + STRAP_X["rst"]
+            x = cell_x + self.strap_x["rst"]
             level = y + leaf.track_y(self.template, "rst")
             self.drawing.via(VIA2, x, level, "h", "v")
             self.drawing.via(VIA2, x, y + RAIL // 2, "h", "v")
@@ -598,7 +619,7 @@ class Array:
         if row in (0, 1):
             prefix, cell_x = ("rep_f", self.fast_x) if row == 0 else ("rep_s", self.slow_x)
             for side in ("p", "n"):
-                self.drawing.label(METAL2, f"{prefix}_in_{side}", cell_x + 400,
+                self.drawing.label(METAL2, f"{prefix}_in_{side}", cell_x + leaf.spans[f"in_{side}"][0] + 300,
                                    y + leaf.track_y(self.template, f"in_{side}"))
 
     def line_row(self, index, kind):
@@ -613,7 +634,8 @@ class Array:
         if kind == "head":
             for cell_x, name in ((self.slow_x, "start"), (self.fast_x, "stop")):
                 for side in ("p", "n"):
-                    self.drawing.label(METAL2, f"{name}_{side}", cell_x + 400, y + leaf.track_y(self.template, f"in_{side}"))
+                    self.drawing.label(METAL2, f"{name}_{side}", cell_x + leaf.spans[f"in_{side}"][0] + 300,
+                                       y + leaf.track_y(self.template, f"in_{side}"))
         if kind == "tile":
             arbiter = self.leaves["arbiter"]
             self.drawing.label(METAL2, f"therm{index - 1}", self.arbiter_x + arbiter.spans["q"][0] + 300,
@@ -630,7 +652,7 @@ class Array:
         top = self.top
         for cell_x, suffix in ((self.slow_x, "s"), (self.fast_x, "f")):
             for net in ("vbn", "vbp", "rst"):
-                x = cell_x + STRAP_X[net]
+                x = cell_x + self.strap_x[net]
                 bottom = self.line_y if net == "rst" else 0
                 drawing.rect(METAL5, x - STRAP_WIDTH // 2 + 50, bottom, x + STRAP_WIDTH // 2 - 50, top + 1500)
                 self.straps.append({"net": f"{net}_{suffix}" if net != "rst" else "rst", "layer": METAL5,
@@ -649,25 +671,47 @@ class Array:
                     drawing.label(METAL5, f"{net}_{suffix}", x, top + 1000)
 
         # the two reset straps meet above the tail
-        left, right = self.slow_x + STRAP_X["rst"], self.fast_x + STRAP_X["rst"]
+        left, right = self.slow_x + self.strap_x["rst"], self.fast_x + self.strap_x["rst"]
         drawing.rect(METAL4, left - 145, top + 1000 - 100, right + 145, top + 1000 + 100)
         drawing.via(VIA4, left, top + 1000, "h", "v")
         drawing.via(VIA4, right, top + 1000, "h", "v")
         drawing.label(METAL5, "rst", left, top + 500)
 
+    def supply_regions(self):
+        """Rail stretches (x, nm) that take supply cut arrays, clear of the columns that cross the rails."""
+        crossing = [self.chain_x["p"], self.chain_x["n"], *self.strap_x.values()]
+        regions = []
+        for cell_x in (self.slow_x, self.fast_x):
+            edges = sorted(cell_x + x for x in crossing)
+            bounds = [cell_x + 300] + [edge for x in edges for edge in (x - KEEP_OUT, x + KEEP_OUT)] + [cell_x + self.cell_width - 300]
+            regions += [(bounds[i], bounds[i + 1]) for i in range(0, len(bounds), 2) if bounds[i + 1] - bounds[i] >= 6000]
+        arbiter = self.leaves["arbiter"]
+        regions.append((self.arbiter_x + max(arbiter.access.values()) + KEEP_OUT, self.arbiter_x + arbiter.tie_x - KEEP_OUT))
+        return regions
+
     def strap_columns(self):
-        """Supply strap x ranges (nm), vdd and vss by turns, clear of the chain and bias columns."""
-        regions = [(self.slow_x + CELL_KEEP_OUT, self.slow_x + self.cell_width - 300),
-                   (self.fast_x + CELL_KEEP_OUT, self.fast_x + self.cell_width - 300),
-                   (self.arbiter_x + ARBITER_KEEP_OUT, self.width - 300)]
+        """Supply strap x ranges (nm), vdd and vss by turns, inside the supply regions."""
         columns = []
+        regions = self.supply_regions()
         for start, end in regions:
-            count = max(2, 2 * round((end - start) / 40000))
-            width = (end - start - (count - 1) * 2000) // count
+            if end <= self.arbiter_x:
+                # narrow straps over the cells, close together and so close to every device
+                count, space = 2 * -(-(end - start + NARROW_SPACE) // (2 * (NARROW_STRAP + NARROW_SPACE))), NARROW_SPACE
+            else:
+                count, space = max(2, 2 * round((end - start) / 40000)), STRAP_SPACE
+            width = (end - start - (count - 1) * space) // count
             for index in range(count):
-                x0 = snap(start + index * (width + 2000))
-                columns.append(("vdd" if index % 2 == 0 else "vss", x0, snap(x0 + width)))
-        return columns
+                x0 = snap(start + index * (width + space))
+                columns.append(["vdd" if index % 2 == 0 else "vss", x0, snap(x0 + width)])
+
+        # a strap wider than the narrow limit keeps the wide-line space to every neighbour
+        for left, right in zip(columns, columns[1:]):
+            wide = max(left[2] - left[1], right[2] - right[1]) > NARROW_STRAP
+            short = (STRAP_SPACE if wide else NARROW_SPACE) - (right[1] - left[2])
+            if short > 0:
+                left[2] -= snap(short // 2 + 5)
+                right[1] += snap(short // 2 + 5)
+        return [tuple(column) for column in columns if column[2] - column[1] >= 2100]
 
     def supply(self):
         """Topmetal straps from the entry: the line's up through the tiles, the replicas' down through their own rows."""
@@ -679,13 +723,15 @@ class Array:
             drawing.rect(TOPMETAL1, 0, low, self.width, high)
         drawing.label(TOPMETAL1, "vdd", 2000, sum(vdd_bus) // 2)
         drawing.label(TOPMETAL1, "vss", 2000, sum(vss_bus) // 2)
-        self.stacks = []
-        for net, x0, x1 in self.strap_columns():
+        columns = self.strap_columns()
+        for net, x0, x1 in columns:
             bus = self.buses[net]
             drawing.cuts(TOPVIA2, x0, bus[0], x1, bus[1])
-            # Topmetal1 runs under each strap, but stops short of the other net's bus
-            line = {"side": "line", TOPMETAL2: (bus[0], self.top + 1500), TOPMETAL1: (self.line_y - 1500, self.top + 1500)}
-            replica = {"side": "replica", TOPMETAL2: (-1500, bus[1]), TOPMETAL1: (-1500, self.entry_y + 900)}
+            # Topmetal1 joins its own bus and keeps clear of the other one
+            line = {"side": "line", TOPMETAL2: (bus[0], self.top + 1500),
+                    TOPMETAL1: (vss_bus[1] if net == "vss" else self.line_y - 2000, self.top + 4500)}
+            replica = {"side": "replica", TOPMETAL2: (-4500, bus[1]),
+                       TOPMETAL1: (-4500, vdd_bus[0] if net == "vdd" else self.entry_y + 1000)}
             for strap in (line, replica):
                 for layer in (TOPMETAL2, TOPMETAL1):
                     drawing.rect(layer, x0, strap[layer][0], x1, strap[layer][1])
@@ -696,24 +742,32 @@ class Array:
                 self.straps.append({"net": net, "side": strap["side"], "layers": ["TopMetal2", "TopMetal1"],
                                     "width": x1 - x0, "length": reach, "x0": x0, "x1": x1,
                                     "ohms": reach / (x1 - x0) / (1 / SHEET[TOPMETAL2] + 1 / SHEET[TOPMETAL1])})
-                for row in rows:
-                    end = min(x1, row["end"] - 300)
-                    if end - x0 < 3000 or x0 < row["start"]:
-                        continue
-                    rail = row["y"] + (self.template.height - RAIL if net == "vdd" else 0)
-                    self.stacks.append(self.stack(net, strap["side"], row, x0, end, rail))
+        self.stacks = []
+        for row in self.rows:
+            side = "replica" if row["y"] < self.entry_y else "line"
+            for net in ("vdd", "vss"):
+                rail = row["y"] + (self.template.height - RAIL if net == "vdd" else 0)
+                for start, end in self.supply_regions():
+                    start, end = max(start, row["start"] + 300), min(end, row["end"] - 300)
+                    straps = [(max(x0, start), min(x1, end)) for name, x0, x1 in columns if name == net]
+                    straps = [(x0, x1) for x0, x1 in straps if x1 - x0 >= 2000]
+                    if end - start >= 2000 and straps:
+                        self.stacks.append(self.stack(net, side, row, start, end, straps, rail))
 
-    def stack(self, net, side, row, x0, x1, rail):
-        """Cut arrays from a row's Metal2 rail up to a Topmetal2 strap, and their resistance."""
+    def stack(self, net, side, row, start, end, straps, rail):
+        """Cuts from a row's Metal2 rail to a Metal5 bar along the whole stretch, and up to the straps
+        above it; the resistance includes the bar from the far end of the stretch to the nearest strap."""
         drawing = self.drawing
         size, space = CUT_RULES[VIA1][0], ARRAY_SPACE[VIA1]
-        counts = {VIA1: (RAIL - 200 + space) // (size + space) * ((x1 - x0) // (size + space))}
+        counts = {VIA1: (RAIL - 200 + space) // (size + space) * ((end - start) // (size + space))}
         for cut in (VIA2, VIA3, VIA4):
-            counts[cut] = drawing.cuts(cut, x0, rail, x1, rail + RAIL)
-        counts[TOPVIA1] = drawing.cuts(TOPVIA1, x0, rail - 800, x1, rail + RAIL + 800)
-        counts[TOPVIA2] = drawing.cuts(TOPVIA2, x0, rail - 1500, x1, rail + RAIL + 1500)
-        ohms = sum(CUT_OHMS[cut] / count for cut, count in counts.items())
-        return {"net": net, "side": side, "y": row["y"], "x0": x0, "x1": x1, "ohms": ohms,
+            counts[cut] = drawing.cuts(cut, start, rail, end, rail + RAIL)
+        drawing.rect(METAL5, start, rail, end, rail + RAIL)
+        counts[TOPVIA1] = sum(drawing.cuts(TOPVIA1, x0, rail - 100, x1, rail + RAIL + 100) for x0, x1 in straps)
+        counts[TOPVIA2] = sum(drawing.cuts(TOPVIA2, x0, rail - 3000, x1, rail + RAIL + 3000) for x0, x1 in straps)
+        far = max(min(abs(x - x0) if x < x0 else abs(x - x1) if x > x1 else 0 for x0, x1 in straps) for x in (start, end))
+        ohms = sum(CUT_OHMS[cut] / count for cut, count in counts.items()) + SHEET[METAL5] * far / RAIL
+        return {"net": net, "side": side, "y": row["y"], "x0": start, "x1": end, "ohms": ohms,
                 "cuts": {f"{cut[0]}/{cut[1]}": count for cut, count in counts.items()}}
 
     def report(self):
@@ -737,7 +791,7 @@ class Array:
                 supply[f"{net}_{side}"] = {
                     "strap_ohms": 1 / conductance,
                     "row_stack_ohms": 1 / min(rows.values()),
-                    "stack_ohms": max(stack["ohms"] for stack in stacks if stack["x1"] <= self.arbiter_x),
+                    "stack_ohms": self.cell_stack_ohms(stacks),
                     "rail_ohms": self.rail_ohms(net),
                 }
                 lines.append(f"{net} {side}: {len(parallel)} straps in parallel {1 / conductance:.4f} ohm, "
@@ -747,12 +801,22 @@ class Array:
         figures = {"width_um": x1 - x0, "height_um": y1 - y0, "replica_cells": 22, "line_rows": STAGES + 2}
         return lines, {"figures": figures, "supply": supply, "straps": self.straps, "stacks": self.stacks}
 
+    def cell_stack_ohms(self, stacks):
+        """The stacks under one delay cell in parallel, for the cell column and row where they are weakest."""
+        cells = {}
+        for stack in stacks:
+            for cell_x in (self.slow_x, self.fast_x):
+                if cell_x <= stack["x0"] and stack["x1"] <= cell_x + self.cell_width:
+                    key = (stack["y"], cell_x)
+                    cells[key] = cells.get(key, 0) + 1 / stack["ohms"]
+        return 1 / min(cells.values())
+
     def rail_ohms(self, net):
-        """Metal1 and Metal2 rail from the edge of a delay cell's stack to the far end of the cell."""
+        """Metal1 and Metal2 rail from the nearest cut stretch to the farthest point of a delay cell."""
+        stretches = [(x0, x1) for x0, x1 in self.supply_regions() if x1 <= self.slow_x + self.cell_width]
         far = 0
-        for _, x0, x1 in [column for column in self.strap_columns() if column[0] == net]:
-            if x1 <= self.slow_x + self.cell_width:
-                far = max(far, x0 - self.slow_x, self.slow_x + self.cell_width - x1)
+        for x in range(self.slow_x, self.slow_x + self.cell_width + 1, 100):
+            far = max(far, min(0 if x0 <= x <= x1 else min(abs(x - x0), abs(x - x1)) for x0, x1 in stretches))
         sheet = 1 / (1 / SHEET[METAL1] + 1 / SHEET[METAL2])
         return sheet * far / RAIL
 
