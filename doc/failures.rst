@@ -250,3 +250,28 @@ Idle current taken before the array had settled
    to 4 ns, which read 1.1 mA at typical. A longer run read 227 uA at 6 ns and 41 uA at 9 ns, a decay
    near 2 ns as the bias nodes and starved cells settle through the bias resistance. The bench now
    drives the biases through 1 kOhm and takes the current from 14 to 16 ns.
+
+Line cells loaded far more than their replicas
+   Every port track first ran the full width of its leaf, so a line cell's output carried the 89 um input
+   tracks of an arbiter while a replica cell's carried the 8 um tracks of a tap buffer. The extraction
+   gave 61, 83 and 72 fF of wiring on a slow p, slow n and fast p output against 40, 48 and 37 fF in the
+   replica. Port tracks now end at their last pin or access point, the input stages of the arbiter are
+   drawn in the order of the tap buffer's, and the Metal4 runs to the loads end at the same x in line and
+   replica rows. The outputs now carry 24.1, 26.7 and 21.0 fF in the line against 24.3, 27.0 and 21.3 fF
+   in the replica.
+
+Wide top metal straps too close together
+   Supply straps over 5 um wide, 2 um apart and over 50 um long broke the kit's recommended TM2.bR (5 um).
+   Straps over the cells are now under 4.9 um and 2 um apart, and the wide ones over the arbiters keep
+   5 um to every neighbour.
+
+Static drop over its budget with separate stacks
+   Once the straps were spaced for TM2.bR, single cut stacks under each strap gave a bound of 0.184 mV
+   on the unshared static drop, against 0.16 mV. The cuts from the rails to Metal5 now run along each
+   whole rail stretch under a Metal5 bar, with top vias under every strap of the net, which gives
+   0.099 mV.
+
+Supply cuts against the arbiter's vdd tie and the entry buses
+   The last supply stretch over the arbiter reached its vdd tie (V2.b), and the top vias of the rows next
+   to the entry drew Topmetal1 within 0.7 um of a bus (TM1.b). The stretch now ends short of the tie, and
+   each Topmetal1 strap joins its own bus and stops 2 um short of the other.

@@ -6,7 +6,6 @@
 import argparse
 import json
 import os
-import re
 import struct
 import subprocess
 import sys
@@ -35,8 +34,8 @@ CUT_RULES = {VIA1: (190, 220, 50, 50), VIA2: (190, 220, 50, 50), VIA3: (190, 220
 # wider cut space inside arrays of four by four or more
 ARRAY_SPACE = {VIA1: 290, VIA2: 290, VIA3: 290, VIA4: 290}
 
-# sheet resistance (ohm/sq) and cut resistance (ohm), from the kit's typical ITF table
-# (libs.tech/parasitics/itf/sg13g2_typ.itf, RPSQ and RPV)
+# sheet resistance (ohm/sq) and cut resistance (ohm), the RPSQ and RPV entries of the kit's typical
+# interconnect technology file
 SHEET = {METAL1: 0.110, METAL2: 0.088, METAL3: 0.088, METAL4: 0.088, METAL5: 0.088,
          TOPMETAL1: 0.018, TOPMETAL2: 0.011}
 CUT_OHMS = {VIA1: 9.0, VIA2: 9.0, VIA3: 9.0, VIA4: 9.0, TOPVIA1: 2.2, TOPVIA2: 1.1}
@@ -48,11 +47,10 @@ TRACK_WIDTH = 200
 DEVICE_GAP = 620
 MARGIN = 700
 ROW_GAP = 600
-M3_WIDTH = 200
 STRAP_WIDTH = 500
 
 
-# ---------------------------------------------------------------- netlists
+# netlists
 
 def subckts(paths):
     """Subcircuits by name: ports and instances (name, nets, master, parameters)."""
@@ -108,7 +106,7 @@ def device_key(device):
     return f"{device['kind']}_w{clean(device['w'])}_l{clean(device['l'])}_ng{device['ng']}"
 
 
-# ---------------------------------------------------------------- kit PCells
+# kit PCells
 
 def generate_pcells(out, specs):
     """Runs in KLayout's Python: one PCell at a time, each flattened into a cell of its own."""
@@ -179,7 +177,7 @@ def kit_devices(specs, folder):
     return cells
 
 
-# ---------------------------------------------------------------- drawing
+# drawing
 
 class Drawing:
     """A gdstk cell drawn in integer nanometres."""
@@ -275,7 +273,7 @@ def device_shape(cell):
     return {"active": (x0, y0, x1, y1), "fingers": fingers, "stripes": sorted(stripes.items())}
 
 
-# ---------------------------------------------------------------- leaves
+# leaves
 
 class Leaf:
     """One leaf drawn as a row: NMOS below, PMOS above, routing tracks on Metal2 between them."""
@@ -475,7 +473,7 @@ def leaf_cells(table):
     return leaves, template, cells
 
 
-# ---------------------------------------------------------------- the array
+# the array
 
 # supply stacks stay this far from the Metal3 and Metal5 columns that cross the rails (nm)
 KEEP_OUT = 700
