@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test unit signoff pending channel tables netlists plots clean
+.PHONY: setup test unit signoff pending channel power tables netlists plots clean
 
 setup:
 	$(PYTHON) -c "import pytest, numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest numpy
@@ -25,6 +25,10 @@ pending:
 channel: setup
 	$(SIGNOFF) sim signoff/badtick.toml channel --corner tt --samples 0 --out build/channel
 	@cat build/channel/spec/channel/tt/post.log
+
+power: setup
+	$(SIGNOFF) sim signoff/badtick.toml power --corner tt --samples 0 --out build/power
+	@cat build/power/spec/power/tt/post.log
 
 netlists:
 	$(PYTHON) tools/array_netlist.py
