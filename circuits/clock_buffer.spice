@@ -3,7 +3,7 @@
 xin_p clk_b ref_clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 * pmos twice the nmos for equal edges
 xin_n clk_b ref_clk vss vss sg13_lv_nmos w=1u l=0.13u ng=2
-* drives three branches, so twice a branch input
+* drives the two pairs, so twice a branch input
 cw_clk_b clk_b vss 3f
 
 * slow pair, p path
@@ -88,18 +88,16 @@ xf_kbn f_p2 f_n1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=2
 cw_ref_f_p ref_f_p vss 4f
 cw_ref_f_n ref_f_n vss 4f
 
-* synchroniser branch
-xy_1p y_1 clk_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=2
-* as xs_p1p
-xy_1n y_1 clk_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=2
-* as xs_p1p
-xy_2p y_2 y_1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=2
-* taper of about 1.5 toward the output stage
-xy_2n y_2 y_1 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=2
+* synchroniser branch, two stages straight from the input
+* Four stages behind the input inverter put stop_out 1.2 ns after the reference edge at ss_cold, past
+* the window in which the logic's Gray count is stable, so this branch skips the shared input stage.
+xy_1p y_1 ref_clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=2
+* 2:1, fan-out about three into the output stage, a light extra load on the input pin
+xy_1n y_1 ref_clk vss vss sg13_lv_nmos w=0.75u l=0.13u ng=2
+* as xy_1p
+xy_2p ref_sync y_1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+* drives the sampler tail and precharge gates and the gate clock nand and pass gate, about 25 ff
+xy_2n ref_sync y_1 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 * as xy_2p
-xy_3p ref_sync y_2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-* drives the sampler tail and precharge gates and the gate clock cell, about 25 ff
-xy_3n ref_sync y_2 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-* as xy_3p
 cw_ref_sync ref_sync vss 4f
 .ends

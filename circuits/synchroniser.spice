@@ -147,11 +147,51 @@ xsn2_n start_n sn1 vss vss sg13_lv_nmos w=1u l=0.13u ng=2
 cw_start_p start_p vss 5f
 cw_start_n start_n vss 5f
 
-* reference clock phase for the gate clock cell
-xck1_p ck_b ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=2
-* 2:1, drives the in_n side of the first gate clock cell like ref drives in_p
-xck1_n ck_b ref vss vss sg13_lv_nmos w=0.5u l=0.13u ng=2
-* as xck1_p
+* gate clock enable: a hit while armed or a latched hit, outside reset
+* The enable follows the hit pin through two gates, well ahead of the sampler data, so a gate clock
+* edge that it cuts or launches mid-phase never meets a decision of 1; the latched hit holds it until
+* reset, and the gate clock cells rest between hits.
+xen1_pa seen_x hit vdd vdd sg13_lv_pmos w=1u l=0.13u ng=2
+* aoi21, hit and arm in parallel above the latched hit
+xen1_pb seen_x arm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=2
+* as xen1_pa
+xen1_pc seen_b hq seen_x vdd sg13_lv_pmos w=0.6u l=0.13u ng=2
+* smallest, keeps the load on hq light; its pull-up is not timed
+xen1_na seen_b hit seen_y vss sg13_lv_nmos w=1u l=0.13u ng=2
+* series pair at twice a 2:1 inverter nmos, the timed edge
+xen1_nb seen_y arm vss vss sg13_lv_nmos w=1u l=0.13u ng=2
+* as xen1_na
+xen1_nc seen_b hq vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
+* smallest, only holds the enable once the hit has gone
+xen2_pa en_x seen_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+* nor, pmos doubled for the series pair
+xen2_pb en rst en_x vdd sg13_lv_pmos w=2u l=0.13u ng=2
+* as xen2_pa
+xen2_na en seen_b vss vss sg13_lv_nmos w=1u l=0.13u ng=2
+* as xen2_pa
+xen2_nb en rst vss vss sg13_lv_nmos w=1u l=0.13u ng=2
+* stops the gate clock within one gate of reset
+xen3_p en_b en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=2
+* 2:1, drives only the pass gate pmos and the hold-down
+xen3_n en_b en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
+* as xen3_p
+cw_en en vss 2f
+
+* gated reference phases for the first gate clock cell
+xck1_pa ck_b ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=2
+* nand in place of the reference inverter, same pull-up
+xck1_pb ck_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=2
+* holds ck_b high between hits
+xck1_na ck_b ref ck_x vss sg13_lv_nmos w=1.5u l=0.13u ng=2
+* three times a 2:1 inverter's nmos for the series pair, so in_n falls about as fast as from an inverter; ref nearest the output
+xck1_nb ck_x en vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2
+* as xck1_na
+xck2_n ref en ck_p vss sg13_lv_nmos w=1.5u l=0.13u ng=2
+* pass gate for the in_p side, delays about as much as the nand, so the two phases still cross together
+xck2_p ref en_b ck_p vdd sg13_lv_pmos w=1.5u l=0.13u ng=2
+* as xck2_n, passes the high level
+xck2_h ck_p en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
+* holds in_p low between hits
 
 * sampler tap buffers
 * keep the sampler's kickback off the starved cell outputs
@@ -228,8 +268,8 @@ xeb1_n e_sharp e_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=2
 * as xeb1_p
 
 * gate clock
-xc4 ref ck_b g4_p g4_n vss vbn_f vbp_f vdd vss delay_cell
-* as xc1, free running on the reference
+xc4 ck_p ck_b g4_p g4_n vss vbn_f vbp_f vdd vss delay_cell
+* as xc1, runs on the reference from a latched hit until reset
 xc5 g4_p g4_n g5_p g5_n vss vbn_f vbp_f vdd vss delay_cell
 * as xc4
 xc6 g5_p g5_n g6_p g6_n vss vbn_f vbp_f vdd vss delay_cell

@@ -220,3 +220,43 @@ Handshake-case deck slowed by its delayed-ready stimulus
    the testbench. The line sets a breakpoint 1 ns after every slope change of its input, so the 100 ns deck
    had not finished after 47 minutes, against 33 for the 204 ns channel deck. The hit after ready is now a
    scheduled pulse 2.5 ns after the held hit falls, which is about 1.2 ns after ready rises at typical.
+
+Power
+-----
+
+Channel power over the specification at typical
+   The power bench (each block on its own supply, tt) gave 4.09 mW before any cut: 3.97 mW idle and 12.1 pJ a
+   hit, as the channel deck of the first landing (4.08 mW). The two replica biases drew 1.37 mW, the pumps, PFDs
+   and pump buffers 0.98 mW, the replica chains with their taps 1.16 mW, the clock buffer 0.26 mW and the
+   synchroniser 0.19 mW, against 1.2, 0.15, 0.8 and 0.35 mW (clock buffer and synchroniser together) in the
+   architecture's budget. Stopping the gate clock cells between hits and taking the synchroniser's clock branch
+   straight from the input pin brought the channel to 3.93 mW (3.79 mW idle and 13.2 pJ a hit). The row stays
+   unmet: the excess lies in the pumps, PFDs and buffers and in the replica chains.
+
+Free-running gate clock cells
+   The synchroniser's five gate clock cells ran on every reference edge and drew most of its 158 uA. They now run
+   only from a hit until reset, behind a NAND and a pass gate that take the place of the reference inverter.
+
+Gate clock enable behind the sampler data
+   The first enable came from the latched hit through an inverter and a NOR that also switched the sampler's foot.
+   It rose 130 ps after the latch, which for a hit 210 ps ahead of an edge was after the edge, so the sampler
+   evaluated mid-phase on data that had already arrived and every hit stopped on the first edge, up to 120 ps
+   late. The sampler's foot went back to reset alone.
+
+Enable load on the start path
+   An inverter for the enable on the latched hit delayed START and the sampler data by 20 ps and moved the window
+   to 85 to 1057 ps at tt. Taken from h_x through a small NOR, the enable came too late, and STOP came up to 60 ps
+   late for hits up to 120 ps past the boundary (offset spread 37 ps). The enable now follows the hit pin and arm
+   through an AOI21 and a NOR and is held by the latched hit, which gave a window of 53 to 1043 ps at tt against
+   51 to 1034 ps before the change.
+
+stop_out after the Gray count's stable window at ss_cold
+   With the synchroniser bench's bias trimmed on tapped cells, as the fast loop locks them, stop_out came 0.90 ns
+   after the reference edge at the clock buffer input at tt and 1.19 to 1.23 ns at ss_cold, after the count's
+   stable window. The clock buffer's synchroniser branch ran four stages behind its input inverter. Two stages
+   straight from the input pin give 0.81 ns at tt, 1.04 to 1.07 ns at ss_cold and 0.68 ns at ff_cold.
+
+Synchroniser bench cycle too short at ss
+   With the resets moved 250 ps earlier, so that they fall 0 to 200 ps after the buffered edge, a STOP that moved
+   to the next edge at ss_cold came after the next cycle's reset and was counted as a STOP without START. The
+   bench's cycles are now 5 ns long.
