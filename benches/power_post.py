@@ -5,7 +5,7 @@ import sys
 
 import numpy
 
-from channel_post import HIT_RATE, HIT_WINDOW
+from channel_post import HIT_RATE
 from waves import WaveError, crossings, read_raw, run_folder
 
 # supply source of each block; the bias copies are measured beside the loops and not added to the total
@@ -22,6 +22,7 @@ BLOCKS = {
 COPIES = {"replica_bias_slow": ("vbias_s", "dll_slow"), "replica_bias_fast": ("vbias_f", "dll_fast")}
 # whole reference cycles, so that the pump pulses of each cycle weigh alike
 IDLE = (19e-9, 35e-9)
+HIT_WINDOW = (-0.1e-9, 16.9e-9)
 # both halves of the idle window must agree this closely, or the loops were still settling
 SETTLED = 0.01
 VCTRL_DRIFT = 2e-3
