@@ -230,8 +230,9 @@ Channel power over the specification at typical
    and pump buffers 0.98 mW, the replica chains with their taps 1.16 mW, the clock buffer 0.26 mW and the
    synchroniser 0.19 mW, against 1.2, 0.15, 0.8 and 0.35 mW (clock buffer and synchroniser together) in the
    architecture's budget. Stopping the gate clock cells between hits and taking the synchroniser's clock branch
-   straight from the input pin brought the channel to 3.93 mW (3.79 mW idle and 13.2 pJ a hit). The row stays
-   unmet: the excess lies in the pumps, PFDs and buffers and in the replica chains.
+   straight from the input pin brought the channel to 3.93 mW (3.79 mW idle and 13.2 pJ a hit), and the channel
+   deck at tt gave 3.92 mW. The row stays unmet: the excess lies in the pumps, PFDs and buffers and in the
+   replica chains.
 
 Free-running gate clock cells
    The synchroniser's five gate clock cells ran on every reference edge and drew most of its 158 uA. They now run
