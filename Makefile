@@ -37,6 +37,8 @@ layout: setup
 	$(PYTHON) -c "import gdstk" 2>/dev/null || $(PYTHON) -m pip install --quiet gdstk
 	$(PYTHON) tools/array_layout.py --png doc/array_layout.png
 	$(PYTHON) tools/supply_drop.py
+	$(SIGNOFF) extract signoff/array.toml array
+	$(PYTHON) tools/merge_fingers.py build/extracted/array.spice build/extracted/array_merged.spice
 
 tables: setup
 	$(PYTHON) tools/gmid.py

@@ -12,22 +12,22 @@ rref ref_src ref_clk 100
 vrst rst_src 0 pwl(0 0 5n 0 5.04n {vdd})
 rrst rst_src rst_n 200
 
-* hits lead a reference source edge by the decision boundary plus 25 to 975 ps, so that the six
+* hits lead a reference source edge by the decision boundary plus 30 to 970 ps, so that the six
 * intervals span the window at every corner; the boundary against the source edge is the synchroniser
-* bench's boundary less the clock buffer's delay (101 ps at 1.2 v, 126 and 134 ps at 1.08 v hot and
-* cold, 87 ps at 1.32 v); hits start once both loops have locked at the slowest corner and come
-* 22 ns apart, beyond the slowest corner's dead time
-.param boundary = {vdd < 1.14 ? 130p : vdd < 1.26 ? 101p : 87p}
+* bench's boundary less the clock buffer's delay to the sampler (204 ps at 1.2 v, 311 and 320 ps at
+* 1.08 v hot and cold, 150 ps at 1.32 v); hits start once both loops have locked at the slowest corner
+* and come 22 ns apart, beyond the slowest corner's dead time
+.param boundary = {vdd < 1.14 ? 316p : vdd < 1.26 ? 204p : 150p}
 .param first = 70.3n
 .param spacing = 22n
 .param width = 2n
 .param lead = {boundary + 20p}
-.param hit0 = {first + 0*spacing - lead - 25p}
-.param hit1 = {first + 1*spacing - lead - 215p}
-.param hit2 = {first + 2*spacing - lead - 405p}
-.param hit3 = {first + 3*spacing - lead - 595p}
-.param hit4 = {first + 4*spacing - lead - 785p}
-.param hit5 = {first + 5*spacing - lead - 975p}
+.param hit0 = {first + 0*spacing - lead - 30p}
+.param hit1 = {first + 1*spacing - lead - 218p}
+.param hit2 = {first + 2*spacing - lead - 406p}
+.param hit3 = {first + 3*spacing - lead - 594p}
+.param hit4 = {first + 4*spacing - lead - 782p}
+.param hit5 = {first + 5*spacing - lead - 970p}
 vhit hit_src 0 pwl(0 0
 + {hit0} 0 {hit0 + 40p} {vdd} {hit0 + width} {vdd} {hit0 + width + 40p} 0
 + {hit1} 0 {hit1 + 40p} {vdd} {hit1 + width} {vdd} {hit1 + width + 40p} 0
