@@ -82,16 +82,26 @@ xho3_n h_p h_x vss vss sg13_lv_nmos w=0.5u l=0.13u ng=2
 * start path cells
 xc1 h_p h_n a_p a_n rst vbn_f vbp_f vdd vss delay_cell
 * fast-biased cell, tracks the line cells
+cw_a_p a_p vss 1.5f
+cw_a_n a_n vss 1.5f
 xc2 ta_p ta_n b_p b_n rst vbn_f vbp_f vdd vss delay_cell
 * as xc1, driven from the tap buffers so start sees the same buffer delay as the sampler
+cw_b_p b_p vss 1.5f
+cw_b_n b_n vss 1.5f
 
 * start delay
 xc7 b_p b_n c_p c_n rst vbn_f vbp_f vdd vss delay_cell
 * as xc1, start delay made of cells so it tracks the gate clock cells
+cw_c_p c_p vss 1.5f
+cw_c_n c_n vss 1.5f
 xc8 c_p c_n d_p d_n rst vbn_f vbp_f vdd vss delay_cell
 * as xc7
+cw_d_p d_p vss 1.5f
+cw_d_n d_n vss 1.5f
 xc10 d_p d_n f_p f_n rst vbn_f vbp_f vdd vss delay_cell
 * as xc7, one cell for each gate clock cell after the first
+cw_f_p f_p vss 1.5f
+cw_f_n f_n vss 1.5f
 xsd1_p sd_b f_p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=2
 * same size as xgt1, so the start and stop set edges pass the same static stages
 xsd1_n sd_b f_p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=2
@@ -260,6 +270,8 @@ xso_en so_z rst_b vss vss sg13_lv_nmos w=1u l=0.13u ng=2
 * stop path cell
 xc3 sq sq_b e_p e_n rst vbn_f vbp_f vdd vss delay_cell
 * as xc1
+cw_e_p e_p vss 1.5f
+cw_e_n e_n vss 1.5f
 
 * stop path edge sharpener
 xeb1_p e_sharp e_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=2
@@ -270,14 +282,24 @@ xeb1_n e_sharp e_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=2
 * gate clock
 xc4 ck_p ck_b g4_p g4_n vss vbn_f vbp_f vdd vss delay_cell
 * as xc1, runs on the reference from a latched hit until reset
+cw_g4_p g4_p vss 1.5f
+cw_g4_n g4_n vss 1.5f
 xc5 g4_p g4_n g5_p g5_n vss vbn_f vbp_f vdd vss delay_cell
 * as xc4
+cw_g5_p g5_p vss 1.5f
+cw_g5_n g5_n vss 1.5f
 xc6 g5_p g5_n g6_p g6_n vss vbn_f vbp_f vdd vss delay_cell
 * as xc4
+cw_g6_p g6_p vss 1.5f
+cw_g6_n g6_n vss 1.5f
 xc9 g6_p g6_n g7_p g7_n vss vbn_f vbp_f vdd vss delay_cell
 * as xc4
+cw_g7_p g7_p vss 1.5f
+cw_g7_n g7_n vss 1.5f
 xc11 g7_p g7_n g_p g_n vss vbn_f vbp_f vdd vss delay_cell
 * as xc4, five cells leave the sampler at least 100 ps to resolve at ss_cold
+cw_g_p g_p vss 1.5f
+cw_g_n g_n vss 1.5f
 xgt1_p gck_b g_p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=2
 * 2:1, drives the gate, xgt2 and two latch switches
 xgt1_n gck_b g_p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=2
