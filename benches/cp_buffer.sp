@@ -5,9 +5,9 @@ vdd vdd 0 {vdd}
 
 * bias as the pump makes it at 25 uA
 in1 vdd ibias 25u
-xdn ibias ibias 0 0 sg13_lv_nmos w=8u l=1u ng=4
+xdn ibias ibias 0 0 sg13_lv_nmos w=16u l=2u ng=8
 ip1 vbp 0 25u
-xdp vbp vbp vdd vdd sg13_lv_pmos w=24u l=1u ng=4
+xdp vbp vbp vdd vdd sg13_lv_pmos w=48u l=2u ng=8
 
 * one buffer at each control voltage, loop broken at the inverting input
 vin1 in1 0 0.35
@@ -55,15 +55,20 @@ xgp3 o3 0 o3 vdd sg13_lv_pmos w=2u l=0.13u ng=2
 xnc3 sn3 0 0 0 sg13_lv_nmos w=16u l=0.5u ng=8
 cw3 o3 0 5f
 
+* the operating point is written from a two-point sweep of this spare source, since the waveform reader wants a table
+vspare spare 0 0
+rspare spare 0 1k
+
 .control
-op
-set wr_singlescale
-set wr_vecnames
+dc vspare 0 1m 1m
 wrdata buffer_op.txt v(in1) v(o1) v(in2) v(o2) v(in3) v(o3)
 ac dec 40 1k 100g
-let loop1 = -v(o1)/v(n1)
-let loop2 = -v(o2)/v(n2)
-let loop3 = -v(o3)/v(n3)
-wrdata buffer_ac.txt loop1 loop2 loop3
+let re1 = real(-v(o1)/v(n1))
+let im1 = imag(-v(o1)/v(n1))
+let re2 = real(-v(o2)/v(n2))
+let im2 = imag(-v(o2)/v(n2))
+let re3 = real(-v(o3)/v(n3))
+let im3 = imag(-v(o3)/v(n3))
+wrdata buffer_ac.txt re1 im1 re2 im2 re3 im3
 .endc
 .end

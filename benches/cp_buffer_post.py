@@ -5,38 +5,19 @@ import os
 import sys
 from pathlib import Path
 
+from waves import WaveError, read
+
 POINTS = (0.35, 0.55, 0.75)
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def read_table(path):
-    """Header names and rows of numbers written by wrdata with wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise BenchError(f"{path} has no data")
-    names, rows = lines[0], []
-    for fields in lines[1:]:
-        if len(fields) != len(names):
-            raise BenchError(f"{path}: a row has {len(fields)} fields for {len(names)} names")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise BenchError(f"{path}: unreadable row {' '.join(fields)}") from None
-    return names, rows
+LOOPS = tuple(f"{part}{index}" for index in range(1, len(POINTS) + 1) for part in ("re", "im"))
+LEVELS = tuple(f"{node}{index}" for index in range(1, len(POINTS) + 1) for node in ("in", "o"))
 
 
 def margin(frequency, loop):
     """Unity-gain frequency (Hz) and phase margin (deg) of a loop gain, given as complex values."""
     if len(frequency) != len(loop) or len(loop) < 2:
-        raise BenchError("loop gain and frequency differ in length")
+        raise WaveError("loop gain and frequency differ in length")
     if abs(loop[0]) <= 1:
-        raise BenchError("the loop gain starts below one")
+        raise WaveError("the loop gain starts below one")
     phase, unwrapped = math.degrees(math.atan2(loop[0].imag, loop[0].real)), []
     for value in loop:
         step = math.degrees(math.atan2(value.imag, value.real))
@@ -53,30 +34,24 @@ def margin(frequency, loop):
             crossing = frequency[k - 1] * (frequency[k] / frequency[k - 1]) ** share
             angle = unwrapped[k - 1] + share * (unwrapped[k] - unwrapped[k - 1])
             return crossing, 180 + angle - 360 * round(unwrapped[0] / 360)
-    raise BenchError("the loop gain never falls below one")
+    raise WaveError("the loop gain never falls below one")
 
 
-def buffer_figures(ac_names, ac_rows, op_names, op_rows):
-    """Margin at each point, the worst margin, the unity-gain frequency there and the worst offset."""
-    frequency = [row[0] for row in ac_rows]
-    if ac_names.count("frequency") != 1 or len(op_rows) != 1:
-        raise BenchError("unexpected bench output")
+def buffer_figures(loops, levels):
+    """Margin at each point, the worst margin, the unity-gain frequency there and the worst offset.
+
+    loops holds the real and imaginary parts of each loop gain against frequency, levels the input
+    and output of each buffer from the operating-point sweep, whose first point is taken.
+    """
     result = {"points": []}
     offsets = []
     for index, level in enumerate(POINTS, start=1):
-        name = f"loop{index}"
-        if ac_names.count(name) != 2:
-            raise BenchError(f"{name} is missing")
-        column = ac_names.index(name)
-        loop = [complex(row[column], row[column + 1]) for row in ac_rows]
-        crossing, phase_margin = margin(frequency, loop)
-        try:
-            inp = op_rows[0][op_names.index(f"v(in{index})")]
-            out = op_rows[0][op_names.index(f"v(o{index})")]
-        except ValueError:
-            raise BenchError(f"operating point of point {index} is missing") from None
+        frequency, real = loops[f"re{index}"]
+        imaginary = loops[f"im{index}"][1]
+        crossing, phase_margin = margin(frequency, [complex(a, b) for a, b in zip(real, imaginary)])
+        inp, out = levels[f"in{index}"][1][0], levels[f"o{index}"][1][0]
         if abs(inp - level) > 1e-6:
-            raise BenchError(f"point {index} sits at {inp} V, not {level} V")
+            raise WaveError(f"point {index} sits at {inp} V, not {level} V")
         offsets.append(abs(out - inp))
         result["points"].append((level, phase_margin, crossing))
     worst = min(result["points"], key=lambda point: point[1])
@@ -89,10 +64,8 @@ def buffer_figures(ac_names, ac_rows, op_names, op_rows):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        ac_names, ac_rows = read_table(folder / "buffer_ac.txt")
-        op_names, op_rows = read_table(folder / "buffer_op.txt")
-        figures = buffer_figures(ac_names, ac_rows, op_names, op_rows)
-    except BenchError as error:
+        figures = buffer_figures(read(folder / "buffer_ac.txt", LOOPS), read(folder / "buffer_op.txt", LEVELS))
+    except WaveError as error:
         print(f"cp_buffer_post: {error}", file=sys.stderr)
         return 1
     for level, phase_margin, crossing in figures["points"]:

@@ -113,8 +113,6 @@ xld9n d9x d9 0 0 sg13_lv_nmos w=1u l=0.13u ng=2
 .save v(ra0) v(da0) v(rn0) v(u0) v(d0) v(rn1) v(u1) v(d1) v(rn2) v(u2) v(d2) v(rn3) v(u3) v(d3) v(rn4) v(u4) v(d4) v(rn5) v(u5) v(d5) v(rn6) v(u6) v(d6) v(rn7) v(u7) v(d7) v(rn8) v(u8) v(d8) v(rn9) v(u9) v(d9)
 .control
 tran 5p 8n
-set wr_singlescale
-set wr_vecnames
 wrdata pfd_release.txt v(ra0) v(da0) v(rn0) v(u0) v(d0) v(rn1) v(u1) v(d1) v(rn2) v(u2) v(d2) v(rn3) v(u3) v(d3) v(rn4) v(u4) v(d4) v(rn5) v(u5) v(d5) v(rn6) v(u6) v(d6) v(rn7) v(u7) v(d7) v(rn8) v(u8) v(d8) v(rn9) v(u9) v(d9)
 .endc
 .end

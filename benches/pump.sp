@@ -69,10 +69,8 @@ xcap vc 0 cap_cmim w=22u l=22u
 .save v(ref) v(dly) v(up) v(dn) v(rst_n) v(vc) i(vloop) i(vloop2) i(vup) i(vdn) i(vup2) i(vdn2)
 .control
 dc vsweep 0.1 1.2 0.01
-set wr_singlescale
-set wr_vecnames
 wrdata pump_dc.txt i(vup) i(vdn) i(vup2) i(vdn2)
-tran 5p 16n
+tran 5p 36n
 wrdata pump_tran.txt v(ref) v(dly) v(rst_n) v(up) v(dn) v(vc) i(vloop) i(vloop2)
 .endc
 .end

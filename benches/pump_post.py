@@ -7,8 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from cp_buffer_post import BenchError, read_table  # noqa: E402
+from waves import WaveError, read
 
 MISMATCH_POINTS = (0.35, 0.55, 0.75)
 CENTRE = 0.55
@@ -16,15 +15,8 @@ CURRENT_LIMIT = 0.10
 MATCH_LIMIT = 0.05
 HOLD_LIMIT = 5e-3
 PERIOD = 1e-9
-SETTLE_CYCLES = 8
+SETTLE_CYCLES = 20
 SWEEP_POINTS = 10
-
-
-def column(names, rows, name):
-    if names.count(name) != 1:
-        raise BenchError(f"{name} is missing")
-    index = names.index(name)
-    return [row[index] for row in rows]
 
 
 def interpolate(xs, ys, x):
@@ -32,7 +24,7 @@ def interpolate(xs, ys, x):
         if xs[k - 1] <= x <= xs[k]:
             share = (x - xs[k - 1]) / (xs[k] - xs[k - 1])
             return ys[k - 1] + share * (ys[k] - ys[k - 1])
-    raise BenchError(f"{x} is outside the sweep")
+    raise WaveError(f"{x} is outside the sweep")
 
 
 def mismatch_pct(up, down):
@@ -46,12 +38,12 @@ def currents(sweep, up, down):
     mean at the centre and within 5 % of each other.
     """
     if not sweep or len(sweep) != len(up) or len(sweep) != len(down):
-        raise BenchError("the current sweep is empty or ragged")
+        raise WaveError("the current sweep is empty or ragged")
     if any(b <= a for a, b in zip(sweep, sweep[1:])):
-        raise BenchError("the sweep is not rising")
+        raise WaveError("the sweep is not rising")
     up_centre, down_centre = interpolate(sweep, up, CENTRE), interpolate(sweep, down, CENTRE)
     if up_centre <= 0 or down_centre <= 0:
-        raise BenchError("a pump current has the wrong sign")
+        raise WaveError("a pump current has the wrong sign")
     worst = 0.0
     for level in MISMATCH_POINTS:
         value = mismatch_pct(interpolate(sweep, up, level), interpolate(sweep, down, level))
@@ -65,7 +57,7 @@ def currents(sweep, up, down):
 
     centre = min(range(len(sweep)), key=lambda k: abs(sweep[k] - CENTRE))
     if not inside(centre):
-        raise BenchError("the pump is out of compliance at the centre")
+        raise WaveError("the pump is out of compliance at the centre")
     low = high = centre
     while low > 0 and inside(low - 1):
         low -= 1
@@ -98,10 +90,10 @@ def timing(time, ref, dly, rst_n, up, down, supply):
     half = supply / 2
     release = crossings(time, rst_n, half, time[0], time[-1], True)
     if len(release) != 1:
-        raise BenchError("reset is released other than once")
+        raise WaveError("reset is released other than once")
     edges = crossings(time, ref, half, release[0], time[-1], True)
     if len(edges) < 4:
-        raise BenchError("too few reference edges after reset")
+        raise WaveError("too few reference edges after reset")
     second = edges[1]
     early = [crossings(time, wave, half, release[0], second, True) for wave in (up, down)]
     following = [crossings(time, wave, half, second, second + PERIOD / 2, True) for wave in (up, down)]
@@ -111,13 +103,13 @@ def timing(time, ref, dly, rst_n, up, down, supply):
     stop = edges[-1]
     dly_edge = crossings(time, dly, half, start - PERIOD / 4, start + PERIOD / 4, True)
     if len(dly_edge) != 1:
-        raise BenchError("no delayed edge beside the reference edge")
+        raise WaveError("no delayed edge beside the reference edge")
     marks = []
     for wave in (up, down):
         rise = crossings(time, wave, half, start, stop, True)
         fall = crossings(time, wave, half, start, stop, False)
         if len(rise) != 1 or len(fall) != 1 or fall[0] <= rise[0]:
-            raise BenchError("no single up and down pulse in the last cycle")
+            raise WaveError("no single up and down pulse in the last cycle")
         marks.append((rise[0], fall[0]))
     overlap = min(marks[0][1], marks[1][1]) - max(marks[0][0], marks[1][0])
     return {"reset_pulse_ps": 1e12 * overlap, "start_mask_ok": mask_ok}, edges
@@ -130,7 +122,7 @@ def offset(time, current, edges, nominal, settle=SETTLE_CYCLES):
     integrated edge to edge (ps, positive is up).
     """
     if len(edges) < settle + 2 or nominal <= 0:
-        raise BenchError("no steady aligned cycle to integrate")
+        raise WaveError("no steady aligned cycle to integrate")
     start, stop = edges[settle], edges[-1]
     charge = 0.0
     for k in range(1, len(time)):
@@ -138,7 +130,7 @@ def offset(time, current, edges, nominal, settle=SETTLE_CYCLES):
             charge += (current[k] + current[k - 1]) / 2 * (time[k] - time[k - 1])
     cycles = round((stop - start) / PERIOD)
     if cycles < 1:
-        raise BenchError("no steady aligned cycle to integrate")
+        raise WaveError("no steady aligned cycle to integrate")
     return 1e12 * charge / cycles / nominal
 
 
@@ -151,7 +143,7 @@ def first_comparison_ok(time, ref, dly, rst_n, up, down, supply):
     half = supply / 2
     release = crossings(time, rst_n, half, time[0], time[-1], True)
     if len(release) != 1:
-        raise BenchError("a swept reset is released other than once")
+        raise WaveError("a swept reset is released other than once")
     end = time[-1]
     up_rise = crossings(time, up, half, release[0], end, True)
     down_rise = crossings(time, down, half, release[0], end, True)
@@ -169,50 +161,47 @@ def first_comparison_ok(time, ref, dly, rst_n, up, down, supply):
 def release_failures(time, ref, dly, sweeps, supply):
     """Number of swept releases, given as (rst_n, up, dn) waveforms, whose first comparison is wrong."""
     if not sweeps:
-        raise BenchError("no swept release")
+        raise WaveError("no swept release")
     return sum(not first_comparison_ok(time, ref, dly, rst_n, up, down, supply) for rst_n, up, down in sweeps)
 
 
 def ceiling(time, vctrl):
     """Control voltage held under reset; it must not drift by more than 5 mV over the run."""
     if abs(vctrl[-1] - vctrl[0]) > HOLD_LIMIT:
-        raise BenchError(f"vctrl moved from {vctrl[0]:.3f} V to {vctrl[-1]:.3f} V under reset")
+        raise WaveError(f"vctrl moved from {vctrl[0]:.3f} V to {vctrl[-1]:.3f} V under reset")
     return vctrl[-1]
 
 
 def pump_figures(folder):
-    dc_names, dc_rows = read_table(folder / "pump_dc.txt")
-    sweep = column(dc_names, dc_rows, dc_names[0])
-    up = [-value for value in column(dc_names, dc_rows, "i(vup)")]
-    down = [-value for value in column(dc_names, dc_rows, "i(vdn)")]
+    dc = read(folder / "pump_dc.txt", ("up", "down", "up2", "down2"))
+    sweep = dc["up"][0]
+    up, down, up2, down2 = ([-value for value in dc[name][1]] for name in ("up", "down", "up2", "down2"))
     figures = currents(sweep, up, down)
-    high = currents(sweep, [-value for value in column(dc_names, dc_rows, "i(vup2)")],
-                    [-value for value in column(dc_names, dc_rows, "i(vdn2)")])
+    high = currents(sweep, up2, down2)
 
-    tran_names, tran_rows = read_table(folder / "pump_tran.txt")
-    wave = {name: column(tran_names, tran_rows, name) for name in
-            ("time", "v(ref)", "v(dly)", "v(rst_n)", "v(up)", "v(dn)", "v(vc)", "i(vloop)", "i(vloop2)")}
-    supply = float(os.environ.get("SIGNOFF_VDD", max(wave["v(ref)"])))
-    found, edges = timing(wave["time"], wave["v(ref)"], wave["v(dly)"], wave["v(rst_n)"],
-                          wave["v(up)"], wave["v(dn)"], supply)
+    names = ("ref", "dly", "rst_n", "up", "dn", "vc", "loop", "loop2")
+    traces = read(folder / "pump_tran.txt", names)
+    time = traces["ref"][0]
+    wave = {name: trace[1] for name, trace in traces.items()}
+    supply = float(os.environ.get("SIGNOFF_VDD", max(wave["ref"])))
+    found, edges = timing(time, wave["ref"], wave["dly"], wave["rst_n"], wave["up"], wave["dn"], supply)
     figures.update(found)
     nominal = 1e-6 * (figures["pump_up_ua"] + figures["pump_down_ua"]) / 2
-    figures["pump_offset_ps"] = offset(wave["time"], wave["i(vloop)"], edges, nominal)
+    figures["pump_offset_ps"] = offset(time, wave["loop"], edges, nominal)
     nominal = 1e-6 * (high["pump_up_ua"] + high["pump_down_ua"]) / 2
-    figures["pump_offset_50ua_ps"] = offset(wave["time"], wave["i(vloop2)"], edges, nominal)
+    figures["pump_offset_50ua_ps"] = offset(time, wave["loop2"], edges, nominal)
     figures["pump_mismatch_50ua_pct"] = high["pump_mismatch_pct"]
-    figures["ceiling_v"] = ceiling(wave["time"], wave["v(vc)"])
+    figures["ceiling_v"] = ceiling(time, wave["vc"])
     return figures
 
 
 def release_figures(folder):
-    names, rows = read_table(folder / "pfd_release.txt")
-    time = column(names, rows, "time")
-    sweeps = [tuple(column(names, rows, f"v({node}{k})") for node in ("rn", "u", "d"))
-              for k in range(SWEEP_POINTS)]
-    supply = float(os.environ.get("SIGNOFF_VDD", max(column(names, rows, "v(ra0)"))))
-    return {"release_failures": release_failures(time, column(names, rows, "v(ra0)"),
-                                                 column(names, rows, "v(da0)"), sweeps, supply)}
+    names = ("ra0", "da0") + tuple(f"{node}{k}" for k in range(SWEEP_POINTS) for node in ("rn", "u", "d"))
+    waves = read(folder / "pfd_release.txt", names)
+    time = waves["ra0"][0]
+    sweeps = [tuple(waves[f"{node}{k}"][1] for node in ("rn", "u", "d")) for k in range(SWEEP_POINTS)]
+    supply = float(os.environ.get("SIGNOFF_VDD", max(waves["ra0"][1])))
+    return {"release_failures": release_failures(time, waves["ra0"][1], waves["da0"][1], sweeps, supply)}
 
 
 PUMP_FIGURES = ("reset_pulse_ps", "pump_up_ua", "pump_down_ua", "pump_mismatch_pct", "pump_mismatch_50ua_pct",
@@ -229,7 +218,7 @@ def main(argv=None):
         return 2
     try:
         figures = release_figures(folder) if release else pump_figures(folder)
-    except BenchError as error:
+    except WaveError as error:
         print(f"pump_post: {error}", file=sys.stderr)
         return 1
     for name in ("release_failures",) if release else PUMP_FIGURES:

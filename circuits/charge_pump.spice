@@ -3,14 +3,14 @@
 * current reference
 xrf vdd ibias vss rppd w=0.5u l=230u
 * floor 7 uA at tt, 5 uA at ss 1.08 v, 9 uA at ff
-xmd nd ibias vss vss sg13_lv_nmos w=8u l=1u ng=4
-* diode of every mirror below, l=1u for matching, about 0.4 v gate at 27 uA
+xmd nd ibias vss vss sg13_lv_nmos w=16u l=2u ng=8
+* diode of every mirror below, 32 um2 so the up and down currents match within about 1 % (sigma)
 xmdc ibias vbnc nd vss sg13_lv_nmos w=16u l=0.5u ng=8
 * cascoded like the sink, so the diode and its copies see the same drain voltage
 
 * cascode bias
-xmb1 vbpc ibias vss vss sg13_lv_nmos w=2u l=1u ng=1
-* quarter current
+xmb1 vbpc ibias vss vss sg13_lv_nmos w=4u l=2u ng=2
+* quarter current, same length as the diode
 xmb2 vbpc vbpc vdd vdd sg13_lv_pmos w=3u l=1u ng=2
 * weak diode sets vbpc one overdrive below the source gate
 xmb3 vbnc vbpc vdd vdd sg13_lv_pmos w=3u l=1u ng=2
@@ -19,29 +19,29 @@ xmb4 vbnc vbnc vss vss sg13_lv_nmos w=1u l=2u ng=1
 * weak diode sets vbnc one overdrive above the sink gate
 
 * pmos reference, low-voltage cascode
-xmr ncr ibias vss vss sg13_lv_nmos w=8u l=1u ng=4
+xmr ncr ibias vss vss sg13_lv_nmos w=16u l=2u ng=8
 * same size and drain voltage as the sink
 xmrc vbp vbnc ncr vss sg13_lv_nmos w=16u l=0.5u ng=8
 * same as the sink cascode
-xmpr pcr vbp vdd vdd sg13_lv_pmos w=24u l=1u ng=4
+xmpr pcr vbp vdd vdd sg13_lv_pmos w=48u l=2u ng=8
 * same as the source
 xmprc vbp vbpc pcr vdd sg13_lv_pmos w=48u l=0.5u ng=8
 * same as the source cascode
 
 * source
-xmps ps vbp vdd vdd sg13_lv_pmos w=24u l=1u ng=4
-* 1:1 with the reference, 0.14 v drain headroom at 44 uA and ss 1.08 v
+xmps ps vbp vdd vdd sg13_lv_pmos w=48u l=2u ng=8
+* 1:1 with the reference, four times the area of the first cut for matching at the same overdrive
 xmpsc sp vbpc ps vdd sg13_lv_pmos w=48u l=0.5u ng=8
 * wide cascode keeps the up current within 3 % up to 0.8 v at ss 1.08 v
 
 * sink
-xmns ns ibias vss vss sg13_lv_nmos w=8u l=1u ng=4
+xmns ns ibias vss vss sg13_lv_nmos w=16u l=2u ng=8
 * 1:1 with the diode
 xmnsc sn vbnc ns vss sg13_lv_nmos w=16u l=0.5u ng=8
 * wide cascode keeps the down current within 2 % down to 0.3 v
 
 * reset bleeder
-xmk nk ibias vss vss sg13_lv_nmos w=6u l=1u ng=3
+xmk nk ibias vss vss sg13_lv_nmos w=12u l=2u ng=6
 * three quarters of the pump current: vctrl settles where the source has lost a quarter, at the top of its compliance
 xmkc nkc vbnc nk vss sg13_lv_nmos w=12u l=0.5u ng=6
 * three quarters of xmnsc, as xmk is of xmns
@@ -77,8 +77,8 @@ xmi2 rst rst_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=2
 * half the pmos width for its mobility
 
 * up driver
-* every switch pair is driven by an inverter and a pass gate from one node, so its two gates
-* cross together; the vctrl switch always hangs on the pass gate
+* each switch pair is fed by an inverter and a pass gate from one node, whose outputs cross together,
+* then by a skewed inverter on each gate, so the pair makes before it breaks and its tail never moves far
 xmo1 no1 up vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 * nor input as the dn driver's, so the pfd sees equal loads
 xmo2 nu rst no1 vdd sg13_lv_pmos w=2u l=0.13u ng=2
@@ -91,28 +91,32 @@ xmo5 bu nu vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 * logic ratio, twice xmo6 for mobility
 xmo6 bu nu vss vss sg13_lv_nmos w=1u l=0.13u ng=2
 * half of xmo5, logic ratio
-xmo15 au bu vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-* as xmo5
-xmo16 au bu vss vss sg13_lv_nmos w=1u l=0.13u ng=2
-* as xmo6
-xmo7 upt au vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=2
-* 1:1 inverter: a slower rise here trims the up width to the dn width
-xmo8 upt au vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2
-* 1:1 with xmo7
-xmo9 upc vdd au vss sg13_lv_nmos w=1u l=0.13u ng=2
+xmo7 ui bu vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+* logic ratio: a slow rise here stretched the up pulse against the dn pulse by 10 ps
+xmo8 ui bu vss vss sg13_lv_nmos w=1u l=0.13u ng=2
+* half of xmo7
+xmo9 uq vdd bu vss sg13_lv_nmos w=1u l=0.13u ng=2
 * pass gate nmos, logic ratio with xmo10
-xmo10 upc vss au vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xmo10 uq vss bu vdd sg13_lv_pmos w=2u l=0.13u ng=2
 * pass gate pmos, twice xmo9 for mobility
-xmo11 upt upc vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=2
-* weak cross-coupled pair pulls the two gates into one crossing
-xmo12 upt upc vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
+xmo11 ui uq vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=2
+* weak cross-coupled pair pulls ui and uq into one crossing
+xmo12 ui uq vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
 * as xmo11
-xmo13 upc upt vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=2
+xmo13 uq ui vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=2
 * as xmo11
-xmo14 upc upt vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
+xmo14 uq ui vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
 * as xmo11
+xmo15 upt ui vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=2
+* weak pull-up, strong pull-down: the pmos gates cross low, where both switches conduct at ss and 0 c
+xmo16 upt ui vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+* as xmo15
+xmo17 upc uq vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=2
+* as xmo15
+xmo18 upc uq vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+* as xmo15
 
-* dn driver, the same stages less one inverter
+* dn driver, the same stages as the up driver
 xma1 na1 dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 * as xmo1, so dn and up load the pfd alike
 xma2 nd2 vss na1 vdd sg13_lv_pmos w=2u l=0.13u ng=2
@@ -125,22 +129,30 @@ xma5 ad nd2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 * as xmo5
 xma6 ad nd2 vss vss sg13_lv_nmos w=1u l=0.13u ng=2
 * as xmo6
-xma7 dnc ad vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=2
+xma7 di ad vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 * as xmo7
-xma8 dnc ad vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2
+xma8 di ad vss vss sg13_lv_nmos w=1u l=0.13u ng=2
 * as xmo8
-xma9 dnt vdd ad vss sg13_lv_nmos w=1u l=0.13u ng=2
+xma9 dq vdd ad vss sg13_lv_nmos w=1u l=0.13u ng=2
 * as xmo9
-xma10 dnt vss ad vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xma10 dq vss ad vdd sg13_lv_pmos w=2u l=0.13u ng=2
 * as xmo10
-xma11 dnt dnc vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=2
+xma11 di dq vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=2
 * as xmo11
-xma12 dnt dnc vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
+xma12 di dq vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
 * as xmo12
-xma13 dnc dnt vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=2
+xma13 dq di vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=2
 * as xmo13
-xma14 dnc dnt vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
+xma14 dq di vss vss sg13_lv_nmos w=0.3u l=0.13u ng=2
 * as xmo14
+xma15 dnt di vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+* strong pull-up, weak pull-down: the nmos gates cross high, where both switches conduct; same gate area as the up stage
+xma16 dnt di vss vss sg13_lv_nmos w=0.5u l=0.13u ng=2
+* as xma15
+xma17 dnc dq vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+* as xma15
+xma18 dnc dq vss vss sg13_lv_nmos w=0.5u l=0.13u ng=2
+* as xma15
 
 * idle node buffer, unity gain
 xbuf vctrl idle idle ibias vbp vdd vss cp_buffer

@@ -5,7 +5,7 @@ xmn1 an inp tn vss sg13_lv_nmos w=16u l=1u ng=4
 * wide pair in weak inversion keeps vgs near vth, l=1u for gain
 xmn2 out inn tn vss sg13_lv_nmos w=16u l=1u ng=4
 * as xmn1
-xmnt tn ibias vss vss sg13_lv_nmos w=8u l=1u ng=4
+xmnt tn ibias vss vss sg13_lv_nmos w=16u l=2u ng=8
 * tail copies the pump current, so the output can carry it
 xmpl1 an an vdd vdd sg13_lv_pmos w=16u l=1u ng=4
 * 1:1 mirror load, l=1u for matching
@@ -18,7 +18,7 @@ xmp1 ap inp tp tp sg13_lv_pmos w=32u l=1u ng=8
 * bulk tied to source removes body effect, so the two pairs overlap at ss 1.08 v
 xmp2 out inn tp tp sg13_lv_pmos w=32u l=1u ng=8
 * as xmp1
-xmpt tp vbp vdd vdd sg13_lv_pmos w=24u l=1u ng=4
+xmpt tp vbp vdd vdd sg13_lv_pmos w=48u l=2u ng=8
 * tail equal to the pump source
 xmnl1 ap ap vss vss sg13_lv_nmos w=8u l=1u ng=4
 * 1:1 mirror load, half the pmos load for mobility

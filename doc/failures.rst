@@ -180,6 +180,63 @@ Internal net named like a bias net
    A driver net named nd shorted to the cascode node of the ibias diode and gave 164 uA of up current.
    Internal nets of the pump no longer reuse names from its bias section.
 
+Charge pump, third attempt
+--------------------------
+
+The figures below are pump bench offsets (pump_offset_ps, schematic) at tt, ss_hot, ss_cold and ff_cold in
+that order, unless a run is named.
+
+Pairs still breaking at ss and 0 C
+   Skewed inverters were placed on the four switch gates (weak pull-up on the PMOS pair, weak pull-down on
+   the NMOS pair). The PMOS gates still crossed near 0.5 V, where both PMOS switches are off once the
+   threshold rises at 0 C, so the up pulse delivered 9 to 15 ps less than its gate crossing width and the
+   loss moved with temperature: -0.5, +2.3, +7.0 and +0.5 ps. The PMOS pair now has a 4:1 skew.
+
+Cross-coupled NOR and NAND pairs too slow
+   A NOR pair on the PMOS gates and a NAND pair on the NMOS gates make before they break by construction,
+   but the latches took longer to flip than a 100 ps pulse lasts. The up gate reached only 0.5 V at tt and
+   the offset was -71 to -118 ps. With twice the drive it was +14, +5, -1 and +16 ps. Abandoned.
+
+Both vctrl switches on a pass gate
+   Feeding both vctrl switches from the pass-gate branch needs one more inversion in the dn path. Without a
+   buffer the NOR could not drive the pass gate and its inverter and the dn gate stopped at 0.39 V. With
+   two more inverters the dn pulse came out 17 to 29 ps narrower than the up pulse, and the offset was +12,
+   +26, +23 and +13 ps. Abandoned.
+
+Up pulse 7 to 11 ps wider than the dn pulse
+   With the 4:1 skew both pairs delivered their gate crossing width, but the up pair's width was 7 to 11 ps
+   larger (+4.3, +8.6, +11.7 and +4.5 ps). The 1:1 inverter beside each pass gate rose slowly, so the
+   inverter branch carried a pulse 20 ps wider than the pass-gate branch, and the up pair takes its late
+   edge from the inverter's rise while the dn pair takes its early edge from the inverter's fall. The dn
+   skewed stage also loaded its inputs with 3.4 um of gate against 2.5 um. The inverter now has the logic
+   ratio and both skewed stages carry the same gate area: -0.9, -0.3, +1.4 and +0.4 ps.
+
+Offset read before the pump had settled
+   The bench integrated from the eighth cycle to 16 ns, while the charge a cycle still drifted by about
+   0.05 fC (2 ps) as the idle buffer settled. The bench now runs 36 ns and integrates from the twentieth
+   cycle.
+
+Mirror area against bias settling
+   Mirrors of 72 um by 3 um on vbp put about 5 pF on one diode, a pole near 17 ns that was still moving
+   the offset by 1 ps after 40 ns. The mirrors are now four times the first cut (l = 2 um), which halves
+   their current mismatch: -0.9, -1.9, +0.2 and +0.5 ps in the 28 ns version of the bench.
+
+Phase error under mismatch set by the switch drivers
+   With the larger mirrors the fast DLL's phase error over the first five samples hardly moved (+7.5,
+   +5.5, -2.7, -0.9 and -6.5 ps against +7.5, +5.0, -3.7, -2.4 and -7.6 ps before), so the mirrors do
+   not dominate it. The pump bench run at tt with mismatch seeds 1 to 3 (its own tap buffers included)
+   gave driver pulse widths that differed by 2 to 10 ps between up and dn. Drivers of twice the width
+   gave +1.0, +0.6 and -32 ps under the three seeds, and +1.3 ps at ss_cold and +2.3 ps at ff_cold
+   without mismatch. Leaving out the weak cross-coupled pairs gave -2.5 ps at tt and -3.9, +1.1 and
+   -26 ps under the seeds. The seed that fails loses far more charge than its pulse widths explain, and
+   its cause is not found. Not fixed.
+
+Reset pulse outside 60 to 100 ps
+   The reset pulse is 100.8, 156.4, 157.5 and 68.2 ps. It is made of gate delays alone, which spread by 2.3
+   times between ss and ff, while 60 to 100 ps allows 1.67 times, so no sizing of this loop can hold the
+   window. A delay that holds over corners (a stage starved from the pump's own current, or a cell biased
+   by the locked DLL) needs a bias port on the detector. Not fixed.
+
 Arbiter, leaner attempt
 -----------------------
 

@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import cp_buffer_post as post  # noqa: E402
+from waves import WaveError, read  # noqa: E402
 
 
 def single_pole(gain, pole, second=None):
@@ -21,17 +22,20 @@ def single_pole(gain, pole, second=None):
 
 def write_bench(folder, loops, inputs=(0.35, 0.55, 0.75), outputs=(0.351, 0.548, 0.745)):
     frequencies = loops[0][0]
-    names = ["frequency"] + [name for k in range(1, 4) for name in (f"loop{k}", f"loop{k}")]
-    lines = [" ".join(names)]
+    lines = []
     for index, f in enumerate(frequencies):
-        row = [f]
+        row = []
         for _, values in loops:
-            row += [values[index].real, values[index].imag]
+            row += [f, values[index].real, f, values[index].imag]
         lines.append(" ".join(f"{x:.10e}" for x in row))
     (folder / "buffer_ac.txt").write_text("\n".join(lines) + "\n")
-    names = ["vdd"] + [name for k in range(1, 4) for name in (f"v(in{k})", f"v(o{k})")]
-    row = [1.2] + [x for pair in zip(inputs, outputs) for x in pair]
-    (folder / "buffer_op.txt").write_text(" ".join(names) + "\n" + " ".join(map(str, row)) + "\n")
+    levels = [x for pair in zip(inputs, outputs) for x in pair]
+    lines = [" ".join(f"{sweep} {x}" for x in levels) for sweep in (0.0, 1e-3)]
+    (folder / "buffer_op.txt").write_text("\n".join(lines) + "\n")
+
+
+def figures(folder):
+    return post.buffer_figures(read(folder / "buffer_ac.txt", post.LOOPS), read(folder / "buffer_op.txt", post.LEVELS))
 
 
 def test_single_pole_margin_and_crossing():
@@ -54,25 +58,21 @@ def test_worst_point_in_either_order(tmp_path):
     poor = single_pole(1000, 1e5, 1e8)
     for order in ((good, poor, good), (poor, good, good), (good, good, poor)):
         write_bench(tmp_path, order)
-        names, rows = post.read_table(tmp_path / "buffer_ac.txt")
-        op_names, op_rows = post.read_table(tmp_path / "buffer_op.txt")
-        figures = post.buffer_figures(names, rows, op_names, op_rows)
-        assert figures["phase_margin_deg"] < 60
-        assert figures["unity_gain_mhz"] == pytest.approx(
+        found = figures(tmp_path)
+        assert found["phase_margin_deg"] < 60
+        assert found["unity_gain_mhz"] == pytest.approx(
             post.margin(*poor)[0] / 1e6, rel=1e-6)
 
 
 def test_offset_is_worst_absolute(tmp_path):
     loop = single_pole(100, 1e6)
     write_bench(tmp_path, (loop, loop, loop), outputs=(0.352, 0.547, 0.7435))
-    names, rows = post.read_table(tmp_path / "buffer_ac.txt")
-    op_names, op_rows = post.read_table(tmp_path / "buffer_op.txt")
-    assert post.buffer_figures(names, rows, op_names, op_rows)["offset_mv"] == pytest.approx(6.5, abs=1e-6)
+    assert figures(tmp_path)["offset_mv"] == pytest.approx(6.5, abs=1e-6)
 
 
 def test_loop_that_never_crosses_fails():
     frequencies, values = single_pole(100, 1e12)
-    with pytest.raises(post.BenchError):
+    with pytest.raises(WaveError):
         post.margin(frequencies, values)
 
 

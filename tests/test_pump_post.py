@@ -5,7 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import pump_post as post  # noqa: E402
-from cp_buffer_post import BenchError  # noqa: E402
+from waves import WaveError  # noqa: E402
 
 SWEEP = [round(0.1 + 0.01 * k, 2) for k in range(111)]
 
@@ -41,7 +41,7 @@ def test_mismatch_worst_in_either_order():
 
 def test_swapped_sign_fails():
     up, down = pump_currents()
-    with pytest.raises(BenchError):
+    with pytest.raises(WaveError):
         post.currents(SWEEP, [-x for x in up], down)
 
 
@@ -90,13 +90,13 @@ def test_mask_leak_is_caught():
 
 def test_no_release_fails():
     time, ref, dly, rst_n, up, down = timing_waves()
-    with pytest.raises(BenchError):
+    with pytest.raises(WaveError):
         post.timing(time, ref, dly, [0.0] * len(time), up, down, 1.2)
 
 
 def test_offset_sign_and_scale():
-    time = [k * 1e-12 for k in range(15001)]
-    edges = [0.5e-9 + k * 1e-9 for k in range(15)]
+    time = [k * 1e-12 for k in range(30001)]
+    edges = [0.5e-9 + k * 1e-9 for k in range(30)]
     current = [20e-6 if (t % 1e-9) < 10e-12 else 0.0 for t in time]
     assert post.offset(time, current, edges, 20e-6) == pytest.approx(10, abs=0.6)
     assert post.offset(time, [-x for x in current], edges, 20e-6) == pytest.approx(-10, abs=0.6)
@@ -104,11 +104,11 @@ def test_offset_sign_and_scale():
 
 
 def test_offset_leaves_out_the_settling_cycles():
-    time = [k * 1e-12 for k in range(15001)]
-    edges = [0.5e-9 + k * 1e-9 for k in range(15)]
+    time = [k * 1e-12 for k in range(30001)]
+    edges = [0.5e-9 + k * 1e-9 for k in range(30)]
     current = [1e-3 if t < edges[post.SETTLE_CYCLES] else 0.0 for t in time]
     assert post.offset(time, current, edges, 20e-6) == pytest.approx(0, abs=1e-9)
-    with pytest.raises(BenchError):
+    with pytest.raises(WaveError):
         post.offset(time, current, edges[:5], 20e-6)
 
 
@@ -156,23 +156,23 @@ def test_release_failures_counts_in_either_order():
     right, wrong = good[3:], bad[3:]
     assert post.release_failures(time, ref, dly, [right, wrong, right], 1.2) == 1
     assert post.release_failures(time, ref, dly, [wrong, right, wrong], 1.2) == 2
-    with pytest.raises(BenchError):
+    with pytest.raises(WaveError):
         post.release_failures(time, ref, dly, [], 1.2)
 
 
 def test_ceiling_must_hold():
     assert post.ceiling([0, 1e-8], [0.9, 0.902]) == pytest.approx(0.902)
-    with pytest.raises(BenchError):
+    with pytest.raises(WaveError):
         post.ceiling([0, 1e-8], [0.6, 0.9])
 
 
 def test_missing_and_garbled_input_fail(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main([]) == 1
-    (tmp_path / "pump_dc.txt").write_text("v-sweep i(vup) i(vdn) i(vup2) i(vdn2)\n0.1 -2e-5 nan-ish -5e-5 -5e-5\n")
+    (tmp_path / "pump_dc.txt").write_text("0.1 -2e-5 0.1 -2e-5 0.1 -5e-5 0.1 -5e-5\n0.11 -2e-5 0.11 nan-ish 0.11 -5e-5 0.11 -5e-5\n")
     assert post.main([]) == 1
     assert post.main(["release"]) == 1
-    (tmp_path / "pfd_release.txt").write_text("time v(ra0)\n0 0\n1e-9 oops\n")
+    (tmp_path / "pfd_release.txt").write_text("0 0 0 0\n1e-9 oops 1e-9 0\n")
     assert post.main(["release"]) == 1
     assert post.main(["other"]) == 2
 
@@ -180,13 +180,10 @@ def test_missing_and_garbled_input_fail(tmp_path, monkeypatch):
 def write_release(folder, orders):
     good = release_waves(1.3e-9)
     time, ref, dly = good[:3]
-    names = ["time", "v(ra0)", "v(da0)"]
-    columns = [time, ref, dly]
-    for k, order in enumerate(orders):
-        _, _, _, rst_n, up, down = release_waves(1.3e-9, order)
-        names += [f"v(rn{k})", f"v(u{k})", f"v(d{k})"]
-        columns += [rst_n, up, down]
-    lines = [" ".join(names)] + [" ".join(f"{column[i]:.6e}" for column in columns) for i in range(len(time))]
+    columns = [ref, dly]
+    for order in orders:
+        columns += release_waves(1.3e-9, order)[3:]
+    lines = [" ".join(f"{time[i]:.6e} {column[i]:.6e}" for column in columns) for i in range(len(time))]
     (folder / "pfd_release.txt").write_text("\n".join(lines) + "\n")
 
 
