@@ -275,3 +275,9 @@ Supply cuts against the arbiter's vdd tie and the entry buses
    The last supply stretch over the arbiter reached its vdd tie (V2.b), and the top vias of the rows next
    to the entry drew Topmetal1 within 0.7 um of a bus (TM1.b). The stretch now ends short of the tie, and
    each Topmetal1 strap joins its own bus and stops 2 um short of the other.
+
+Line strap drop during a conversion
+   With the line's straps fed from the entry alone, the bound on the drop in the straps at the tail
+   tile during a conversion was 0.35 mV, or 0.21 ps a cell, against the 0.1 ps of design review R11.
+   The straps now also reach a second pair of buses above the tail, which puts the worst tile in the
+   middle of the column at a quarter of the end-to-end resistance, 0.087 mV or 0.05 ps.

@@ -719,26 +719,30 @@ class Array:
         self.buses = {"vdd": vdd_bus, "vss": vss_bus}
         for low, high in (vdd_bus, vss_bus):
             drawing.rect(TOPMETAL1, 0, low, self.width, high)
-        drawing.label(TOPMETAL1, "vdd", 2000, sum(vdd_bus) // 2)
-        drawing.label(TOPMETAL1, "vss", 2000, sum(vss_bus) // 2)
+        # the line's straps also reach a second pair of buses above the tail
+        far_buses = {"vdd": (self.top + 4000, self.top + 10000), "vss": (self.top + 12000, self.top + 18000)}
+        for net in ("vdd", "vss"):
+            for low, high in (self.buses[net], far_buses[net]):
+                drawing.rect(TOPMETAL1, 0, low, self.width, high)
+                drawing.label(TOPMETAL1, net, 2000, (low + high) // 2)
         columns = self.strap_columns()
         for net, x0, x1 in columns:
-            bus = self.buses[net]
+            bus, far = self.buses[net], far_buses[net]
             drawing.cuts(TOPVIA2, x0, bus[0], x1, bus[1])
-            # Topmetal1 joins its own bus and keeps clear of the other one
-            line = {"side": "line", TOPMETAL2: (bus[0], self.top + 1500),
-                    TOPMETAL1: (vss_bus[1] if net == "vss" else self.line_y - 2000, self.top + 4500)}
+            drawing.cuts(TOPVIA2, x0, far[0], x1, far[1])
+            # Topmetal1 joins its own buses and keeps clear of the others
+            line = {"side": "line", TOPMETAL2: (bus[0], far[1]),
+                    TOPMETAL1: (vss_bus[1], self.top + 1500) if net == "vss" else (self.line_y - 2000, far[1])}
             replica = {"side": "replica", TOPMETAL2: (-4500, bus[1]),
                        TOPMETAL1: (-4500, vdd_bus[0] if net == "vdd" else self.entry_y + 1000)}
             for strap in (line, replica):
                 for layer in (TOPMETAL2, TOPMETAL1):
                     drawing.rect(layer, x0, strap[layer][0], x1, strap[layer][1])
-                # the resistive run is from the bus edge nearest the rows to the farthest row
-                rows = [row for row in self.rows if (row["y"] < self.entry_y) == (strap["side"] == "replica")]
-                reach = (rows[-1]["y"] + self.template.height - bus[1] if strap["side"] == "line"
-                         else bus[0] - rows[0]["y"])
+                # a line strap runs between its two buses; a replica strap from its bus to the farthest row
+                reach = far[0] - bus[1] if strap["side"] == "line" else bus[0] - self.rows[0]["y"]
                 self.straps.append({"net": net, "side": strap["side"], "layers": ["TopMetal2", "TopMetal1"],
                                     "width": x1 - x0, "length": reach, "x0": x0, "x1": x1,
+                                    "ends": 2 if strap["side"] == "line" else 1,
                                     "ohms": reach / (x1 - x0) / (1 / SHEET[TOPMETAL2] + 1 / SHEET[TOPMETAL1])})
         self.stacks = []
         for row in self.rows:
@@ -786,17 +790,20 @@ class Array:
                 rows = {}
                 for stack in stacks:
                     rows[stack["y"]] = rows.get(stack["y"], 0) + 1 / stack["ohms"]
+                # fed from both ends, a strap's worst point is its middle, a quarter of its end-to-end resistance
+                ends = parallel[0]["ends"]
                 supply[f"{net}_{side}"] = {
-                    "strap_ohms": 1 / conductance,
+                    "strap_ohms": 1 / conductance / ends ** 2,
                     "row_stack_ohms": 1 / min(rows.values()),
                     "stack_ohms": self.cell_stack_ohms(stacks),
                     "rail_ohms": self.rail_ohms(net),
                 }
-                lines.append(f"{net} {side}: {len(parallel)} straps in parallel {1 / conductance:.4f} ohm, "
+                lines.append(f"{net} {side}: {len(parallel)} straps in parallel {1 / conductance:.4f} ohm "
+                             f"({1 / conductance / ends ** 2:.4f} ohm to the worst row), "
                              f"{len(stacks)} stacks, worst cell stack {supply[f'{net}_{side}']['stack_ohms']:.3f} ohm, "
                              f"rail to the far end of a cell {supply[f'{net}_{side}']['rail_ohms']:.3f} ohm")
         (x0, y0), (x1, y1) = self.drawing.cell.bounding_box()
-        figures = {"width_um": x1 - x0, "height_um": y1 - y0, "replica_cells": 22, "line_rows": STAGES + 2}
+        figures = {"width_um": x1 - x0, "height_um": y1 - y0, "replica_cells": sum(row["slow"] + row["fast"] for row in self.rows if row["y"] < self.entry_y), "line_rows": STAGES + 2}
         return lines, {"figures": figures, "supply": supply, "straps": self.straps, "stacks": self.stacks}
 
     def cell_stack_ohms(self, stacks):
