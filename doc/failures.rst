@@ -281,3 +281,13 @@ Line strap drop during a conversion
    tile during a conversion was 0.35 mV, or 0.21 ps a cell, against the 0.1 ps of design review R11.
    The straps now also reach a second pair of buses above the tail, which puts the worst tile in the
    middle of the column at a quarter of the end-to-end resistance, 0.087 mV or 0.05 ps.
+
+Channel fails at typical with the extracted array
+   The channel deck at typical on the extracted array (before the second supply entry and the spread
+   Metal4 runs) read a mean LSB of 103.4 ps against 22 to 28 ps, a code error of 48 LSB, two of six hits
+   without a word, and 12.96 mW (12.74 mW idle). The extraction gave 25.9, 29.6 and 23.1 fF of wiring
+   on the slow p, slow n and fast p outputs of a line cell, against the 1.5 fF that the cells were
+   sized with, and 13.2 fF of it coupled the slow p and n outputs, which switch against each other,
+   through the parallel Metal4 runs 0.3 um apart. The runs now lie 0.8 um apart with the fast run
+   between the slow ones, which gives 20.2, 23.0 and 20.9 fF and 4.8 fF between the slow outputs. The
+   channel has not been run again, and the cells are not yet sized for these loads.

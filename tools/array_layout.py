@@ -477,6 +477,9 @@ def leaf_cells(table):
 
 # supply stacks stay this far from the Metal3 and Metal5 columns that cross the rails (nm)
 KEEP_OUT = 700
+# Metal4 runs from the slow p, slow n and fast p outputs to their loads, over the PMOS row: the two
+# slow runs switch against each other, so they lie farthest apart, with the fast run between them
+RUN_LEVELS = [200, 1800, 1000]
 # top metal straps over 5 um wide need 5 um to their neighbours (TM2.bR)
 STRAP_SPACE = 5000
 NARROW_STRAP = 4900
@@ -558,7 +561,7 @@ class Array:
         for index, ((present, cell_x, side), (leaf, port, input_x)) in enumerate(zip(sources, inputs)):
             if not present:
                 continue
-            level = y + template.p_bottom + 300 + 500 * index
+            level = y + template.p_bottom + RUN_LEVELS[index]
             source_x = cell_x + self.chain_x[side]
             drawing.rect(METAL4, source_x - 145, level - 100, self.run_end[index] + 145, level + 100)
             drawing.via(VIA3, source_x, level, "v", "h")
@@ -587,7 +590,7 @@ class Array:
             x = cell_x + self.chain_x[side]
             low = y + leaf.track_y(self.template, f"out_{side}")
             self.drawing.via(VIA2, x, low, "h", "v")
-            self.drawing.rect(METAL3, x - 100, low - 145, x + 100, y + self.template.p_bottom + 1500)
+            self.drawing.rect(METAL3, x - 100, low - 145, x + 100, y + self.template.p_bottom + max(RUN_LEVELS) + 145)
 
     def replica_row(self, row):
         """Row r holds fast replica cell r and slow replica cell r - 1, each with the taps of its outputs."""
