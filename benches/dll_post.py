@@ -114,12 +114,12 @@ def main(argv):
         print(f"dll_post: {error}", file=sys.stderr)
         return 1
     if result["lock_cycles"] is None:
-        # never settled: report the run's length, which fails any bound below it
+        # never settled: no lock figure is printed, so every lock row fails rather than passing on the run's length
         print(f"dll_post: not locked within {result['cycles_compared']} cycles", file=sys.stderr)
-        result["lock_cycles"] = result["cycles_compared"] + 1
     for name, value in result.items():
         if value is None:
-            print(f"dll_post: {name} could not be found", file=sys.stderr)
+            if name != "lock_cycles":
+                print(f"dll_post: {name} could not be found", file=sys.stderr)
             continue
         print(f"{name} = {value:.6g}")
     return 0

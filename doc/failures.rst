@@ -231,6 +231,19 @@ Phase error under mismatch set by the switch drivers
    -26 ps under the seeds. The seed that fails loses far more charge than its pulse widths explain, and
    its cause is not found. Not fixed.
 
+DLL phase error under mismatch
+   With the pump of this section both loops hold within 1.6 ps and lock by cycle 67 at every corner, but
+   not under mismatch. The slow DLL at typical gave +6.7, -3.0, +5.6, -9.0, +1.0, +4.0, +0.5 and -4.4 ps
+   over samples 1 to 8, and the fast DLL +7.5, +5.5, -2.7, -0.9, -6.5, -0.1 and -0.5 ps over samples 1 to
+   7. A sample outside 5 ps never locks within the 150 cycles of the run. The slow DLL's samples at ss_hot,
+   run once outside the sign-off set, reached -17.5 ps. Not fixed.
+
+Lock row passed on an unlocked loop
+   The DLL post script reported the run's length as the lock figure of a loop that never settled. With
+   the runs cut to 150 cycles that figure met the 200-cycle row, and the swapped-pump fault showed
+   dll_slow_lock met at 150 cycles with the loop at a rail. The script now prints no lock figure then, so
+   every lock row fails.
+
 Reset pulse outside 60 to 100 ps
    The reset pulse is 100.8, 156.4, 157.5 and 68.2 ps. It is made of gate delays alone, which spread by 2.3
    times between ss and ff, while 60 to 100 ps allows 1.67 times, so no sizing of this loop can hold the

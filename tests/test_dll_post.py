@@ -100,3 +100,17 @@ def test_reset_never_released_fails():
     waves["rst_n"] = (times, [0.0] * len(times))
     with pytest.raises(WaveError):
         dll_post.figures(waves, taps)
+
+
+def test_no_lock_figure_when_never_locked(tmp_path, monkeypatch, capsys):
+    names = ["rst_n", "ref", "dly", "vctrl", *[f"c{k}" for k in range(9)]]
+    for final, locked in ((8e-12, False), (1e-12, True)):
+        waves, _ = synthetic(-400e-12, final, 0.3)
+        times = waves["rst_n"][0]
+        rows = [" ".join(f"{times[i]:.6e} {waves[name][1][i]:.6e}" for name in names) for i in range(len(times))]
+        (tmp_path / "dll.txt").write_text("\n".join(rows) + "\n")
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+        assert dll_post.main(["dll_post.py", "8"]) == 0
+        out = capsys.readouterr().out
+        assert ("lock_cycles =" in out) == locked
+        assert "phase_error_ps =" in out
