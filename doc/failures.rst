@@ -234,8 +234,8 @@ Phase error under mismatch set by the switch drivers
 DLL phase error under mismatch
    With the pump of this section both loops hold within 1.6 ps and lock by cycle 67 at every corner, but
    not under mismatch. The slow DLL at typical gave +6.7, -3.0, +5.6, -9.0, +1.0, +4.0, +0.5 and -4.4 ps
-   over samples 1 to 8, and the fast DLL +7.5, +5.5, -2.7, -0.9, -6.5, -0.1 and -0.5 ps over samples 1 to
-   7. A sample outside 5 ps never locks within the 150 cycles of the run. The slow DLL's samples at ss_hot,
+   over samples 1 to 8, and the fast DLL +7.5, +5.5, -2.7, -0.9, -6.5, -0.1, -0.5 and +3.5 ps. A sample
+   outside 5 ps never locks within the 150 cycles of the run. The slow DLL's samples at ss_hot,
    run once outside the sign-off set, reached -17.5 ps. Not fixed.
 
 Lock row passed on an unlocked loop
