@@ -291,6 +291,30 @@ Handshake-case deck slowed by its delayed-ready stimulus
    had not finished after 47 minutes, against 33 for the 204 ns channel deck. The hit after ready is now a
    scheduled pulse 2.5 ns after the held hit falls, which is about 1.2 ns after ready rises at typical.
 
+Hits inside the dead time at ss
+   The six hits came 18 ns apart from cycle 100, and at ss_hot and ss_cold the channel re-arms about 19 ns
+   after a hit (dead_time_ns 19.0 at ss_cold), so one and two hits found it busy and gave no word. The hits now
+   come 22 ns apart, from cycle 75, once both loops have locked at the slowest corner (67 cycles at ff_cold).
+
+Hit phases placed for a 100 ps decision boundary
+   The hits sat 330 to 1230 ps before a reference edge, which with the measured boundary covered codes 1 to 36
+   at tt and put one hit on the far side of the boundary at some corners. Each hit now leads its source edge by
+   the synchroniser bench's boundary, less the clock buffer's delay to the sampler, plus 30 to 970 ps, and the
+   boundary is chosen by the supply (1.08, 1.2 or 1.32 V), since the two slow corners lie within 10 ps.
+
+Bias excursion read during the line reset
+   The first measure took the largest excursion of a bias net's period average from the hit until ready rose
+   again, and read 8.2 mV on vbp_s at ss_cold. Nearly all of it is the kick of the line reset 6.5 to 8 ns after
+   the hit, when the lines have finished timing, and it decays by about 12 ns. While the lines run the sag is
+   0.3 mV on vbp_s and 0.8 mV on vbn_f. The excursion is now taken from the hit until done rises, and what is
+   left one period before ready rises again is reported beside it.
+
+Extracted array twice the transistors of the schematic
+   Magic writes every finger as a transistor of its own, so the extracted array held 8432 transistors against
+   3618 multi-finger devices in the schematic, and the channel deck on it ran past 52 CPU minutes at tt.
+   tools/merge_fingers.py merges the fingers of each transistor into one device with the summed areas and
+   perimeters, which signoff matches against the schematic before the netlist is simulated.
+
 Array layout
 ------------
 
@@ -360,7 +384,13 @@ Channel fails at typical with the extracted array
    sized with, and 13.2 fF of it coupled the slow p and n outputs, which switch against each other,
    through the parallel Metal4 runs 0.3 um apart. The runs now lie 0.8 um apart with the fast run
    between the slow ones, which gives 20.2, 23.0 and 20.9 fF and 4.8 fF between the slow outputs. The
-   channel has not been run again, and the cells are not yet sized for these loads.
+   channel has not been run again on that layout, and the cells are not sized for these loads. A run on the
+   earlier layout with the fingers merged was stopped after 37 CPU minutes at tt, unfinished. Widening the
+   cells for 20 fF would take about three times the starving current and bias area, which the power row and
+   the bias poles of design review C1 cannot give, so the layout must bring the loads down instead: the
+   arbiter's input stages belong beside the cells, with the long runs behind their buffers. Until then the
+   channel decks of the sign-off run simulate the schematic array, and configs/channel_extracted.toml runs
+   them on the drawn one.
 
 Power
 -----
