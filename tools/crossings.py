@@ -82,7 +82,8 @@ def simulate(config, bench, corner):
     log = OUT / f"{corner}.{bench}.log"
     log.write_text(done.stdout + done.stderr)
     rows = [line for line in done.stdout.splitlines() if line.startswith("row ")]
-    if done.returncode != 0 or not rows:
+    # signoff sim exits non-zero where a row is missed, so only a run that printed no row has failed
+    if not rows:
         rows.append(f"run {bench} at {corner} failed (exit {done.returncode}), see {log.relative_to(ROOT)}")
     return corner, bench, rows
 

@@ -1,0 +1,191 @@
+Crossings
+=========
+
+The corners of the sign-off run pair slow devices with low supply and fast devices with high supply. The
+specification's ranges also allow the crossings below, and each block's shortest bench was run once at each
+of them with `make crossings` (tools/crossings.py, `signoff sim` on a configuration generated under
+build/crossings with the same library, benches and rows). The figures are from the schematic, with the
+design of this landing's sign-off run. Rows marked missed are listed in signoff/pending, or are stretch rows;
+"no figure" means that the bench gave no value there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Passives
+   * - ss_fast_supply
+     - ss
+     - 1.32 V
+     - 0 C
+     - wcs
+   * - ff_slow_supply
+     - ff
+     - 1.08 V
+     - 85 C
+     - bcs
+   * - sf
+     - sf
+     - 1.2 V
+     - 27 C
+     - typical
+   * - fs
+     - fs
+     - 1.2 V
+     - 27 C
+     - typical
+   * - ss_passives_bcs
+     - ss
+     - 1.08 V
+     - 0 C
+     - bcs
+   * - ff_passives_wcs
+     - ff
+     - 1.32 V
+     - 0 C
+     - wcs
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ss_fast_supply
+     - ff_slow_supply
+     - sf
+     - fs
+     - ss_passives_bcs
+     - ff_passives_wcs
+   * - dll_slow lock (cycles)
+     - 49.7
+     - 60.7
+     - 51.7
+     - 52.7
+     - 50.8
+     - 60.6
+   * - dll_slow phase error (ps)
+     - -0.46
+     - -1.35
+     - -1.29
+     - +0.10
+     - -0.95
+     - -2.12
+   * - dll_slow locked vctrl (V)
+     - 0.556
+     - 0.382
+     - 0.510
+     - 0.450
+     - 0.582
+     - 0.427
+   * - dll_fast lock (cycles)
+     - 44.7
+     - 61.7
+     - 52.7
+     - 52.7
+     - 46.8
+     - 60.6
+   * - dll_fast phase error (ps)
+     - -0.09
+     - -0.89
+     - -1.03
+     - +0.39
+     - +0.78
+     - -2.03
+   * - dll_fast locked vctrl (V)
+     - 0.571
+     - 0.401
+     - 0.526
+     - 0.465
+     - 0.607
+     - 0.439
+   * - cp_buffer phase margin (deg)
+     - 67.3
+     - 65.6
+     - 66.9
+     - 67.2
+     - 68.5
+     - 65.6
+   * - pump offset (ps), limit ±2
+     - -0.18
+     - -0.84
+     - +1.23
+     - -3.11 (missed)
+     - +0.81
+     - +0.61
+   * - PFD reset pulse (ps), limit 60 to 100
+     - 98.3
+     - 100.6 (missed)
+     - 99.7
+     - 101.8 (missed)
+     - 157.6 (missed)
+     - 68.3
+   * - PFD start mask; releases that pair the wrong edges
+     - 1; 0
+     - 1; 0
+     - 1; 0
+     - 1; 0
+     - 1; 0
+     - 1; 0
+   * - synchroniser: STOP without START; two STOPs or none
+     - 0; 0
+     - no figure
+     - 0; 0
+     - 0; 0
+     - 0; 0
+     - no figure
+   * - synchroniser stop_out (ps), limit 500 to 1100
+     - 904 to 907
+     - no figure
+     - 902 to 906
+     - 905 to 908
+     - 1134 to 1146 (missed)
+     - no figure
+   * - synchroniser interval window (ps)
+     - 63 to 1054
+     - no figure
+     - 67 to 1059
+     - 64 to 1055
+     - 77 to 1055
+     - no figure
+   * - arbiter aperture offset (ps), stretch ±15
+     - no figure
+     - -7.2
+     - +6.5
+     - -4.1
+     - -8.3
+     - +3.8
+   * - arbiter time constant (ps), stretch 15
+     - no figure
+     - 32.0
+     - 27.1
+     - 30.0
+     - 106.3
+     - 16.5
+   * - delay cell first edge error (ps), stretch 0.2
+     - 0.47
+     - 0.25
+     - 1.16
+     - 0.34
+     - 3.25
+     - 0.73
+
+Both loops lock within 62 cycles and within 2.2 ps at every crossing, inside the control window.
+
+The pump's offset leaves its ±2 ps at fs (-3.1 ps); the cause has not been analysed yet. The PFD's reset
+pulse leaves 60 to 100 ps as it does at the corners, since it is set by gate delays alone. Both are listed
+in signoff/pending.
+
+The synchroniser bench gives no figure at ff 1.08 V 85 C and at ff with the passives at wcs: its own search
+for the fast bias stops with "vctrl search did not reach 100 ps a cell", because the bench's bias range
+ends before the cells slow to 100 ps there. The loops themselves lock at both crossings. At ss with the
+passives at bcs stop_out comes 1.13 to 1.15 ns after its edge, past the 1.1 ns of the project's own row, as
+in the channel deck at ss_hot and ss_cold.
+
+The arbiter bench gives no figure at ss 1.32 V 0 C: its fine sweep of the data lead lies on one side of
+the decision boundary there, so the resolution fit finds no delays on the other side.
+
+None of these cases has been mended in this landing. Each stands in signoff/pending.

@@ -63,11 +63,18 @@ drop that a line cell and its replica do not share, since the extraction is capa
 `doc/array_layout.png` shows the drawn array.
 
 `signoff/array.toml` (kind analog) judges the drawn array alone: the kit's DRC deck, LVS against the
-schematic, the array's idle current on its extracted netlist and the planted layout fault. In the channel
-decks, signoff/badtick.toml puts the extracted array in place of the schematic. Magic writes every finger
-as a transistor of its own, so `tools/merge_fingers.py` merges the fingers of each transistor into one
-multi-finger device, with the summed areas and perimeters and every coupling capacitor unchanged; signoff
-matches that netlist against the schematic before it is simulated.
+schematic, the array's idle current on its extracted netlist and the planted layout fault. Magic writes
+every finger as a transistor of its own, so `tools/merge_fingers.py` merges the fingers of each transistor
+into one multi-finger device, with the summed areas and perimeters and every coupling capacitor unchanged,
+and `configs/channel_extracted.toml` (`make channel-extracted`) runs the channel deck on that netlist after
+signoff has matched it against the schematic.
+
+The drawn array does not work in the channel yet. Its wiring puts 20 to 23 fF on each line cell output,
+against the 1.5 fF that the cells were sized with, because each cell's outputs run across the row to the
+arbiter's input stages. On an earlier layout the channel at typical read a mean LSB of 103.4 ps, since
+neither loop can reach its period at the pump's ceiling with those loads. The channel decks of the sign-off
+run therefore simulate the schematic array, whose cells carry no wire estimates, and the case stands on the
+pending list (array-in-channel).
 
 | Channel port | Direction | Function |
 |---|---|---|
