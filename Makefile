@@ -12,11 +12,18 @@ test: setup unit signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, each into its own log, and every log is printed whole
 signoff: layout
+	@mkdir -p build
 	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+		name=$$(basename $$config .toml); \
+		( $(SIGNOFF) run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config"; cat build/signoff-$$name.log; \
+		[ "$$(cat build/signoff-$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
