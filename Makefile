@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test unit signoff pending channel channel-extracted power tables netlists layout plots crossings clean
+.PHONY: setup test unit signoff pending channel channel-extracted power tables netlists layout layout-gds plots crossings clean
 
 setup:
 	$(PYTHON) -c "import pytest, numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest numpy
@@ -44,10 +44,13 @@ channel-extracted: setup layout
 netlists:
 	$(PYTHON) tools/array_netlist.py
 
-layout: setup
+# the drawing alone, which the layout fault rebuilds; the extraction needs a drawing that matches
+layout-gds: setup
 	$(PYTHON) -c "import gdstk" 2>/dev/null || $(PYTHON) -m pip install --quiet gdstk
 	$(PYTHON) tools/array_layout.py --png doc/array_layout.png
 	$(PYTHON) tools/supply_drop.py
+
+layout: layout-gds
 	$(SIGNOFF) extract signoff/array.toml array
 	$(PYTHON) tools/merge_fingers.py build/extracted/array.spice build/extracted/array_merged.spice
 
