@@ -306,6 +306,85 @@ plotted by tools/plots.py). The grey lines mark the slow line's 125 ps and the f
 Phase error of both loops after the reset release at typical, from the dll_slow and dll_fast benches of the
 sign-off run (plotted by tools/plots.py).
 
+Power
+-----
+
+Each block's idle current at typical, from a transient with every block on its own supply source and the
+channel's real loads and edges (`make power`, the power bench at tt on the design of this landing,
+schematic array). A copy of the replica bias on the same control voltage separates the bias current from
+the rest of each loop. The idle window is 16 reference cycles after both loops have settled, and the hit
+energy is that of one hit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Idle current (uA)
+     - Idle power (mW)
+     - Budget (mW)
+     - Energy of one hit (pJ)
+   * - clock buffer
+     - 207.3
+     - 0.249
+     - 0.35 with the synchroniser
+     - 0.10
+   * - synchroniser
+     - 28.2
+     - 0.034
+     -
+     - 1.92
+   * - slow replica chain with its taps
+     - 435.5
+     - 0.523
+     - 0.8 for both chains
+     - 0.0
+   * - fast replica chain with its taps
+     - 388.9
+     - 0.467
+     -
+     - 0.0
+   * - slow replica bias
+     - 405.0
+     - 0.486
+     - 1.2 for both biases
+     - 0.0
+   * - fast replica bias
+     - 472.9
+     - 0.567
+     -
+     - 0.0
+   * - slow PFD, pump and pump buffer
+     - 410.6
+     - 0.493
+     - 0.15 for both loops
+     - -0.09
+   * - fast PFD, pump and pump buffer
+     - 416.7
+     - 0.500
+     -
+     - -0.07
+   * - sequencer
+     - 0.006
+     - 0.000
+     - 0.2 with the lines at 10 MHz
+     - 0.79
+   * - lines and arbiters
+     - 1.8
+     - 0.002
+     -
+     - 9.46
+   * - channel
+     -
+     - 3.32
+     - 2.7
+     - 12.1
+
+At a 10 MHz hit rate the power bench gives 3.44 mW and the channel deck 3.43 mW at tt, against 3 mW. The
+replica biases stay within their budget and cannot shrink (design review C1). The pumps, PFDs and pump
+buffers draw 0.99 mW against 0.15 mW, and the replica chains 0.99 mW against 0.8 mW, so those are where the
+next cut must come from. These figures are for the schematic array without wire loads; with the former
+1.5 fF estimates on each cell and buffer output the same bench gave 3.93 mW before the pump was redesigned.
+
 Array layout
 ------------
 
