@@ -132,80 +132,14 @@ Delay-locked loops
 
 Both loops start from reset at the pump's ceiling, the minimum-delay end, and pump down. The start mask
 drops the first reference edge after the reset release, so the delayed edge of wave n is compared with
-reference edge n+1. Figures from the dll_slow and dll_fast benches of the sign-off run (schematic, 250
-cycles, each chain with its real tap loads and its bias nets loaded by a whole line's starving gates).
-Lock is the cycle after which the phase error stays within 5 ps; where the static error itself lies
-outside 5 ps, no lock is declared and the run's length (250) is printed.
+reference edge n+1. Each steering pair of the pump switches make-before-break, so its tail never collapses
+and both pulses reach their full current. Figures from the dll_slow and dll_fast benches of the sign-off
+run (schematic, 150 cycles, each chain with its tap loads and its bias nets loaded by a whole line's
+starving gates). Lock is the cycle after which the phase error stays within 5 ps.
 
-.. list-table::
-   :header-rows: 1
+DLL_TABLE
 
-   * - Figure
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-   * - slow lock (cycles)
-     - 43.7
-     - not within 5 ps
-     - not within 5 ps
-     - not within 5 ps
-   * - slow static phase error (ps)
-     - -0.87
-     - -13.1
-     - -13.3
-     - +15.2
-   * - slow settled within 2 ps of its static error (cycle)
-     - 51
-     - 58
-     - 52
-     - 61
-   * - slow locked vctrl (V)
-     - 0.504
-     - 0.590
-     - 0.622
-     - 0.444
-   * - fast lock (cycles)
-     - 45.7
-     - not within 5 ps
-     - not within 5 ps
-     - not within 5 ps
-   * - fast static phase error (ps)
-     - -2.81
-     - -20.0
-     - -16.7
-     - +12.0
-   * - fast settled within 2 ps of its static error (cycle)
-     - 52
-     - 81
-     - 62
-     - 61
-   * - fast locked vctrl (V)
-     - 0.527
-     - 0.661
-     - 0.675
-     - 0.460
-   * - pump ceiling under reset (V)
-     - 0.963
-     - 0.878
-     - 0.885
-     - 1.049
-   * - loop gain, slow / fast (per cycle)
-     - 0.12 / 0.16
-     - 0.11 / 0.05
-     - 0.13 / 0.07
-     - 0.17 / 0.16
-   * - overshoot past lock, slow / fast (ps)
-     - 60 / 44
-     - 0 / 0
-     - 0 / 0
-     - 295 / 273
-
-The static phase error at ss and ff comes from the charge pump, whose net charge with aligned inputs
-corresponds to -11.8 to +30.8 ps at 20 uA (pump bench). The two loops' errors largely cancel in the LSB
-(e_s/8 - e_f/10 is +0.36 ps at ss_hot), but each loop misses the specification's 5 ps. Under mismatch at
-typical (8 fixed seeds) the slow loop stays within 5 ps and the fast loop has 5 samples outside, the worst
-at -10.4 ps.
+Under mismatch at typical (8 fixed seeds) DLL_MISMATCH_TEXT
 
 Blocks
 ------
@@ -389,7 +323,7 @@ Array layout
 ------------
 
 The array is drawn by tools/array_layout.py (`make layout`) as one column 146.26 um wide and 979.10 um
-tall (143,203 um2 from the script; signoff measures 141,229 um2 from the bounding box of the GDS). From the
+tall, 143,203 um2 (the script and signoff's bounding box of the GDS agree). From the
 bottom it holds 12 replica rows, a supply entry, the head tile, 48 tiles, the tail tile and a second supply
 entry for the line straps. Each row holds a slow cell, a fast cell and an arbiter (or its dummy input
 stage), with vertical gates, and each leaf is drawn once and stepped. In the array run of this landing

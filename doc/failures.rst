@@ -296,6 +296,13 @@ Hits inside the dead time at ss
    after a hit (dead_time_ns 19.0 at ss_cold), so one and two hits found it busy and gave no word. The hits now
    come 22 ns apart, from cycle 75, once both loops have locked at the slowest corner (67 cycles at ff_cold).
 
+Hits before the slow loop locks at ff_cold
+   The hits start at cycle 75, after both loops lock at ss. At ff_cold the slow loop starts furthest from
+   its period and settles within 5 ps only after 81.6 cycles (dll_slow bench of the sign-off run), so the
+   first hits meet bias nets that still move by about 5 mV. The channel stays inside its rows there (mean
+   LSB 26.59 ps, code error 0.49 LSB), but the hits must start after the latest lock over the corners,
+   about cycle 90, which adds 15 ns to the deck. Not changed yet.
+
 Hit phases placed for a 100 ps decision boundary
    The hits sat 330 to 1230 ps before a reference edge, which with the measured boundary covered codes 1 to 36
    at tt and put one hit on the far side of the boundary at some corners. Each hit now leads its source edge by

@@ -97,49 +97,49 @@ generated files, rebuilt with `make tables`.
 
 ## Results
 
-Every figure is from the schematic (transistors with estimated wire loads; the array is not drawn yet)
-and comes from the sign-off run of this landing, `signoff run signoff/badtick.toml`, at the corners of
-the limits file. The datasheet (`doc/datasheet.rst`) has the block figures at every corner.
+The figures are from the schematic and come from the sign-off run of this landing (`signoff run` on both
+configurations in `signoff/`, at the corners of the limits file), except where a row names another run.
+The array is drawn and passes DRC and LVS, but the channel decks simulate its schematic, because the drawn
+wiring loads the line cells far beyond their sizing (see Layout). The datasheet (`doc/datasheet.rst`) has
+every figure at every corner.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| function_typical, code error at tt | 1 LSB | 0.53 LSB | met |
-| function, code error at every corner | 1 LSB | 0.53 at tt, 0.41 at ff_cold; at ss_hot and ss_cold one and two hits fell inside the dead time and gave no word (counted as 48), the words given lie within 0.5 LSB | pending |
-| conversion, hit to word with the lines reset | 10 ns | 8.10 at tt, 8.92 at ss_hot, 9.14 at ss_cold, 7.69 ns at ff_cold | met |
-| mean_lsb | 22 to 28 ps on the extracted array | 25.45 at tt, 24.72 at ss_hot, 25.05 at ss_cold, 25.87 ps at ff_cold (schematic) | met on the schematic; the array is not drawn yet |
-| power at tt with 10 MHz hits | 3 mW | 4.08 mW (3.96 mW idle, 12.3 pJ a hit) | pending |
-| dll_slow_lock, dll_fast_lock | 200 cycles | 43.7 and 45.7 at tt; never within 5 ps at ss and ff | pending |
-| dll_slow_phase_error, dll_fast_phase_error | 5 ps | -0.87 and -2.81 ps at tt; -20.0 to +15.2 ps at ss and ff | pending |
-| dll_slow_phase_error_mismatch (8 seeds) | 5 ps | within 5 ps | met |
-| dll_fast_phase_error_mismatch (8 seeds) | 5 ps | worst -10.4 ps, 5 of 8 outside | pending |
-| cp_buffer_stability | 45 deg | 62.9 deg worst (ff_cold) | met |
+| function_typical, code error at tt | 1 LSB | 0.28 LSB | met |
+| function, code error at every corner | 1 LSB | 0.28 at tt, 0.27 at ss_hot, 0.44 at ss_cold, 0.49 LSB at ff_cold | met |
+| conversion, hit to word with the lines reset | 10 ns | 8.46 at tt, 9.20 at ss_hot, 9.39 at ss_cold, 7.84 ns at ff_cold | met |
+| mean_lsb | 22 to 28 ps on the extracted array | 24.87 at tt, 24.84 at ss_hot, 24.14 at ss_cold, 26.59 ps at ff_cold on the schematic array; 103.4 ps at tt on an earlier drawn array | met on the schematic; the drawn array is pending |
+| power at tt with 10 MHz hits | 3 mW | 3.43 mW (3.31 mW idle, 12.3 pJ a hit) | pending |
+| dll_slow_lock, dll_fast_lock | 200 cycles | DLL_LOCK | met |
+| dll_slow_phase_error, dll_fast_phase_error | 5 ps | DLL_ERROR | met |
+| dll_slow_phase_error_mismatch, dll_fast_phase_error_mismatch (8 seeds) | 5 ps | DLL_MISMATCH | pending |
+| cp_buffer_stability | 45 deg | CP_BUFFER | met |
+| area of the drawn array | reported | 143,203 um2 (146.26 x 979.10 um) | reported |
 | inl, precision, model_agreement | 2 LSB, 12 ps, 1 LSB | the model is not built | pending |
 | logic and flow rows | | the logic is not built | pending |
-| area | reported | the array is not drawn | pending |
 
-The project adds rows of its own for cases of the design review: the synchroniser never leaves a STOP
-without a START for resets swept across a reference edge, never gives two STOPs or none for hits swept
+The project adds rows of its own. For cases of the design review: the synchroniser never leaves a STOP
+without a START for resets swept across a reference edge and never gives two STOPs or none for hits swept
 across its decision boundary, the PFD never pairs the wrong edges for releases swept over a period, the
-start mask holds, both loops lock inside the 0.35 to 0.75 V control window, and the handshake cases
-(a hit held for 50 ns, a hit just after ready and a hit at the reset release) give one word each, the
-last one or none. All of these are met. Stretch rows print the architecture's budgets that are not met yet:
-the pump's offset, the PFD's reset pulse, the first edge after rest and the arbiter's time constant.
+start mask holds, both loops lock inside the 0.35 to 0.75 V control window, and the handshake cases (a hit
+held past one re-arm, a hit just after ready and a hit at the reset release) give one word each, the last
+one or none; all of these are met. Both loops lock within 100 cycles at every corner (the logic's ready
+hold of 128 cycles rests on it), but under mismatch three samples of each loop never settle within 5 ps,
+so the mismatch lock rows are pending. The pump's offset with aligned inputs stays within ±2 ps at every
+corner (met), while the PFD's reset pulse (100.8 to 157.5 ps against 60 to 100 ps) is pending. stop_out
+comes 0.79 to 0.92 ns after its reference edge at tt and ff_cold, but 1.13 to 1.14 ns at ss_hot and
+ss_cold, past the 1.1 ns of its row, which is pending. On the drawn array alone (`signoff/array.toml`) the
+kit's DRC deck finds nothing, LVS matches, the idle current stays below 25 uA and the layout fault is
+caught. Stretch rows print the architecture's budgets that are not met yet: the first edge after rest,
+the arbiter's time constant and the bias excursion of a conversion (0.73 to 5.3 mV against 0.12 mV).
+
+The crossings (`make crossings`, doc/crossings.rst) were run once on this design. Both loops lock within
+62 cycles and 2.2 ps at all six; the pump's offset at fs, stop_out at ss with the passives at bcs, and two
+benches that give no figure at some crossings are on the pending list.
 
 ## CPU
 
-The channel deck simulates 204 ns (reset, lock, hits from cycle 100 at six phases) with about 4300
-transistors, one ngspice thread a corner. In the sign-off run it took 32.6 minutes at typical, 29.2 and
-29.8 at ss_hot and ss_cold and 39.8 at ff_cold, against the 25 minutes budgeted at typical. Device
-evaluation in the kit's PSP models dominates it: some replica cell is always switching, so a 30 ns run of
-the deck needed about 240 time points a simulated nanosecond, and each Newton iteration evaluates every
-transistor. The
-handshake cases run as a second deck of 100 ns at typical only. In the sign-off run of this landing the
-spec check took 79 minutes on 8 cores against the 60 budgeted, held up by the handshake-case deck with its
-earlier delayed-ready stimulus, which was stopped after 47 minutes (doc/failures.rst). The deck with the
-scheduled hit that replaced it took 16 minutes at typical in a `signoff sim` run of its own, where its row
-was met (three hits, one word each for the first two and none at the reset release). Without it the
-longest job is the channel deck at ff_cold (39.8 minutes), and the fault check adds about 7 minutes.
-signoff's time-outs are doubled (patience = 2) to keep a margin over the slow corner.
+CPU_TABLE
 
 ## Running
 
