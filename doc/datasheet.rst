@@ -137,9 +137,69 @@ and both pulses reach their full current. Figures from the dll_slow and dll_fast
 run (schematic, 150 cycles, each chain with its tap loads and its bias nets loaded by a whole line's
 starving gates). Lock is the cycle after which the phase error stays within 5 ps.
 
-DLL_TABLE
+.. list-table::
+   :header-rows: 1
 
-Under mismatch at typical (8 fixed seeds) DLL_MISMATCH_TEXT
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - slow lock (cycles)
+     - 52.7
+     - 58.8
+     - 59.8
+     - 81.6
+   * - slow static phase error (ps)
+     - -0.67
+     - +0.25
+     - -0.92
+     - -1.83
+   * - slow locked vctrl (V)
+     - 0.479
+     - 0.540
+     - 0.582
+     - 0.427
+   * - fast lock (cycles)
+     - 52.7
+     - 58.8
+     - 52.8
+     - 82.6
+   * - fast static phase error (ps)
+     - -0.30
+     - +1.59
+     - +0.91
+     - -1.75
+   * - fast locked vctrl (V)
+     - 0.495
+     - 0.572
+     - 0.607
+     - 0.439
+   * - pump ceiling under reset (V)
+     - 0.962
+     - 0.876
+     - 0.884
+     - 1.049
+   * - loop gain, slow / fast (per cycle)
+     - 0.16 / 0.11
+     - 0.17 / 0.13
+     - 0.09 / 0.15
+     - 0.12 / 0.12
+   * - overshoot past lock, slow / fast (ps)
+     - 91 / 74
+     - 0 / 2
+     - 0 / 1
+     - 382 / 401
+
+Both loops hold within 1.9 ps and lock within 83 cycles at every corner. At ff_cold they lock last,
+because the pump's ceiling puts them furthest from their period at the release, and they overshoot by
+about 400 ps on the way.
+
+Under mismatch at typical (8 fixed seeds, sign-off run) the slow loop settles at +2.8, -11.4, -3.4, +0.7,
++4.0, -10.6, -4.1 and -8.9 ps and the fast loop at +2.9, -5.6, -3.5, -5.6, -1.8, +3.2 and -1.1 ps for
+samples 1 to 7. Samples 2, 6 and 8 of the slow loop and 2 and 4 of the fast loop lie outside 5 ps, so they
+never lock by the 5 ps rule; the others lock in 42 to 77 cycles. The pump bench under the same seeds points
+at the switch drivers (doc/failures.rst).
 
 Blocks
 ------

@@ -110,10 +110,10 @@ every figure at every corner.
 | conversion, hit to word with the lines reset | 10 ns | 8.46 at tt, 9.20 at ss_hot, 9.39 at ss_cold, 7.84 ns at ff_cold | met |
 | mean_lsb | 22 to 28 ps on the extracted array | 24.87 at tt, 24.84 at ss_hot, 24.14 at ss_cold, 26.59 ps at ff_cold on the schematic array; 103.4 ps at tt on an earlier drawn array | met on the schematic; the drawn array is pending |
 | power at tt with 10 MHz hits | 3 mW | 3.43 mW (3.31 mW idle, 12.3 pJ a hit) | pending |
-| dll_slow_lock, dll_fast_lock | 200 cycles | DLL_LOCK | met |
-| dll_slow_phase_error, dll_fast_phase_error | 5 ps | DLL_ERROR | met |
-| dll_slow_phase_error_mismatch, dll_fast_phase_error_mismatch (8 seeds) | 5 ps | DLL_MISMATCH | pending |
-| cp_buffer_stability | 45 deg | CP_BUFFER | met |
+| dll_slow_lock, dll_fast_lock | 200 cycles | 52.7 to 81.6 (slow) and 52.7 to 82.6 cycles (fast); within the project's 100 at every corner | met |
+| dll_slow_phase_error, dll_fast_phase_error | 5 ps | -1.83 to +0.25 ps (slow), -1.75 to +1.59 ps (fast) | met |
+| dll_slow_phase_error_mismatch, dll_fast_phase_error_mismatch (8 seeds) | 5 ps | slow: 3 of 8 samples outside (worst -11.4 ps); fast: samples 2 and 4 outside (-5.57 and -5.65 ps); the same samples never settle, so the 100-cycle mismatch lock rows are pending too | pending |
+| cp_buffer_stability | 45 deg | 67.1 at tt, 63.1 deg worst (ff_cold) | met |
 | area of the drawn array | reported | 143,203 um2 (146.26 x 979.10 um) | reported |
 | inl, precision, model_agreement | 2 LSB, 12 ps, 1 LSB | the model is not built | pending |
 | logic and flow rows | | the logic is not built | pending |
