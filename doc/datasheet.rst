@@ -215,80 +215,91 @@ Figures of the block benches in the sign-off run (schematic).
      - ss_cold
      - ff_cold
    * - delay_cell, first edge after rest minus steady 1 GHz delay, worst in the lock region (ps)
-     - 0.29
-     - 1.44
-     - 0.57
-     - 0.46
+     - 7.45
+     - 4.76
+     - 3.25
+     - 0.73
    * - delay_cell, delay slope near 125 ps (ps/mV)
-     - -0.86
-     - -0.33
-     - -0.64
-     - -1.04
+     - -0.73
+     - -0.50
+     - -0.51
+     - -0.87
    * - arbiter, aperture offset (ps)
-     - -1.1
-     - -12.0
-     - -12.5
-     - +2.8
+     - +0.9
+     - -8.3
+     - -8.3
+     - +3.8
    * - arbiter, resolution time constant (ps)
-     - 35.0
-     - 74.6
-     - 114.2
-     - 17.6
+     - 33.3
+     - 68.0
+     - 106.3
+     - 16.5
    * - arbiter, clock to q with data 50 ps ahead (ps)
-     - 293
-     - 487
-     - 506
-     - 193
+     - 288
+     - 480
+     - 503
+     - 190
    * - arbiter, kickback on the line rail (mV)
-     - 0.39
+     - 0.41
      - 6.8
      - 2.1
-     - 0.34
-   * - synchroniser, decision boundary, hit before the reference edge (ps)
-     - 265
-     - 387
-     - 397
-     - 201
+     - 0.38
+   * - synchroniser, decision boundary, hit before the buffered reference edge (ps)
+     - 276
+     - 405
+     - 424
+     - no figure
    * - synchroniser, interval at the line inputs, shortest to longest (ps)
-     - 54 to 1045
-     - 65 to 1031
-     - 70 to 1036
-     - 65 to 1061
+     - 62 to 1052
+     - 68 to 1039
+     - 77 to 1054
+     - no figure
    * - synchroniser, path-offset spread (ps)
-     - 8.4
-     - 8.5
-     - 8.6
+     - 7.7
      - 8.8
+     - 7.2
+     - no figure
+   * - synchroniser, stop_out after its reference edge (ps)
+     - 903 to 906
+     - 1126 to 1351
+     - 1134 to 1146
+     - no figure
    * - synchroniser, resets that left STOP without START; boundary hits with two STOPs or none
      - 0; 0
      - 0; 0
      - 0; 0
-     - 0; 0
+     - no figure
    * - pump, up / down current at 20 uA bias (uA)
-     - 27.1 / 26.9
+     - 27.3 / 27.2
+     - 25.2 / 25.1
      - 25.0 / 24.9
-     - 24.7 / 24.6
-     - 29.7 / 29.4
+     - 29.8 / 29.6
    * - pump, offset with aligned inputs at 20 / 50 uA (ps)
-     - +7.5 / +19.9
-     - +30.8 / +35.1
-     - +24.0 / +35.2
-     - -11.8 / -7.4
+     - -0.81 / +1.7
+     - -1.29 / +10.6
+     - +0.63 / +8.7
+     - +0.50 / +0.47
    * - pfd, reset pulse (ps)
-     - 101
-     - 156
-     - 157
-     - 68
-   * - pfd, releases over a period that pair the wrong edges
-     - 0
-     - 0
-     - 0
-     - 0
+     - 100.9
+     - 156.5
+     - 157.6
+     - 68.3
+   * - pfd, start mask; releases over a period that pair the wrong edges
+     - 1; 0
+     - 1; 0
+     - 1; 0
+     - 1; 0
    * - cp_buffer, phase margin, worst over 0.35 to 0.75 V (deg)
      - 67.1
-     - 71.2
-     - 70.0
-     - 62.9
+     - 71.8
+     - 70.8
+     - 63.1
+
+The synchroniser bench gives no figure at ff_cold: its secant search of the fast bias stops before the
+cells reach 100 ps, so none of its rows is measured there (pending). At 50 uA the pump's current sources run
+out of headroom at ss, so the offset there grows to +8.7 and +10.6 ps; the loops run near 20 uA. The first
+edge after rest is far above its 0.2 ps budget at every corner (a stretch row); the delay_cell bench's cells
+carry no wire estimates since the drawn array took them out of the cell.
 
 .. image:: delay_cell.png
 

@@ -118,17 +118,19 @@ every figure at every corner.
 | inl, precision, model_agreement | 2 LSB, 12 ps, 1 LSB | the model is not built | pending |
 | logic and flow rows | | the logic is not built | pending |
 
-The project adds rows of its own. For cases of the design review: the synchroniser never leaves a STOP
-without a START for resets swept across a reference edge and never gives two STOPs or none for hits swept
-across its decision boundary, the PFD never pairs the wrong edges for releases swept over a period, the
-start mask holds, both loops lock inside the 0.35 to 0.75 V control window, and the handshake cases (a hit
-held past one re-arm, a hit just after ready and a hit at the reset release) give one word each, the last
-one or none; all of these are met. Both loops lock within 100 cycles at every corner (the logic's ready
+The project adds rows of its own. For cases of the design review: the PFD never pairs the wrong edges for
+releases swept over a period, the start mask holds, both loops lock inside the 0.35 to 0.75 V control
+window, and the handshake cases (a hit held past one re-arm, a hit just after ready and a hit at the reset
+release) give one word each, the last one or none; all of these are met. The synchroniser never leaves a
+STOP without a START for resets swept across a reference edge and never gives two STOPs or none for hits
+swept across its decision boundary at tt, ss_hot and ss_cold, but its bench gives no figure at ff_cold,
+where its search of the fast bias fails, so its rows are pending. Both loops lock within 100 cycles at every corner (the logic's ready
 hold of 128 cycles rests on it), but under mismatch three samples of each loop never settle within 5 ps,
 so the mismatch lock rows are pending. The pump's offset with aligned inputs stays within ±2 ps at every
 corner (met), while the PFD's reset pulse (100.8 to 157.5 ps against 60 to 100 ps) is pending. stop_out
 comes 0.79 to 0.92 ns after its reference edge at tt and ff_cold, but 1.13 to 1.14 ns at ss_hot and
-ss_cold, past the 1.1 ns of its row, which is pending. On the drawn array alone (`signoff/array.toml`) the
+ss_cold in the channel deck (up to 1.35 ns in the synchroniser bench), past the 1.1 ns of its rows, which
+are pending. On the drawn array alone (`signoff/array.toml`) the
 kit's DRC deck finds nothing, LVS matches, the idle current stays below 25 uA and the layout fault is
 caught. Stretch rows print the architecture's budgets that are not met yet: the first edge after rest,
 the arbiter's time constant and the bias excursion of a conversion (0.73 to 5.3 mV against 0.12 mV).
