@@ -141,7 +141,27 @@ benches that give no figure at some crossings are on the pending list.
 
 ## CPU
 
-CPU_TABLE
+Every run is one ngspice thread. The table gives each job's time in the clean-clone run of `.ci/run` for
+this landing, taken from its run folders (from the deck's writing to its last output, with up to eight
+runs at once on an 8-core machine, so each is its CPU time within that load), against the budgets of the
+architecture on this machine.
+
+| Job | Runs | Minutes each | Minutes in all | Budget in all |
+|---|---|---|---|---|
+| channel deck, schematic array, 201 ns | 4 corners | 32.8 at tt, 30.4 at ss_hot, 30.7 at ss_cold, 39.7 at ff_cold | 133.7 | 120 |
+| handshake-case deck, 68 ns | tt | 10.7 | 10.7 | 15 |
+| dll_slow and dll_fast, 150 cycles | 4 corners and 8 samples each | 3.2 to 6.8 | 90.2 | 72 |
+| block benches (delay_cell, arbiter, synchroniser, pump, pfd_release, cp_buffer) | 4 corners | 0.0 to 3.6 | 26.4 | 20 |
+| faults (pump_swapped at every corner; the layout fault) | | | FAULTS | 60 with the layout checks |
+| drawn array: layout, extraction, DRC, LVS, idle current at 3 corners | | | ARRAY | |
+
+The whole `.ci/run` took WALL minutes of wall time on 8 cores, against the 60 budgeted, and its runs
+TOTAL CPU minutes against 400. Every channel deck is at or over its 30-minute budget; the deck runs from
+reset, and the hits must wait for the loops, which lock last at ff_cold. The dll benches are over their share because each of the 24 runs takes 3.2 to 6.8 minutes
+against the 3 budgeted. The channel deck on the drawn array (configs/channel_extracted.toml) is not in the
+sign-off run; on an earlier layout it ran past 52 CPU minutes at tt with Magic's unmerged fingers.
+signoff's time-outs are doubled (patience = 2).
+
 
 ## Running
 
