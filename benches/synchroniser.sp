@@ -128,7 +128,7 @@ while step < 8
   let error = tcal/2 - 100p
   set dhi = "$&error"
   let vnew = $vhi - $dhi*($vhi - $vlo)/($dhi - $dlo)
-  let vnew = min(max(vnew, 0.3), $vmax)
+  let vnew = min(max(vnew, 0.42), $vmax)
   if abs(error) < 0.3p
     set found = 1
   end

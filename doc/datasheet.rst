@@ -295,8 +295,10 @@ Figures of the block benches in the sign-off run (schematic).
      - 70.8
      - 63.1
 
-The synchroniser bench gives no figure at ff_cold: its secant search of the fast bias stops before the
-cells reach 100 ps, so none of its rows is measured there (pending). At 50 uA the pump's current sources run
+In the sign-off run the synchroniser bench gave no figure at ff_cold, where its search of the fast bias
+stepped out of range. With the search held above 0.42 V a `signoff sim` run at ff_cold gives a decision
+boundary of 205 ps, an interval window of 68 to 1063 ps, a path-offset spread of 9.6 ps, stop_out 775 to
+783 ps, and no STOP without START and no double or missing STOP. At 50 uA the pump's current sources run
 out of headroom at ss, so the offset there grows to +8.7 and +10.6 ps; the loops run near 20 uA. The first
 edge after rest is far above its 0.2 ps budget at every corner (a stretch row); the delay_cell bench's cells
 carry no wire estimates since the drawn array took them out of the cell.

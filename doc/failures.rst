@@ -322,6 +322,13 @@ Extracted array twice the transistors of the schematic
    tools/merge_fingers.py merges the fingers of each transistor into one device with the summed areas and
    perimeters, which signoff matches against the schematic before the netlist is simulated.
 
+Synchroniser bench without a figure at ff_cold
+   In the clean-clone sign-off run the bench's secant search of the fast bias stepped from 0.5 and 0.6 V to
+   0.34 V at ff_cold, where the calibration cells no longer switched within the 3 ns run, so the measure
+   failed and the bench gave no figure. The step is now held at 0.42 V or above, since the fast loop locks
+   at 0.44 V there; the bench then gives every row at ff_cold (decision boundary 205 ps, stop_out 775 to
+   783 ps, a signoff sim run at ff_cold), and the same figures as before at tt.
+
 Array layout
 ------------
 

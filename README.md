@@ -121,10 +121,11 @@ every figure at every corner.
 The project adds rows of its own. For cases of the design review: the PFD never pairs the wrong edges for
 releases swept over a period, the start mask holds, both loops lock inside the 0.35 to 0.75 V control
 window, and the handshake cases (a hit held past one re-arm, a hit just after ready and a hit at the reset
-release) give one word each, the last one or none; all of these are met. The synchroniser never leaves a
-STOP without a START for resets swept across a reference edge and never gives two STOPs or none for hits
-swept across its decision boundary at tt, ss_hot and ss_cold, but its bench gives no figure at ff_cold,
-where its search of the fast bias fails, so its rows are pending. Both loops lock within 100 cycles at every corner (the logic's ready
+release) give one word each, the last one or none, and the synchroniser never leaves a STOP without a
+START for resets swept across a reference edge and never gives two STOPs or none for hits swept across its
+decision boundary; all of these are met. In the clean-clone run the synchroniser bench gave no figure at
+ff_cold, where its search of the fast bias stepped out of range; with the search held above 0.42 V it
+meets these rows there (a `signoff sim` run at ff_cold after the clean-clone run). Both loops lock within 100 cycles at every corner (the logic's ready
 hold of 128 cycles rests on it), but under mismatch three samples of each loop never settle within 5 ps,
 so the mismatch lock rows are pending. The pump's offset with aligned inputs stays within ±2 ps at every
 corner (met), while the PFD's reset pulse (100.8 to 157.5 ps against 60 to 100 ps) is pending. stop_out
@@ -152,11 +153,11 @@ architecture on this machine.
 | handshake-case deck, 68 ns | tt | 10.7 | 10.7 | 15 |
 | dll_slow and dll_fast, 150 cycles | 4 corners and 8 samples each | 3.2 to 6.8 | 90.2 | 72 |
 | block benches (delay_cell, arbiter, synchroniser, pump, pfd_release, cp_buffer) | 4 corners | 0.0 to 3.6 | 26.4 | 20 |
-| faults (pump_swapped at every corner; the layout fault) | | | FAULTS | 60 with the layout checks |
-| drawn array: layout, extraction, DRC, LVS, idle current at 3 corners | | | ARRAY | |
+| faults (pump_swapped: dll_slow at every corner; the layout fault: drawing and LVS) | 4 and 1 | 2.4 to 5.4; 0.8 | 15.2 | 60 with the layout checks |
+| drawn array: drawing and extraction (1 min), DRC (2.0), LVS and extraction (1.3), idle current at 3 corners | 3 corners | 5.7 to 5.9 | 21.5 | |
 
-The whole `.ci/run` took WALL minutes of wall time on 8 cores, against the 60 budgeted, and its runs
-TOTAL CPU minutes against 400. Every channel deck is at or over its 30-minute budget; the deck runs from
+The whole `.ci/run` took 46.0 minutes of wall time on 8 cores, against the 60 budgeted, and 275 CPU
+minutes in all (user time of the whole run) against 400. Every channel deck is at or over its 30-minute budget; the deck runs from
 reset, and the hits must wait for the loops, which lock last at ff_cold. The dll benches are over their share because each of the 24 runs takes 3.2 to 6.8 minutes
 against the 3 budgeted. The channel deck on the drawn array (configs/channel_extracted.toml) is not in the
 sign-off run; on an earlier layout it ran past 52 CPU minutes at tt with Magic's unmerged fingers.
