@@ -180,8 +180,9 @@ pulse leaves 60 to 100 ps as it does at the corners, since it is set by gate del
 in signoff/pending.
 
 The synchroniser bench gives no figure at ff 1.08 V 85 C and at ff with the passives at wcs: its own search
-for the fast bias stops with "vctrl search did not reach 100 ps a cell", because the bench's bias range
-ends before the cells slow to 100 ps there. The loops themselves lock at both crossings. At ss with the
+for the fast bias stepped below the range where its calibration cells switch and stopped with "vctrl
+search did not reach 100 ps a cell". The search is now held above 0.42 V, which mended the same failure
+at ff_cold, but these two crossings have not been run again. The loops themselves lock at both crossings. At ss with the
 passives at bcs stop_out comes 1.13 to 1.15 ns after its edge, past the 1.1 ns of the project's own row, as
 in the channel deck at ss_hot and ss_cold.
 
