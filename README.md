@@ -157,7 +157,9 @@ architecture on this machine.
 | drawn array: drawing and extraction (1 min), DRC (2.0), LVS and extraction (1.3), idle current at 3 corners | 3 corners | 5.7 to 5.9 | 21.5 | |
 
 The whole `.ci/run` took 46.0 minutes of wall time on 8 cores, against the 60 budgeted, and 275 CPU
-minutes in all (user time of the whole run) against 400. Every channel deck is at or over its 30-minute budget; the deck runs from
+minutes in all (user time of the whole run) against 400. In that run signoff/array.toml ended SIGNOFF PASS
+and signoff/badtick.toml SIGNOFF FAIL, only because the synchroniser bench gave no figure at ff_cold; its
+search was mended after the run and checked at ff_cold and tt, and the whole run was not repeated. Every channel deck is at or over its 30-minute budget; the deck runs from
 reset, and the hits must wait for the loops, which lock last at ff_cold. The dll benches are over their share because each of the 24 runs takes 3.2 to 6.8 minutes
 against the 3 budgeted. The channel deck on the drawn array (configs/channel_extracted.toml) is not in the
 sign-off run; on an earlier layout it ran past 52 CPU minutes at tt with Magic's unmerged fingers.
