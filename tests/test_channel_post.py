@@ -192,11 +192,12 @@ def test_stop_out_later_than_a_period_is_not_folded():
     assert result["stop_out_min_ns"] == pytest.approx(1.15, abs=0.01)
 
 
-def test_stop_out_without_a_decision_fails():
+@pytest.mark.parametrize("signal, measure", [("v(xch.xsync.sq)", "stop_out_delays"), ("v(ready)", "dead_time")])
+def test_a_signal_that_never_rises_fails(signal, measure):
     waves, _ = channel(INTERVALS)
-    waves["v(xch.xsync.sq)"] = [0.0] * len(waves["time"])
+    waves[signal] = [0.0] * len(waves["time"])
     with pytest.raises(WaveError):
-        channel_post.stop_out_delays(waves, hit_times())
+        getattr(channel_post, measure)(waves, hit_times())
 
 
 def test_bias_ripple_alone_is_no_excursion():
@@ -225,13 +226,6 @@ def test_dead_time_is_hit_to_ready():
     for after in (12e-9, 17e-9):
         waves, _ = channel(INTERVALS, ready_after=after)
         assert channel_post.dead_time(waves, hit_times()[:-1])["dead_time_ns"] == pytest.approx(after * 1e9, abs=0.05)
-
-
-def test_never_re_armed_fails():
-    waves, _ = channel(INTERVALS)
-    waves["v(ready)"] = [0.0] * len(waves["time"])
-    with pytest.raises(WaveError):
-        channel_post.dead_time(waves, hit_times())
 
 
 def test_no_idle_window_fails():
