@@ -132,8 +132,8 @@ xsl_cp sl_y s_set vdd vdd sg13_lv_pmos w=1u l=0.13u ng=2
 * as xsl_ap
 xsl_dp sl_qb sl_q sl_y vdd sg13_lv_pmos w=1u l=0.13u ng=2
 * as xsl_ap
-xsl_cn sl_qb s_set vss vss sg13_lv_nmos w=0.5u l=0.13u ng=2
-* as xsl_an
+xsl_cn sl_qb s_set vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+* set side four times the others, so sl_qb falls in one short stage under the stop_out load copy
 xsl_dn sl_qb sl_q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=2
 * as xsl_an
 
@@ -154,6 +154,10 @@ xsn2_p start_n sn1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 * as xsp2_p
 xsn2_n start_n sn1 vss vss sg13_lv_nmos w=1u l=0.13u ng=2
 * as xsp2_p
+xsl_lp vdd sl_qb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=2
+* copy of xpo_p's gate on the start latch
+xsl_ln vss sl_qb vss vss sg13_lv_nmos w=0.75u l=0.13u ng=2
+* copy of xpo_n's gate
 cw_start_p start_p vss 5f
 cw_start_n start_n vss 5f
 
@@ -267,15 +271,15 @@ xso_dn so_y sq so_z vss sg13_lv_nmos w=1u l=0.13u ng=2
 xso_en so_z rst_b vss vss sg13_lv_nmos w=1u l=0.13u ng=2
 * as xso_cn
 
-* stop path cell
-xc3 sq sq_b e_p e_n rst vbn_f vbp_f vdd vss delay_cell
-* as xc1
-cw_e_p e_p vss 1.5f
-cw_e_n e_n vss 1.5f
-
-* stop path edge sharpener
+* enable latch data
+* Two static stages carry the decision to the enable latch. A starved cell in their place took 100 ps
+* of the sampler's resolution time, and near the boundary its late edge met the gate clock.
+xeb0_p e_n sq vdd vdd sg13_lv_pmos w=1u l=0.13u ng=2
+* 2:1, the smallest load on the sampler's output latch
+xeb0_n e_n sq vss vss sg13_lv_nmos w=0.5u l=0.13u ng=2
+* as xeb0_p
 xeb1_p e_sharp e_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=2
-* 2:1, sharpens the slow e_n edge and drives the enable latch switches
+* 2:1, drives the enable latch switches
 xeb1_n e_sharp e_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=2
 * as xeb1_p
 
@@ -354,8 +358,8 @@ xpl_cp pl_y p_set vdd vdd sg13_lv_pmos w=1u l=0.13u ng=2
 * as xsl_ap
 xpl_dp pl_qb pl_q pl_y vdd sg13_lv_pmos w=1u l=0.13u ng=2
 * as xsl_ap
-xpl_cn pl_qb p_set vss vss sg13_lv_nmos w=0.5u l=0.13u ng=2
-* as xsl_an
+xpl_cn pl_qb p_set vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+* as xsl_cn, pl_qb carries stop_out
 xpl_dn pl_qb pl_q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=2
 * as xsl_an
 
@@ -380,17 +384,11 @@ cw_stop_p stop_p vss 5f
 cw_stop_n stop_n vss 5f
 
 * stop copy for the logic
-xpo1_p po1 pl_qb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=2
-* half size, keeps the stop latch load small
-xpo1_n po1 pl_qb vss vss sg13_lv_nmos w=0.25u l=0.13u ng=2
-* as xpo1_p
-xpo2_p po2 po1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=2
-* taper of two
-xpo2_n po2 po1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=2
-* as xpo2_p
-xpo3_p stop_out po2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-* taper of two, drives the wire to the logic
-xpo3_n stop_out po2 vss vss sg13_lv_nmos w=1u l=0.13u ng=2
-* as xpo3_p
+* stop_out is taken from pl_qb through one stage, which saves the NOR to pl_q and two inverters at ss.
+* xsl_lp and xsl_ln put the same gate on sl_qb, so the START and STOP latches stay matched.
+xpo_p stop_out pl_qb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=2
+* drives the wire and the logic's input, about 15 ff
+xpo_n stop_out pl_qb vss vss sg13_lv_nmos w=0.75u l=0.13u ng=2
+* as xpo_p
 cw_stop_out stop_out vss 10f
 .ends
