@@ -98,7 +98,7 @@ xch vdd 0 ref_clk hit rst_n ack therm0 therm1 therm2 therm3 therm4 therm5 therm6
 * replica cell always switches; cell delays agree within 0.5 ps with a 10 ps limit
 .options method=gear reltol=1e-3 klu
 .tran 20p 201n
-.save v(vdd) v(hit) v(rst_n) v(ref_clk) v(stop_out) v(xch.xsync.sq) v(xch.done) v(xch.vbn_s) v(xch.vbp_s) v(xch.vbn_f) v(xch.vbp_f) v(xch.start_p) v(xch.stop_p) v(word_valid) v(ready) v(ack) v(xch.vctrl_s) v(xch.vctrl_f) i(vdd) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(therm15) v(therm16) v(therm17) v(therm18) v(therm19) v(therm20) v(therm21) v(therm22) v(therm23) v(therm24) v(therm25) v(therm26) v(therm27) v(therm28) v(therm29) v(therm30) v(therm31) v(therm32) v(therm33) v(therm34) v(therm35) v(therm36) v(therm37) v(therm38) v(therm39) v(therm40) v(therm41) v(therm42) v(therm43) v(therm44) v(therm45) v(therm46) v(therm47)
+.save v(vdd) v(hit) v(rst_n) v(ref_clk) v(stop_out) v(xch.xsync.sq) v(xch.xsync.gck) v(xch.done) v(xch.vbn_s) v(xch.vbp_s) v(xch.vbn_f) v(xch.vbp_f) v(xch.start_p) v(xch.stop_p) v(word_valid) v(ready) v(ack) v(xch.vctrl_s) v(xch.vctrl_f) i(vdd) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(therm15) v(therm16) v(therm17) v(therm18) v(therm19) v(therm20) v(therm21) v(therm22) v(therm23) v(therm24) v(therm25) v(therm26) v(therm27) v(therm28) v(therm29) v(therm30) v(therm31) v(therm32) v(therm33) v(therm34) v(therm35) v(therm36) v(therm37) v(therm38) v(therm39) v(therm40) v(therm41) v(therm42) v(therm43) v(therm44) v(therm45) v(therm46) v(therm47)
 .control
 run
 write channel.raw

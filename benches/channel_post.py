@@ -140,28 +140,46 @@ def power(waves, hits):
 
 
 def stop_out_delays(waves, hits):
-    """Earliest and latest stop_out after the rising reference edge that became STOP, in ns.
+    """Earliest and latest stop_out after the rising reference edge whose gate clock passed STOP, in ns.
 
-    That edge is the last one before the sampler's output latch sets, so the figure holds even where
-    stop_out comes more than a period after its edge.
+    The gate clock edge that passed STOP is the last one before STOP rises, and its reference edge is the
+    last one before it. A decision that resolves late takes STOP on the next edge, so that edge must be the
+    sampler's own edge or the one after it, or the run fails.
     """
     time = waves["time"]
     half = max(waves["v(vdd)"]) / 2
     references = crossings(time, waves["v(ref_clk)"], half)
     decisions = crossings(time, waves["v(xch.xsync.sq)"], half)
+    gates = crossings(time, waves["v(xch.xsync.gck)"], half)
+    stops = crossings(time, waves["v(xch.stop_p)"], half)
     outputs = crossings(time, waves["v(stop_out)"], half)
     delays = []
     for index, hit in enumerate(hits):
         following = hits[index + 1] if index + 1 < len(hits) else time[-1]
-        decision, output = first_after(decisions, hit), first_after(outputs, hit)
-        if decision is None or output is None or decision >= following or output >= following:
+        stop = first_after(stops, hit)
+        if stop is None or stop >= following:
             continue
-        edges = [edge for edge in references if edge <= decision]
-        if not edges or output < edges[-1]:
-            raise WaveError(f"stop_out of the hit at {hit * 1e9:.3f} ns comes before its reference edge")
-        delays.append(output - edges[-1])
+        label = f"the hit at {hit * 1e9:.3f} ns"
+        decision, output = first_after(decisions, hit), first_after(outputs, hit)
+        if decision is None or decision >= stop:
+            raise WaveError(f"{label} has no sampler decision before its STOP")
+        if output is None or output >= following:
+            raise WaveError(f"{label} has a STOP but no stop_out")
+        passed = [edge for edge in gates if hit < edge < stop]
+        if not passed:
+            raise WaveError(f"{label} has no gate clock edge before its STOP")
+        sampled = [edge for edge in references if edge <= decision]
+        source = [edge for edge in references if edge <= passed[-1]]
+        if not sampled or not source:
+            raise WaveError(f"{label} has no reference edge before its decision")
+        moved = (source[-1] - sampled[-1]) / PERIOD
+        if min(abs(moved), abs(moved - 1)) > 0.25:
+            raise WaveError(f"the gate clock of {label} comes {moved:.2f} periods after the sampler's edge")
+        if output < source[-1]:
+            raise WaveError(f"stop_out of {label} comes before its reference edge")
+        delays.append(output - source[-1])
     if not delays:
-        raise WaveError("no hit gave a stop_out")
+        raise WaveError("no hit gave a STOP")
     return {"stop_out_min_ns": min(delays) * 1e9, "stop_out_max_ns": max(delays) * 1e9}
 
 

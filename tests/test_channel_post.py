@@ -33,14 +33,21 @@ def chosen_edges(hits):
 
 
 def channel(intervals, lsb=LSB, offset_codes=-1, words=None, bubble_at=None, idle_ma=1.0, hit_pc=1.0,
-            stop_delay=0.7e-9, sag_mv=None, ready_after=15e-9, kick_mv=0.0, tail_mv=0.0):
-    """Waves of a channel whose code is offset + interval / lsb, rounded down, one hit every 20 ns."""
+            stop_delay=0.7e-9, sag_mv=None, ready_after=15e-9, kick_mv=0.0, tail_mv=0.0, moved=(), gate_edges=1):
+    """Waves of a channel whose code is offset + interval / lsb, rounded down, one hit every 20 ns.
+
+    STOP follows the gate clock edge of the chosen reference edge, and stop_out comes stop_delay (one value
+    or one a hit) after that edge. Hits listed in moved decide late and take STOP gate_edges edges later.
+    """
     stop = 100e-9 + 20e-9 * len(intervals) + 10e-9
     times = np.arange(0.0, stop, STEP)
     hits = [100.15e-9 + 20e-9 * k for k in range(len(intervals))]
     edges = chosen_edges(hits)
-    starts = [hit + 0.3e-9 for hit in hits]
-    stops = [start + interval for start, interval in zip(starts, intervals)]
+    delays = list(stop_delay) if np.ndim(stop_delay) else [stop_delay] * len(hits)
+    passed = [edge + (gate_edges * 1e-9 if k in moved else 0.0) for k, edge in enumerate(edges)]
+    lags = [delay - 0.2e-9 for delay in delays]
+    stops = [edge + lag + 0.1e-9 for edge, lag in zip(passed, lags)]
+    starts = [stop - interval for stop, interval in zip(stops, intervals)]
     valid = [hit + 7e-9 for hit in hits]
     waves = {"time": list(times), "v(vdd)": [VDD] * len(times)}
     waves["v(hit)"] = list(pulses(times, hits, 2e-9))
@@ -68,8 +75,12 @@ def channel(intervals, lsb=LSB, offset_codes=-1, words=None, bubble_at=None, idl
         current[(times >= hit + 1e-9) & (times < hit + 2e-9)] -= hit_pc * 1e-12 / 1e-9
     waves["i(vdd)"] = list(current)
     waves["v(ref_clk)"] = list(pulses(times, np.arange(0.3e-9, stop, 1e-9), 0.5e-9))
-    waves["v(xch.xsync.sq)"] = list(pulses(times, [edge + 0.15e-9 for edge in edges], 3e-9))
-    waves["v(stop_out)"] = list(pulses(times, [edge + stop_delay for edge in edges], 5e-9))
+    decisions = [edge + (0.6e-9 if k in moved else 0.15e-9) for k, edge in enumerate(edges)]
+    waves["v(xch.xsync.sq)"] = list(pulses(times, decisions, 3e-9))
+    # the gate clock runs on every reference edge from the hit for five periods
+    clocks = [hit + 0.15e-9 + n * 1e-9 + lag for hit, lag in zip(hits, lags) for n in range(5)]
+    waves["v(xch.xsync.gck)"] = list(pulses(times, clocks, 0.5e-9))
+    waves["v(stop_out)"] = list(pulses(times, [edge + delay for edge, delay in zip(passed, delays)], 5e-9))
     waves["v(ready)"] = list(VDD - pulses(times, hits, ready_after))
     sag_mv = sag_mv or {}
     for number, net in enumerate(channel_post.BIAS_NETS):
@@ -192,7 +203,32 @@ def test_stop_out_later_than_a_period_is_not_folded():
     assert result["stop_out_min_ns"] == pytest.approx(1.15, abs=0.01)
 
 
-@pytest.mark.parametrize("signal, measure", [("v(xch.xsync.sq)", "stop_out_delays"), ("v(ready)", "dead_time")])
+@pytest.mark.parametrize("moved_delay, other_delay", [(0.9e-9, 1.0e-9), (1.05e-9, 0.95e-9)])
+def test_a_late_decision_counts_from_the_edge_that_passed_stop(moved_delay, other_delay):
+    delays = [other_delay] * 6
+    delays[2] = moved_delay
+    waves, _ = channel(INTERVALS, stop_delay=delays, moved=(2,))
+    result = channel_post.stop_out_delays(waves, hit_times())
+    assert result["stop_out_min_ns"] == pytest.approx(min(delays) * 1e9, abs=0.01)
+    assert result["stop_out_max_ns"] == pytest.approx(max(delays) * 1e9, abs=0.01)
+
+
+def test_a_gate_clock_two_edges_after_the_decision_fails():
+    waves, _ = channel(INTERVALS, moved=(3,), gate_edges=2)
+    with pytest.raises(WaveError):
+        channel_post.stop_out_delays(waves, hit_times())
+
+
+def test_a_missing_gate_clock_fails():
+    waves, _ = channel(INTERVALS)
+    del waves["v(xch.xsync.gck)"]
+    with pytest.raises(KeyError):
+        channel_post.stop_out_delays(waves, hit_times())
+
+
+@pytest.mark.parametrize("signal, measure", [
+    ("v(xch.xsync.sq)", "stop_out_delays"), ("v(xch.xsync.gck)", "stop_out_delays"), ("v(stop_out)", "stop_out_delays"),
+    ("v(xch.stop_p)", "stop_out_delays"), ("v(ready)", "dead_time")])
 def test_a_signal_that_never_rises_fails(signal, measure):
     waves, _ = channel(INTERVALS)
     waves[signal] = [0.0] * len(waves["time"])
