@@ -127,18 +127,25 @@ while step < 8
   meas tran tcal trig v(shape_f_p) val=$&half rise=2 targ v(cal2_p) val=$&half rise=2
   let error = tcal/2 - 100p
   set dhi = "$&error"
-  let vnew = $vhi - $dhi*($vhi - $vlo)/($dhi - $dlo)
-  let vnew = min(max(vnew, 0.42), $vmax)
   if abs(error) < 0.3p
     set found = 1
+    set vlo = $vhi
+    destroy all
+    break
   end
+  let slope = $dhi - $dlo
+  if slope = 0
+    echo "vctrl search stalled at $vhi V"
+    quit 1
+  end
+  * the step stays above 0.38 v: the fast loop locks at 0.40 v at ff 1.08 v 85 c, and near 0.34 v
+  * the calibration cells stop switching within the run
+  let vnew = $vhi - $dhi*($vhi - $vlo)/($dhi - $dlo)
+  let vnew = min(max(vnew, 0.38), $vmax)
   set vlo = $vhi
   set dlo = $dhi
   set vhi = "$&vnew"
   destroy all
-  if $found = 1
-    break
-  end
 end
 if $found = 0
   echo "vctrl search did not reach 100 ps a cell"

@@ -145,6 +145,26 @@ Bench post script assumed STOP within a period
    At ss the STOP delay is 1.11 to 1.15 ns after the chosen edge. The post script finds the chosen edge from
    the shortest STOP delay.
 
+stop_out past 1.1 ns at ss
+   In the sign-off run stop_out came 1134 to 1146 ps after the reference edge at ss_cold and 1126 to 1351 ps
+   at ss_hot (synchroniser bench, schematic). After the gate clock the STOP latch's two NOR stages and the
+   three-inverter stop_out driver took 280 ps at ss_cold. The 1351 ps came from a hit near the boundary
+   that the sampler resolved 240 ps late: through the starved cell of the enable data path its edge reached
+   the enable latch 58 ps before the gate clock, the latch closed on a partial level and STOP came 225 ps
+   late. Three steps followed, each run at ss_cold and ss_hot. Two static inverters in place of the starved
+   cell bring the enable 110 ps earlier, which removed the late STOP (1134 to 1140 and 1126 to 1133 ps) and
+   moved the ss_cold boundary from 424 to 414 ps. stop_out taken from pl_qb through one inverter, with the
+   same gate copied on the START latch, gave 1047 to 1053 and 1041 to 1048 ps. The set NMOS of both latches,
+   widened from 0.5 to 2 um, gave 1011 to 1018 and 1001 to 1008 ps, and 829 to 832 ps at tt and 726 to
+   733 ps at ff_cold. The interval window widened by the hits that the sampler now keeps near the boundary,
+   to 46 to 1030 ps at ss_hot and 63 to 1059 ps at ff_cold.
+
+Channel stop_out counted from the sampler's edge
+   The channel deck timed stop_out from the last reference edge before the sampler's output set. At ss_cold
+   one hit resolved 525 ps after its edge and took STOP on the next edge, so the measure read 2.14 ns for a
+   stop_out 1.14 ns after the edge that became STOP. The measure now takes the last gate clock edge before
+   STOP and its reference edge, and fails unless that edge is the sampler's own or the next one.
+
 Delay cell bench
 ----------------
 
