@@ -132,25 +132,25 @@ Results
      - 1; 0
    * - synchroniser: STOP without START; two STOPs or none
      - 0; 0
-     - no figure
      - 0; 0
      - 0; 0
      - 0; 0
-     - no figure
+     - 0; 0
+     - 0; 0
    * - synchroniser stop_out (ps), limit 500 to 1100
-     - 904 to 907
-     - no figure
-     - 902 to 906
-     - 905 to 908
-     - 1134 to 1146 (missed)
-     - no figure
+     - 828 to 832
+     - 818 to 822
+     - 822 to 842
+     - 835 to 838
+     - 1012 to 1018
+     - 726 to 732
    * - synchroniser interval window (ps)
-     - 63 to 1054
-     - no figure
-     - 67 to 1059
-     - 64 to 1055
-     - 77 to 1055
-     - no figure
+     - 55 to 1048
+     - 60 to 1051
+     - 60 to 1043
+     - 51 to 1040
+     - 51 to 1035
+     - 63 to 1058
    * - arbiter aperture offset (ps), stretch ±15
      - no figure
      - -7.2
@@ -179,14 +179,11 @@ The pump's offset leaves its ±2 ps at fs (-3.1 ps); the cause has not been anal
 pulse leaves 60 to 100 ps as it does at the corners, since it is set by gate delays alone. Both are listed
 in signoff/pending.
 
-The synchroniser bench gives no figure at ff 1.08 V 85 C and at ff with the passives at wcs: its own search
-for the fast bias stepped below the range where its calibration cells switch and stopped with "vctrl
-search did not reach 100 ps a cell". The search is now held above 0.42 V, which mended the same failure
-at ff_cold, but these two crossings have not been run again. The loops themselves lock at both crossings. At ss with the
-passives at bcs stop_out comes 1.13 to 1.15 ns after its edge, past the 1.1 ns of the project's own row, as
-in the channel deck at ss_hot and ss_cold.
+The synchroniser rows come from a later run of the synchroniser bench alone at all six crossings, with the
+shortened STOP path and the bench's bias search held above 0.38 V. Every row is met. stop_out stays within
+1018 ps of its edge, the latest at ss with the passives at bcs.
 
 The arbiter bench gives no figure at ss 1.32 V 0 C: its fine sweep of the data lead lies on one side of
 the decision boundary there, so the resolution fit finds no delays on the other side.
 
-None of these cases has been mended in this landing. Each stands in signoff/pending.
+The other cases have not been mended. Each stands in signoff/pending.

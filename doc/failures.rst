@@ -165,6 +165,12 @@ Channel stop_out counted from the sampler's edge
    stop_out 1.14 ns after the edge that became STOP. The measure now takes the last gate clock edge before
    STOP and its reference edge, and fails unless that edge is the sampler's own or the next one.
 
+Synchroniser bench search held above the lock point at ff 1.08 V 85 C
+   With the fast-bias search held at 0.42 V or above, the calibration cells ran at 90.9 ps at ff 1.08 V 85 C,
+   where the fast loop locks at 0.40 V. The search stayed on its floor, divided by zero and gave no figure.
+   The floor is now 0.38 V and a search that stalls fails with its own message. The bench then gives every
+   row at that crossing (vctrl 0.404 V) and the same figures as before at ff_cold.
+
 Delay cell bench
 ----------------
 
