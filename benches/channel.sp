@@ -15,10 +15,10 @@ rrst rst_src rst_n 200
 * hits lead a reference source edge by the decision boundary plus 30 to 970 ps, so that the six
 * intervals span the window at every corner; the boundary against the source edge is the synchroniser
 * bench's boundary less the clock buffer's delay to the sampler (204 ps at 1.2 v, 311 and 320 ps at
-* 1.08 v hot and cold, 150 ps at 1.32 v); hits start once both loops have locked at the slowest corner
-* and come 22 ns apart, beyond the slowest corner's dead time
+* 1.08 v hot and cold, 150 ps at 1.32 v); hits come 22 ns apart, beyond the slowest corner's dead time,
+* from cycle 90, after the slowest lock (the slow loop at ff_cold settles within 5 ps after 81.6 cycles)
 .param boundary = {vdd < 1.14 ? 316p : vdd < 1.26 ? 204p : 150p}
-.param first = 80.3n
+.param first = 95.3n
 .param spacing = 22n
 .param width = 2n
 .param lead = {boundary + 20p}
@@ -97,7 +97,7 @@ xch vdd 0 ref_clk hit rst_n ack therm0 therm1 therm2 therm3 therm4 therm5 therm6
 * klu and a 20 ps step limit: about 20 cpu seconds a simulated ns with 4300 transistors, since some
 * replica cell always switches; cell delays agree within 0.5 ps with a 10 ps limit
 .options method=gear reltol=1e-3 klu
-.tran 20p 201n
+.tran 20p 216n
 .save v(vdd) v(hit) v(rst_n) v(ref_clk) v(stop_out) v(xch.xsync.sq) v(xch.done) v(xch.vbn_s) v(xch.vbp_s) v(xch.vbn_f) v(xch.vbp_f) v(xch.start_p) v(xch.stop_p) v(word_valid) v(ready) v(ack) v(xch.vctrl_s) v(xch.vctrl_f) i(vdd) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(therm15) v(therm16) v(therm17) v(therm18) v(therm19) v(therm20) v(therm21) v(therm22) v(therm23) v(therm24) v(therm25) v(therm26) v(therm27) v(therm28) v(therm29) v(therm30) v(therm31) v(therm32) v(therm33) v(therm34) v(therm35) v(therm36) v(therm37) v(therm38) v(therm39) v(therm40) v(therm41) v(therm42) v(therm43) v(therm44) v(therm45) v(therm46) v(therm47)
 .control
 run

@@ -87,3 +87,45 @@ def test_rail_net_takes_the_outer_stripes():
     leaf = array_layout.Leaf("one", ["in", "out", "vdd", "vss"], parts, {array_layout.device_key(parts[0]): shape(1320)})
     nets = [(net, rail) for _, _, net, rail in leaf.parts[0]["stripes"]]
     assert nets == [("vss", True), ("out", False), ("vss", True)]
+
+
+def test_tap_buffer_stacks_its_inverters_with_the_input_right():
+    parts = [part("xp1", "pmos", "mid", "in", "vdd"), part("xn1", "nmos", "mid", "in", "vss"),
+             part("xp2", "pmos", "out", "mid", "vdd"), part("xn2", "nmos", "out", "mid", "vss")]
+    shapes = {array_layout.device_key(one): shape(1320) for one in parts}
+    leaf = array_layout.Leaf("tap_buffer", ["in", "out", "vdd", "vss"], parts, shapes)
+    x = {one["name"]: one["x"] for one in leaf.parts}
+    assert x["xp2"] == x["xn2"] < x["xp1"] == x["xn1"]
+    assert leaf.access["in"] > leaf.access["out"]
+    # the same devices in a leaf that is not stacked take four places
+    flat = array_layout.Leaf("other", ["in", "out", "vdd", "vss"], [dict(one) for one in parts], shapes)
+    assert len({one["x"] for one in flat.parts}) == 4
+    assert flat.width > leaf.width
+
+
+def fake_array(core_access):
+    from types import SimpleNamespace
+
+    template = SimpleNamespace(height=14500, p_bottom=10200)
+    track = lambda template, net: 8860 if net == "out_p" else 9300
+    cell = SimpleNamespace(width=28640, access={"out_p": 900, "out_n": 1500, "rst": 26340, "vbn": 27040, "vbp": 27740},
+                           track_y=track)
+    tap = SimpleNamespace(width=4380, access={"in": 2290, "out": 910})
+    core = SimpleNamespace(width=65340, access=core_access)
+    leaves = {"delay_cell": cell, "tap_buffer": tap, "arbiter_core": core, "arbiter_load": core}
+    return array_layout.Array(leaves, template)
+
+
+def test_runs_to_the_core_have_one_length():
+    array = fake_array({"d_p": 350, "d_n": 7190, "clk": 14030})
+    lengths = {port: (array.tap_out[port] - array.turn[port]) + (array.run_end[port] - array.turn[port])
+               for port in array_layout.RUN_LEVELS}
+    assert max(lengths.values()) - min(lengths.values()) <= 1
+    # the clock tap sits farthest right, so its run turns back the farthest
+    assert array.turn["clk"] < array.tap_out["clk"] - 10000
+
+
+def test_turn_on_a_metal3_column_fails():
+    # a clock input that puts the clock run's turn on the slow cell's bias column
+    with pytest.raises(ValueError, match="turn"):
+        fake_array({"d_p": 350, "d_n": 7190, "clk": 34000})

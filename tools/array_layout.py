@@ -16,7 +16,11 @@ ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
 BUILD = ROOT / "build" / "layout"
 STAGES = 48
-LEAVES = ["delay_cell", "tap_buffer", "arbiter", "arbiter_dummy"]
+LEAVES = ["delay_cell", "tap_buffer", "arbiter_core", "arbiter_load"]
+# a tap buffer sits left of the cell that drives it, so its input gates are drawn at its right end
+INPUTS_RIGHT = {"tap_buffer"}
+# leaves whose inverters are drawn with the PMOS straight above the NMOS, to keep them narrow
+STACKED = {"tap_buffer"}
 KIT = "ihp-sg13g2"
 
 # layers (number, datatype)
@@ -48,6 +52,7 @@ DEVICE_GAP = 620
 MARGIN = 700
 ROW_GAP = 600
 STRAP_WIDTH = 500
+MIN_TRACK = 800
 
 
 # netlists
@@ -285,7 +290,8 @@ class Leaf:
         inputs.sort(key=lambda part: (INPUTS.index(part["g"]), part["kind"] != "pmos"))
         biased = [part for part in parts if part["g"] in ports and part["g"].startswith("vb")]
         biased.sort(key=lambda part: part["kind"] != "pmos")
-        self.parts = inputs + [part for part in parts if part not in inputs + biased] + biased
+        rest = [part for part in parts if part not in inputs + biased]
+        self.parts = (rest + inputs if name in INPUTS_RIGHT else inputs + rest) + biased
         self.shapes = shapes
         self.place()
         self.assign_tracks()
@@ -293,9 +299,14 @@ class Leaf:
     def place(self):
         self.pins = {}
         x = MARGIN
+        previous = None
         for part in self.parts:
             shape = self.shapes[device_key(part)]
             ax0, _, ax1, _ = shape["active"]
+            if self.stacks_on(previous, part):
+                # the two drain stubs meet on the output track, even where the contact pitches differ
+                x = previous["x"] + previous["shape"]["active"][0]
+                reach = x + previous["shape"]["active"][2] - previous["shape"]["active"][0]
             part["x"] = x - ax0
             part["shape"] = shape
             rail = "vss" if part["kind"] == "nmos" else "vdd"
@@ -308,15 +319,28 @@ class Leaf:
                     self.pins.setdefault(net, []).append(part["x"] + centre)
             part["gate_x"] = x - 350
             self.pins.setdefault(part["g"], []).append(part["gate_x"])
-            x += ax1 - ax0 + DEVICE_GAP
+            if self.stacks_on(previous, part):
+                previous = None
+                x = max(x + ax1 - ax0, reach) + DEVICE_GAP
+            else:
+                previous = part
+                x += ax1 - ax0 + DEVICE_GAP
         self.width = snap(x - DEVICE_GAP + 300)
         self.tie_x = self.width - 450
         self.access = self.access_points()
+
+    def stacks_on(self, previous, part):
+        """An inverter's NMOS follows its PMOS and is drawn under it."""
+        return (self.name in STACKED and previous is not None and previous["kind"] == "pmos" and part["kind"] == "nmos"
+                and previous["g"] == part["g"] and previous["d"] == part["d"])
 
     def access_points(self):
         """Where wires from outside the leaf meet its port tracks (x in the leaf, nm)."""
         first_gate = lambda port: min(part["gate_x"] for part in self.parts if part["g"] == port)
         access = {port: first_gate(port) for port in self.ports if port in INPUTS and port in self.pins}
+        if "out" in self.ports:
+            # the run to the core leaves from the left end of the out track
+            access["out"] = min(self.pins["out"]) - 450
         if "out_p" in self.ports:
             # the chain to the next cell: out and in of one rail share a Metal3 column
             for index, side in enumerate(("p", "n")):
@@ -335,7 +359,10 @@ class Leaf:
         self.spans = {}
         for net in order + last:
             xs = self.pins.get(net, []) + ([self.access[net]] if net in self.access else [])
-            self.spans[net] = (min(xs) - 150, max(xs) + 150)
+            start, end = min(xs) - 150, max(xs) + 150
+            # a port track holds at least the minimum Metal2 area
+            grow = max(0, MIN_TRACK - (end - start)) // 2
+            self.spans[net] = (start - grow, end + grow)
         lanes = []
         inner = sorted((net for net in self.pins if net not in self.spans), key=lambda net: min(self.pins[net]))
         for net in inner:
@@ -365,6 +392,7 @@ class Leaf:
         width, height = self.width, template.height
         self.drawing = drawing
         draw_rails(drawing, width, template)
+        self.vias = {}
 
         # devices, gate bars and stubs
         for part in self.parts:
@@ -409,6 +437,10 @@ class Leaf:
         """Metal1 from a pin (low to high) to its track, with the via onto the track."""
         level = template.track_y(self.track_of[net])
         drawing.rect(METAL1, x - 105, min(low, level - 145), x + 105, max(high, level + 145))
+        # the stubs of a stacked pair overlap on Metal1 and share one cut
+        if any(0 < abs(x - other) < 400 for other in self.vias.setdefault(net, set())):
+            return
+        self.vias[net].add(x)
         drawing.via(VIA1, x, level, "v", "h")
 
     def track_y(self, template, net):
@@ -477,9 +509,14 @@ def leaf_cells(table):
 
 # supply stacks stay this far from the Metal3 and Metal5 columns that cross the rails (nm)
 KEEP_OUT = 700
-# Metal4 runs from the slow p, slow n and fast p outputs to their loads, over the PMOS row: the two
-# slow runs switch against each other, so they lie farthest apart, with the fast run between them
-RUN_LEVELS = [200, 1800, 1000]
+# Metal4 levels over the PMOS row (nm from its lower edge). The jogs from a cell's outputs to its tap
+# buffers lie lowest, in line and replica rows alike. A run from a tap buffer to the core that is shorter
+# than the longest first turns back on the level above the jogs and climbs to its own level on Metal3,
+# so that the data and clock taps reach the core through the same length of wire. The clock run lies
+# between the data runs, so that both couple to it alike.
+JOG_LEVELS = {"p": -1150, "n": -700}
+OUT_LEVEL = -250
+RUN_LEVELS = {"d_n": 650, "clk": 1100, "d_p": 1550}
 # top metal straps over 5 um wide need 5 um to their neighbours (TM2.bR)
 STRAP_SPACE = 5000
 NARROW_STRAP = 4900
@@ -495,8 +532,14 @@ class Array:
         self.drawing = Drawing("array")
         self.cell_width = leaves["delay_cell"].width
         self.tap_width = leaves["tap_buffer"].width
-        self.slow_x, self.fast_x, self.arbiter_x = 0, self.cell_width, 2 * self.cell_width
-        self.width = self.arbiter_x + leaves["arbiter"].width
+
+        # tap buffers of the slow p and n outputs, slow cell, tap buffer of the fast p output, fast cell, core
+        self.tap_x = {"d_p": 0, "d_n": self.tap_width}
+        self.slow_x = 2 * self.tap_width
+        self.tap_x["clk"] = self.slow_x + self.cell_width
+        self.fast_x = self.tap_x["clk"] + self.tap_width
+        self.core_x = self.fast_x + self.cell_width
+        self.width = self.core_x + leaves["arbiter_core"].width
         self.pitch = template.height + ROW_GAP
         self.replica_rows = 12
         self.entry_y = self.replica_rows * self.pitch
@@ -506,14 +549,39 @@ class Array:
         self.cuts_in = {}
         self.top = self.line_y + (STAGES + 2) * self.pitch - ROW_GAP
 
-        # the Metal4 runs end at the same x in line and replica rows, so both see the same wire
         self.chain_x = {side: leaves["delay_cell"].access[f"out_{side}"] for side in ("p", "n")}
         self.strap_x = {net: leaves["delay_cell"].access[net] for net in ("rst", "vbn", "vbp")}
-        taps = [self.arbiter_x + index * self.tap_width + leaves["tap_buffer"].access["in"] for index in range(3)]
-        loads = [[self.arbiter_x + leaves[name].access[port] for port in ("d_p", "d_n", "clk")]
-                 for name in ("arbiter", "arbiter_dummy")]
-        self.run_end = [max(ends) for ends in zip(taps, *loads)]
-        self.tap_inputs = taps
+        tap = leaves["tap_buffer"]
+        self.sources = {"d_p": (self.slow_x, "p"), "d_n": (self.slow_x, "n"), "clk": (self.fast_x, "p")}
+        self.tap_in = {port: x + tap.access["in"] for port, x in self.tap_x.items()}
+        self.tap_out = {port: x + tap.access["out"] for port, x in self.tap_x.items()}
+        self.run_end = {port: self.core_x + max(leaves[name].access[port] for name in ("arbiter_core", "arbiter_load"))
+                        for port in RUN_LEVELS}
+        longest = max(self.run_end[port] - self.tap_out[port] for port in RUN_LEVELS)
+        self.turn = {port: self.tap_out[port] - (longest - (self.run_end[port] - self.tap_out[port])) // 2
+                     for port in RUN_LEVELS}
+        self.check_levels()
+
+    def check_levels(self):
+        """The jogs clear the out tracks, the turns cross no other run, and the runs stay off the rails."""
+        template, leaf = self.template, self.leaves["delay_cell"]
+        for side, level in JOG_LEVELS.items():
+            if template.p_bottom + level - 100 <= leaf.track_y(template, f"out_{side}"):
+                raise ValueError(f"the {side} jog lies below its out track")
+        if template.p_bottom + max(RUN_LEVELS.values()) + 145 > template.height - RAIL - 300:
+            raise ValueError("the top run reaches the vdd rail's stacks")
+        turned = sorted((self.turn[port], self.tap_out[port], port) for port in RUN_LEVELS if self.turn[port] < self.tap_out[port] - 300)
+        for (_, end, port), (start, _, other) in zip(turned, turned[1:]):
+            if end + 600 > start:
+                raise ValueError(f"the turned runs of {port} and {other} overlap")
+        columns = [cell_x + x for cell_x in (self.slow_x, self.fast_x) for x in [*self.chain_x.values(), *self.strap_x.values()]]
+        columns += [*self.tap_in.values(), *self.tap_out.values()]
+        for turn, _, port in turned:
+            if any(abs(turn - x) < 600 for x in columns):
+                raise ValueError(f"the turn of {port} meets a Metal3 column")
+        for side, level in JOG_LEVELS.items():
+            if abs(level - OUT_LEVEL) < 450:
+                raise ValueError(f"the {side} jog lies on the turned runs")
 
     def y_of_row(self, index, replica):
         return index * self.pitch if replica else self.line_y + index * self.pitch
@@ -534,43 +602,54 @@ class Array:
 
     # rows
 
-    def cells_of_row(self, y, slow, fast, loads):
-        """Place the delay cells and loads of one row and wire cell outputs to the loads on Metal4."""
+    def cells_of_row(self, y, slow, fast, core):
+        """Place the cells of one row with a tap buffer beside each tapped output, and in a line row the core
+        or its dummy load, reached from the tap buffers on Metal4."""
         drawing, template = self.drawing, self.template
+        tap = self.leaves["tap_buffer"]
+        present = {"d_p": slow, "d_n": slow, "clk": fast}
         if slow:
             drawing.place(self.leaves["delay_cell"].drawing.cell, self.slow_x, y)
         if fast:
             drawing.place(self.leaves["delay_cell"].drawing.cell, self.fast_x, y)
-        runs = []
-        if loads == "taps":
-            if slow:
-                for index in range(2):
-                    drawing.place(self.leaves["tap_buffer"].drawing.cell, self.arbiter_x + index * self.tap_width, y)
-            else:
-                # rails across the empty tap slots, so the fast tap reaches the row's stacks
-                for low in (0, template.height - RAIL):
-                    for metal in (METAL1, METAL2):
-                        drawing.rect(metal, self.arbiter_x, y + low, self.arbiter_x + 2 * self.tap_width, y + low + RAIL)
-            if fast:
-                drawing.place(self.leaves["tap_buffer"].drawing.cell, self.arbiter_x + 2 * self.tap_width, y)
-            inputs = [("tap_buffer", "in", x) for x in self.tap_inputs]
-        else:
-            drawing.place(self.leaves[loads].drawing.cell, self.arbiter_x, y)
-            inputs = [(loads, port, self.arbiter_x + self.leaves[loads].access[port]) for port in ("d_p", "d_n", "clk")]
-        sources = [(slow, self.slow_x, "p"), (slow, self.slow_x, "n"), (fast, self.fast_x, "p")]
-        for index, ((present, cell_x, side), (leaf, port, input_x)) in enumerate(zip(sources, inputs)):
-            if not present:
+        for port, (cell_x, side) in self.sources.items():
+            if not present[port]:
                 continue
-            level = y + template.p_bottom + RUN_LEVELS[index]
-            source_x = cell_x + self.chain_x[side]
-            drawing.rect(METAL4, source_x - 145, level - 100, self.run_end[index] + 145, level + 100)
-            drawing.via(VIA3, source_x, level, "v", "h")
-            drawing.via(VIA3, input_x, level, "v", "h")
-            _, input_y = self.track(leaf, port, input_x, y)
-            drawing.via(VIA2, input_x, input_y, "h", "v")
-            drawing.rect(METAL3, input_x - 100, input_y - 145, input_x + 100, level + 145)
-        self.rows.append({"y": y, "slow": slow, "fast": fast, "start": self.slow_x if slow else self.fast_x,
-                          "end": self.arbiter_x + (3 * self.tap_width if loads == "taps" else self.leaves[loads].width)})
+            drawing.place(tap.drawing.cell, self.tap_x[port], y)
+            self.wire(y + template.p_bottom + JOG_LEVELS[side], cell_x + self.chain_x[side], self.tap_in[port],
+                      y + tap.track_y(template, "in"))
+        if core:
+            drawing.place(self.leaves[core].drawing.cell, self.core_x, y)
+            for port, level in RUN_LEVELS.items():
+                out_x, turn, end = self.tap_out[port], self.turn[port], self.run_end[port]
+                out_y = y + tap.track_y(template, "out")
+                top = y + template.p_bottom + level
+                if turn < out_x - 300:
+                    low = y + template.p_bottom + OUT_LEVEL
+                    self.wire(low, turn, out_x, out_y)
+                    drawing.via(VIA3, turn, top, "v", "h")
+                    drawing.rect(METAL3, turn - 100, low - 145, turn + 100, top + 145)
+                    drawing.rect(METAL4, turn - 145, top - 100, end + 145, top + 100)
+                else:
+                    self.wire(top, end, out_x, out_y, reach=end)
+                input_x = self.core_x + self.leaves[core].access[port]
+                drawing.via(VIA3, input_x, top, "v", "h")
+                _, input_y = self.track(core, port, input_x, y)
+                drawing.via(VIA2, input_x, input_y, "h", "v")
+                drawing.rect(METAL3, input_x - 100, input_y - 145, input_x + 100, top + 145)
+        start = 0 if slow else self.tap_x["clk"]
+        end = self.core_x + self.leaves[core].width if core else self.fast_x + self.cell_width
+        self.rows.append({"y": y, "slow": slow, "fast": fast, "start": start, "end": end})
+
+    def wire(self, level, far_x, pin_x, pin_y, reach=None):
+        """Metal4 at one level from far_x to a Metal3 drop at pin_x onto a Metal2 track at pin_y."""
+        drawing = self.drawing
+        left, right = min(far_x, pin_x), max(far_x, reach or pin_x)
+        drawing.rect(METAL4, left - 145, level - 100, right + 145, level + 100)
+        drawing.via(VIA3, far_x, level, "v", "h")
+        drawing.via(VIA3, pin_x, level, "v", "h")
+        drawing.via(VIA2, pin_x, pin_y, "h", "v")
+        drawing.rect(METAL3, pin_x - 100, min(pin_y, level) - 145, pin_x + 100, max(pin_y, level) + 145)
 
     def chain(self, cell_x, y_from, y_to):
         """Metal3 from a cell's out tracks in one row to the next cell's in tracks in the row above."""
@@ -584,19 +663,20 @@ class Array:
             self.drawing.rect(METAL3, x - 100, low - 145, x + 100, high + 145)
 
     def out_via(self, cell_x, y):
-        """The out tracks of a cell that drives no cell above still reach their Metal4 runs."""
+        """The out tracks of a cell that drives no cell above still reach their jogs."""
         leaf = self.leaves["delay_cell"]
         for side in ("p", "n"):
             x = cell_x + self.chain_x[side]
             low = y + leaf.track_y(self.template, f"out_{side}")
             self.drawing.via(VIA2, x, low, "h", "v")
-            self.drawing.rect(METAL3, x - 100, low - 145, x + 100, y + self.template.p_bottom + max(RUN_LEVELS) + 145)
+            # long enough for the minimum Metal3 area
+            self.drawing.rect(METAL3, x - 100, low - 145, x + 100, y + self.template.p_bottom + max(JOG_LEVELS.values()) + 545)
 
     def replica_row(self, row):
         """Row r holds fast replica cell r and slow replica cell r - 1, each with the taps of its outputs."""
         y = self.y_of_row(row, True)
         slow = 1 <= row <= 10
-        self.cells_of_row(y, slow, True, "taps")
+        self.cells_of_row(y, slow, True, None)
         leaf = self.leaves["delay_cell"]
         for present, cell_x, last in ((slow, self.slow_x, row == 10), (True, self.fast_x, row == 11)):
             if not present:
@@ -615,8 +695,8 @@ class Array:
         outputs = {("slow", 1): "rep_s_ref", ("slow", 9): "rep_s_dly", ("fast", 0): "rep_f_ref", ("fast", 10): "rep_f_dly"}
         for (line, at), name in outputs.items():
             if at == row:
-                x = self.arbiter_x + (0 if line == "slow" else 2 * self.tap_width)
-                self.drawing.label(METAL2, name, x + tap.spans["out"][0] + 300, y + tap.track_y(self.template, "out"))
+                x = self.tap_x["d_p" if line == "slow" else "clk"]
+                self.drawing.label(METAL2, name, x + tap.spans["out"][1] - 300, y + tap.track_y(self.template, "out"))
         if row in (0, 1):
             prefix, cell_x = ("rep_f", self.fast_x) if row == 0 else ("rep_s", self.slow_x)
             for side in ("p", "n"):
@@ -625,7 +705,7 @@ class Array:
 
     def line_row(self, index, kind):
         y = self.y_of_row(index, False)
-        self.cells_of_row(y, True, True, "arbiter" if kind == "tile" else "arbiter_dummy")
+        self.cells_of_row(y, True, True, "arbiter_core" if kind == "tile" else "arbiter_load")
         leaf = self.leaves["delay_cell"]
         for cell_x in (self.slow_x, self.fast_x):
             if kind == "tail":
@@ -638,9 +718,9 @@ class Array:
                     self.drawing.label(METAL2, f"{name}_{side}", cell_x + leaf.spans[f"in_{side}"][0] + 300,
                                        y + leaf.track_y(self.template, f"in_{side}"))
         if kind == "tile":
-            arbiter = self.leaves["arbiter"]
-            self.drawing.label(METAL2, f"therm{index - 1}", self.arbiter_x + arbiter.spans["q"][0] + 300,
-                               y + arbiter.track_y(self.template, "q"))
+            core = self.leaves["arbiter_core"]
+            self.drawing.label(METAL2, f"therm{index - 1}", self.core_x + core.spans["q"][0] + 300,
+                               y + core.track_y(self.template, "q"))
         if kind == "tail":
             self.drawing.label(METAL2, "done", self.fast_x + leaf.spans["out_p"][1] - 300,
                                y + leaf.track_y(self.template, "out_p"))
@@ -686,16 +766,19 @@ class Array:
             edges = sorted(cell_x + x for x in crossing)
             bounds = [cell_x + 300] + [edge for x in edges for edge in (x - KEEP_OUT, x + KEEP_OUT)] + [cell_x + self.cell_width - 300]
             regions += [(bounds[i], bounds[i + 1]) for i in range(0, len(bounds), 2) if bounds[i + 1] - bounds[i] >= 6000]
-        arbiter = self.leaves["arbiter"]
-        regions.append((self.arbiter_x + max(arbiter.access.values()) + KEEP_OUT, self.arbiter_x + arbiter.tie_x - KEEP_OUT))
-        return regions
+        # the tap buffers' wires stay below the rails
+        regions.append((300, 2 * self.tap_width - 300))
+        regions.append((self.tap_x["clk"] + 300, self.tap_x["clk"] + self.tap_width - 300))
+        core = self.leaves["arbiter_core"]
+        regions.append((self.core_x + max(core.access.values()) + KEEP_OUT, self.core_x + core.tie_x - KEEP_OUT))
+        return sorted(regions)
 
     def strap_columns(self):
         """Supply strap x ranges (nm), vdd and vss by turns, inside the supply regions."""
         columns = []
         regions = self.supply_regions()
         for start, end in regions:
-            if end <= self.arbiter_x:
+            if end <= self.core_x:
                 # narrow straps over the cells, close together and so close to every device
                 count, space = 2 * -(-(end - start + NARROW_SPACE) // (2 * (NARROW_STRAP + NARROW_SPACE))), NARROW_SPACE
             else:
