@@ -406,6 +406,29 @@ Channel fails at typical with the extracted array
    channel decks of the sign-off run simulate the schematic array, and configs/channel_extracted.toml runs
    them on the drawn one.
 
+Layout fault patch against the former runs
+   Once the tap buffers moved beside the cells, the layout fault's patch no longer applied (its one hunk
+   failed), so the sign-off run reported the fault as an error. The patch now feeds the clock tap buffer
+   of every row from the slow cell's out_p column, which the match with the schematic refuses.
+
+Stacked tap buffer under the minimum cut and area rules
+   The tap buffer is drawn with each PMOS straight above its NMOS, to keep the jog from the cell short.
+   The minimum NMOS has a wider contact pitch than the PMOS, so the two drain cuts overlapped (182 V1.a
+   markers), the input track of 0.3 um stayed under the Metal2 area (182 M2.d), and the Metal3 drops of
+   the last cell in each chain under the Metal3 area (4 M3.d). The pair now shares one cut, a port track
+   is at least 0.8 um long and those drops are 0.4 um longer.
+
+Cell outputs still carry the cell's own wiring
+   With a tap buffer drawn beside each tapped output, in line and replica rows alike, a line cell's slow
+   p, slow n, fast p and fast n outputs carry 14.8, 12.9, 13.6 and 9.9 fF of wiring (the replica cells
+   14.6, 12.7, 13.5 and 9.8 fF), down from 20.2, 23.0, 20.9 and 10.0 fF. What is left belongs to the
+   cell: output tracks of 10 to 13 um across its devices, the Metal3 chain of one row pitch (15.1 um) to
+   the next cell's input track, and 3.7 to 4.4 fF between the p and n outputs, which switch against each
+   other. A chain of seven cells at vctrl 0.75 V slows by about 6 ps a fF at tt and 10 ps a fF at
+   ss_cold (80 ps with no wiring, 178 ps with 10 fF on each output at ss_cold), so neither loop can
+   reach its delay with this wiring except near ff. The cells must be sized for about 13 fF of wiring,
+   or drawn far smaller; neither is done yet.
+
 Power
 -----
 

@@ -21,6 +21,9 @@ LEAVES = ["delay_cell", "tap_buffer", "arbiter_core", "arbiter_load"]
 INPUTS_RIGHT = {"tap_buffer"}
 # leaves whose inverters are drawn with the PMOS straight above the NMOS, to keep them narrow
 STACKED = {"tap_buffer"}
+# inner tracks drawn in this order, before the others of the leaf: each side of the strongarm latch next
+# to its own output, since y beside sa_a coupled the falling side into the other and flipped decisions
+TRACK_ORDER = {"arbiter_core": ["x", "sa_a", "sa_b", "y"]}
 KIT = "ihp-sg13g2"
 
 # layers (number, datatype)
@@ -364,7 +367,9 @@ class Leaf:
             grow = max(0, MIN_TRACK - (end - start)) // 2
             self.spans[net] = (start - grow, end + grow)
         lanes = []
-        inner = sorted((net for net in self.pins if net not in self.spans), key=lambda net: min(self.pins[net]))
+        first_inner = TRACK_ORDER.get(self.name, [])
+        inner = sorted((net for net in self.pins if net not in self.spans),
+                       key=lambda net: (first_inner.index(net) if net in first_inner else len(first_inner), min(self.pins[net])))
         for net in inner:
             xs = self.pins[net] + ([self.tie_x] if net in ("vdd", "vss") else [])
             start, end = min(xs) - 150, max(xs) + 150
