@@ -329,6 +329,18 @@ Synchroniser bench without a figure at ff_cold
    at 0.44 V there; the bench then gives every row at ff_cold (decision boundary 205 ps, stop_out 775 to
    783 ps, a signoff sim run at ff_cold), and the same figures as before at tt.
 
+Every word full on the drawn array
+   The channel deck on the array with its tap buffers beside the cells gave code 48 for every hit at every
+   corner. At tt both loops stayed at the top of their control range (vctrl 0.98 and 1.00 V), and the
+   channel drew 12.74 mW (12.37 mW idle). At ss_cold and ss_hot the slow loop stayed at 1.08 V and the fast
+   loop settled at 0.75 and 0.78 V, the dead time grew to 22.2 and 25.7 ns against the 22 ns between hits,
+   and three hits met a busy channel (at ss_hot they gave no word). At ff_cold both loops locked (0.59 and
+   0.61 V) and every arbiter still read 1. A deck of the extracted array alone, with STOP 200 ps ahead of
+   START on fixed biases, showed the cause there: with the clock 470 ps ahead of the data at tile 10 the
+   strongarm decided for the data side, because track y of the core lay beside sa_a (4.25 fF) and pulled
+   it down as y fell. With each side's track next to its own output the same deck clears every arbiter.
+   The loops that cannot reach their delays are the cell wiring of the array layout entry above.
+
 Array layout
 ------------
 
