@@ -441,6 +441,11 @@ Cell outputs still carry the cell's own wiring
    reach its delay with this wiring except near ff. The cells must be sized for about 13 fF of wiring,
    or drawn far smaller; neither is done yet.
 
+Arbiter bench without a figure at ss 1.32 V 0 C
+   A fine sweep of the data lead widened to ±32 ps (129 points 0.5 ps apart) reached the decision boundary
+   at ss 1.32 V 0 C, but only one resolved decision on each side lay in the fit window, against the three
+   that the fit needs, so the bench still gives no figure there. The bench keeps its ±16 ps sweep.
+
 Power
 -----
 
