@@ -355,6 +355,18 @@ Synchroniser bench without a figure at ff_cold
    at 0.44 V there; the bench then gives every row at ff_cold (decision boundary 205 ps, stop_out 775 to
    783 ps, a signoff sim run at ff_cold), and the same figures as before at tt.
 
+Every word full on the drawn array
+   The channel deck on the array with its tap buffers beside the cells gave code 48 for every hit at every
+   corner. At tt both loops stayed at the top of their control range (vctrl 0.98 and 1.00 V), and the
+   channel drew 12.74 mW (12.37 mW idle). At ss_cold and ss_hot the slow loop stayed at 1.08 V and the fast
+   loop settled at 0.75 and 0.78 V, the dead time grew to 22.2 and 25.7 ns against the 22 ns between hits,
+   and three hits met a busy channel (at ss_hot they gave no word). At ff_cold both loops locked (0.59 and
+   0.61 V) and every arbiter still read 1. A deck of the extracted array alone, with STOP 200 ps ahead of
+   START on fixed biases, showed the cause there: with the clock 470 ps ahead of the data at tile 10 the
+   strongarm decided for the data side, because track y of the core lay beside sa_a (4.25 fF) and pulled
+   it down as y fell. With each side's track next to its own output the same deck clears every arbiter.
+   The loops that cannot reach their delays are the cell wiring of the array layout entry above.
+
 Array layout
 ------------
 
@@ -431,6 +443,34 @@ Channel fails at typical with the extracted array
    arbiter's input stages belong beside the cells, with the long runs behind their buffers. Until then the
    channel decks of the sign-off run simulate the schematic array, and configs/channel_extracted.toml runs
    them on the drawn one.
+
+Layout fault patch against the former runs
+   Once the tap buffers moved beside the cells, the layout fault's patch no longer applied (its one hunk
+   failed), so the sign-off run reported the fault as an error. The patch now feeds the clock tap buffer
+   of every row from the slow cell's out_p column, which the match with the schematic refuses.
+
+Stacked tap buffer under the minimum cut and area rules
+   The tap buffer is drawn with each PMOS straight above its NMOS, to keep the jog from the cell short.
+   The minimum NMOS has a wider contact pitch than the PMOS, so the two drain cuts overlapped (182 V1.a
+   markers), the input track of 0.3 um stayed under the Metal2 area (182 M2.d), and the Metal3 drops of
+   the last cell in each chain under the Metal3 area (4 M3.d). The pair now shares one cut, a port track
+   is at least 0.8 um long and those drops are 0.4 um longer.
+
+Cell outputs still carry the cell's own wiring
+   With a tap buffer drawn beside each tapped output, in line and replica rows alike, a line cell's slow
+   p, slow n, fast p and fast n outputs carry 14.8, 12.9, 13.6 and 9.9 fF of wiring (the replica cells
+   14.6, 12.7, 13.5 and 9.8 fF), down from 20.2, 23.0, 20.9 and 10.0 fF. What is left belongs to the
+   cell: output tracks of 10 to 13 um across its devices, the Metal3 chain of one row pitch (15.1 um) to
+   the next cell's input track, and 3.7 to 4.4 fF between the p and n outputs, which switch against each
+   other. A chain of seven cells at vctrl 0.75 V slows by about 6 ps a fF at tt and 10 ps a fF at
+   ss_cold (80 ps with no wiring, 178 ps with 10 fF on each output at ss_cold), so neither loop can
+   reach its delay with this wiring except near ff. The cells must be sized for about 13 fF of wiring,
+   or drawn far smaller; neither is done yet.
+
+Arbiter bench without a figure at ss 1.32 V 0 C
+   A fine sweep of the data lead widened to ±32 ps (129 points 0.5 ps apart) reached the decision boundary
+   at ss 1.32 V 0 C, but only one resolved decision on each side lay in the fit window, against the three
+   that the fit needs, so the bench still gives no figure there. The bench keeps its ±16 ps sweep.
 
 Power
 -----
