@@ -250,6 +250,42 @@ Reset pulse outside 60 to 100 ps
    window. A delay that holds over corners (a stage starved from the pump's own current, or a cell biased
    by the locked DLL) needs a bias port on the detector. Not fixed.
 
+Phase detector reset
+--------------------
+
+The figures below are reset pulses (overlap of up and dn at mid-rail) of the slow and fast loop's detector, in
+that order, at tt, ss_hot, ss_cold and ff_cold, with aligned tap-buffered inputs and each loop's bias from a
+replica bias held at the locked vctrl that the dll benches give at that corner (schematic), unless a run is named.
+
+Reset starved from the loop's own vbp
+   The OAI21 that detects both flip-flops set was given a PMOS starver on vbp (22 um, l = 0.26 um) between vdd
+   and its series switches, so that res charges with a fixed multiple of the locked cell's current, and the
+   outputs became NORs of each storage node and res, so that they fall on res while two inverters on res clear
+   the flip-flops. Starved from the output side, res rose too slowly to reach the NOR threshold within a period
+   (430 ps to mid-rail at tt). With the starver at the supply side, as in the delay cell, the pulse was 88/78,
+   84/73, 80/70 and 87/79 ps, the first four-corner fit of the window, and 74 ps in a pump bench with both
+   loops locked from the reference (tt, 4.2 CPU minutes).
+
+Later output lost at the pump ceiling
+   At the ceiling the loop's bias current is about twice its locked value, the pulse was 25 to 50 ps, and the
+   later output of the 2 um NOR peaked at 0.53 V, so every release of pfd_release failed (10 at tt). NOR
+   pull-ups of 4 um brought the releases back but moved the pulse to 140 to 236 ps, since their gates load res
+   and raise the NOR threshold. NORs of 2.5 um and 1.5 um with a 26 um starver gave 93/84, 96/87, 93/85 and
+   89/81 ps, and no release failure at any corner.
+
+Both loops locked onto the wrong edge pair
+   With that detector neither loop locked at any corner. Each ran to the pump ceiling with the delayed edge 557
+   ps (tt), 300 to 320 ps (ss) and 696 ps (ff_cold) early (dll benches, schematic). The reset cycle, from the
+   later edge until both flip-flops can take an edge again, grew to about 400 ps at ss: res is a heavy node
+   that must rise through the starver and fall again, with two inverters each way. After a release at the
+   ceiling the delayed edge comes 300 to 450 ps after the reference edge, fell into that reset, and the
+   detector settled on pairing each reference edge with the delayed edge after it. A bench with the delayed
+   edge 300 and 450 ps after the reference edge at the ceiling bias showed the up output leading in both
+   cases at tt and ss. Clearing the flip-flops from res itself, without the inverters, mended it at ff_cold
+   only. Not fixed; the detector keeps its gate-delay reset. A starved reset needs a reset cycle that ends
+   within about 250 ps of the later edge at ss, and a bias-independent bound on the pulse, because with no
+   starved current at ss below about 0.45 V both outputs would stay high.
+
 Arbiter, leaner attempt
 -----------------------
 
