@@ -455,6 +455,18 @@ Channel power over the specification at typical
    deck at tt gave 3.92 mW. The row stays unmet: the excess lies in the pumps, PFDs and buffers and in the
    replica chains.
 
+Pump buffer tails at a quarter of the pump current
+   The idle node buffer's two tails copied the whole pump current, although at lock the switched currents
+   cancel on idle and the buffer carries only their mismatch. At a quarter it stayed stable (68 to 77
+   degrees), but idle settled 6 to 9 mV off and the pump offset at tt moved from -0.81 to -2.01 ps (pump bench,
+   schematic), just outside its row. At half the pump current the offset is -0.64, -0.62, +1.07 and +0.61 ps at
+   tt, ss_hot, ss_cold and ff_cold, the margin 65 to 75 degrees (cp_buffer bench), and each loop's detector,
+   pump and buffer draw 392.5 and 396.6 uA against 410.6 and 416.7 uA (power bench, tt), 0.95 mW for both
+   loops against 0.99 mW. The pump runs near 20 uA in the loops, so its static branches take only about
+   130 uA a loop. The rest, about 270 uA a loop, is the 1 GHz switching of the detector's wide reset and
+   clock-to-output devices and of the pump's switch drivers. The row stays unmet: the cut to 0.5 mW lies in
+   those gates, and each of them sets the overlap or the switch timing that the pump offset rests on.
+
 Free-running gate clock cells
    The synchroniser's five gate clock cells ran on every reference edge and drew most of its 158 uA. They now run
    only from a hit until reset, behind a NAND and a pass gate that take the place of the reference inverter.
