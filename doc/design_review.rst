@@ -195,3 +195,64 @@ against the circuits and the measured figures before the plan was changed.
        thick top metals, the strap resistance printed from the drawn geometry and the unshared drop bounded
        by a calculation of the project's own.
      - the layout script's strap resistances and the supply drop calculation with its tests
+
+Review of the starved phase detector reset
+------------------------------------------
+
+The phase detector's reset pulse is made of gate delays, which spread 2.3 times between ss and ff against the
+1.67 times that 60 to 100 ps allows. A reset starved from each loop's own vbp, so that the pulse follows the
+locked cell delay, was written into the plan and read once against the specification before it was built.
+The change was then built and withdrawn, because both loops locked onto the wrong edge pair (doc/failures.rst,
+"Phase detector reset"), so the findings below are carried to the next attempt and none is covered by a row
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 26 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Next attempt
+     - Covered by
+   * - D1
+     - With no starved current below about 0.45 V at ss, both outputs stay high and only rst_n clears the
+       state, so a release before vctrl reaches the ceiling can leave a loop stuck and unflagged.
+     - blocks
+     - A bound on the pulse that does not depend on the bias.
+     - dll benches released from vctrl at 0 and 0.3 V at ss_cold, over the 8 samples
+   * - D2
+     - Both outputs end where one slow ramp crosses two NOR thresholds, and 10 to 20 mV between them is 1 to
+       2 ps of static phase error.
+     - blocks
+     - Square the ramp once in a stage shared by both outputs.
+     - dll phase error rows under mismatch
+   * - D3
+     - The starver's drain swings at a fixed reference phase, and its overlap kicks vbp by about 1 mV, which
+       the fast line takes as a pattern ten stages long.
+     - blocks
+     - A starver on a small node of its own, or a mirror of its own with decoupling.
+     - channel deck bias excursion on each bias net
+   * - D4
+     - Only about 60 % of the pulse follows the bias, so the four-corner fit rests on gate delays cancelling,
+       with 10 ps of margin to 60 ps on the fast loop.
+     - note
+     - Show the pulse at the crossings and over the samples.
+     - pump bench reset_pulse_ps at every corner and crossing
+   * - D5
+     - The pulse holds only at lock; at the ceiling it is 25 to 50 ps with runt outputs, and below the
+       window it grows to 330 ps.
+     - note
+     - Judge lock and overshoot with the runt pulses in place.
+     - dll benches lock_cycles and overshoot_ps, pfd_release
+   * - D6
+     - A pump bench that locks both loops at four corners costs CPU that the plan does not hold.
+     - costs CI
+     - Measure the overlap inside the dll benches, which lock real loops at every corner.
+     - dll benches
+   * - D7
+     - Starver mismatch, the offset judged on one loop only, a glitch as the reset falls, and 0.06 mW of
+       starver power.
+     - note
+     - Seeded pulse runs on both loops and the outputs' peaks after each reset.
+     - dll mismatch rows, power
