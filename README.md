@@ -34,8 +34,9 @@ array (the synchroniser's delay cells), the wire estimate sits beside the instan
 |---|---|
 | delay_cell | two current-starved inverters that cross over, so out_p rises with in_p, a weak cross-coupled pair and a reset device on the P rail |
 | tap_buffer | two inverters whose first stage equals the arbiter's input stage |
-| arbiter | StrongARM latch and NAND SR latch behind a tap buffer on each input; data is the slow tap, clock the fast P rail |
-| arbiter_dummy | the arbiter's input stage alone, for taps that need its load |
+| arbiter | a tap buffer on each input and arbiter_core; data is the slow tap, clock the fast P rail |
+| arbiter_core | data loads, StrongARM latch and NAND SR latch |
+| arbiter_dummy, arbiter_load | the arbiter's tap buffers and the core's input load, for taps that need the same load |
 | tile, end_tile | one slow cell, one fast cell and an arbiter (a dummy in the head and tail tiles) |
 | replica_slow, replica_fast | a shaping cell, 8 or 10 locked cells and a load cell, every tap loaded as in the line |
 | array | head tile, 48 tiles, tail tile and both replica chains, with bias and reset straps |
@@ -55,7 +56,7 @@ array (the synchroniser's delay cells), the wire estimate sits beside the instan
 `tools/array_layout.py` draws the array with gdstk from the kit's PCells (`make layout`, into
 `build/layout/`): the tiles in one column, the head and tail tiles at its ends, and both replica chains in
 the same column with the same neighbours and dummy arbiter loads. Each leaf (delay cell, tap buffer,
-arbiter, arbiter input stage) is drawn once and stepped, every device has one gate orientation and an even
+arbiter core, dummy arbiter load) is drawn once and stepped, every device has one gate orientation and an even
 finger count, and the device sizes are read from the SPICE files. The replica chains take their supply
 straps from the array's supply entry on their own, and the lines' straps run on the thick top metals. The
 script prints each strap's resistance from its drawn geometry, and `tools/supply_drop.py` bounds the supply
@@ -69,12 +70,17 @@ into one multi-finger device, with the summed areas and perimeters and every cou
 and `configs/channel_extracted.toml` (`make channel-extracted`) runs the channel deck on that netlist after
 signoff has matched it against the schematic.
 
-The drawn array does not work in the channel yet. Its wiring puts 20 to 23 fF on each line cell output,
-against the 1.5 fF that the cells were sized with, because each cell's outputs run across the row to the
-arbiter's input stages. On an earlier layout the channel at typical read a mean LSB of 103.4 ps, since
-neither loop can reach its period at the pump's ceiling with those loads. The channel decks of the sign-off
-run therefore simulate the schematic array, whose cells carry no wire estimates, and the case stands on the
-pending list (array-in-channel).
+The drawn array does not work in the channel yet. The arbiter's three tap buffers are drawn beside the
+cells that drive them, and the long runs across the row to the arbiter's core are driven by those buffers,
+but each line cell output still carries 9.9 to 14.8 fF of the cell's own wiring (its output tracks, the
+chain of one row pitch to the next cell and the coupling between its p and n outputs), against the 1.5 fF
+that the cells were sized with. The replica cells carry the same within 0.2 fF. With these loads neither
+loop reaches its period at typical, and the channel deck on the drawn array gave code 48 for every hit at
+every corner and drew 12.74 mW at typical (channel deck at each corner on configs/channel_extracted.toml,
+extracted; the code 48 came from a track fault in the arbiter core that was mended afterwards and not run
+again). The delay cells must be sized for this wiring or drawn far smaller. The channel decks of the
+sign-off run therefore simulate the schematic array, whose cells carry no wire estimates, and the case
+stands on the pending list (array-in-channel).
 
 | Channel port | Direction | Function |
 |---|---|---|
@@ -114,7 +120,7 @@ every figure at every corner.
 | dll_slow_phase_error, dll_fast_phase_error | 5 ps | -1.83 to +0.25 ps (slow), -1.75 to +1.59 ps (fast) | met |
 | dll_slow_phase_error_mismatch, dll_fast_phase_error_mismatch (8 seeds) | 5 ps | slow: 3 of 8 samples outside (worst -11.4 ps); fast: samples 2 and 4 outside (-5.57 and -5.65 ps); the same samples never settle, so the 100-cycle mismatch lock rows are pending too | pending |
 | cp_buffer_stability | 45 deg | 67.1 at tt, 63.1 deg worst (ff_cold) | met |
-| area of the drawn array | reported | 143,203 um2 (146.26 x 979.10 um) | reported |
+| area of the drawn array | reported | 133,378 um2 (136.22 x 979.10 um) | reported |
 | inl, precision, model_agreement | 2 LSB, 12 ps, 1 LSB | the model is not built | pending |
 | logic and flow rows | | the logic is not built | pending |
 
