@@ -32,7 +32,7 @@ Operating conditions
 Channel
 -------
 
-The channel deck resets the channel, lets both loops lock and fires six hits from reference cycle 75, once
+The channel deck resets the channel, lets both loops lock and fires six hits from reference cycle 90, once
 both loops have locked at the slowest corner, 22 ns apart, beyond the slowest corner's dead time. Each hit
 leads a reference source edge by the synchroniser's decision boundary plus 30 to 970 ps, so that the six
 intervals span the window at every corner; the boundary is taken from the synchroniser bench and the clock
@@ -41,10 +41,10 @@ a two-flop synchroniser of kit standard cells at 500 MHz returns ack. The code e
 of a straight-line fit of code against the interval at the array's inputs, mean LSB is the inverse slope of
 that fit, and a hit that gives no word or two words counts as a full-scale error (48). Power is the idle
 power over the 15 ns before the first hit plus 10 MHz times the mean energy of the first five hits, each
-taken up to the next hit. stop_out is timed from the rising reference edge on which the sampler decided.
+taken up to the next hit. stop_out is timed from the rising reference edge whose gate clock passed STOP.
 The bias excursion is the largest change of a bias net's one-period average while the lines run, against
 the period before the hit, and the residual is what is left one period before ready rises again. Figures
-from `signoff sim` runs of the channel deck at each corner on the design of this landing (schematic).
+from the channel decks of the clean-clone sign-off run of this landing (schematic array).
 
 .. list-table::
    :header-rows: 1
@@ -55,74 +55,72 @@ from `signoff sim` runs of the channel deck at each corner on the design of this
      - ss_cold
      - ff_cold
    * - codes of the six hits
-     - 3, 11, 18, 26, 33, 41
-     - 4, 12, 19, 27, 34, 2
-     - 4, 12, 20, 27, 35, 43
-     - 3, 11, 17, 25, 31, 39
+     - 3, 10, 17, 25, 33, 40
+     - 3, 12, 19, 26, 34, 1
+     - 3, 12, 19, 27, 34, 1
+     - 2, 10, 17, 25, 32, 39
    * - intervals at the line inputs, shortest to longest (ps)
-     - 100 to 1044
-     - 69 to 865
-     - 111 to 1053
-     - 104 to 1051
+     - 95 to 1040
+     - 49 to 855
+     - 47 to 852
+     - 97 to 1051
    * - code error (LSB)
-     - 0.28
-     - 0.27
-     - 0.44
-     - 0.49
+     - 0.57
+     - 0.45
+     - 0.29
+     - 0.41
    * - mean LSB (ps)
-     - 24.87
-     - 24.84
-     - 24.14
-     - 26.59
+     - 25.11
+     - 24.56
+     - 24.26
+     - 25.61
    * - hit to word_valid with the lines reset, worst hit (ns)
-     - 8.46
-     - 9.20
-     - 9.39
-     - 7.84
+     - 8.45
+     - 9.17
+     - 9.19
+     - 7.87
    * - hit to ready again, worst hit (ns)
-     - 16.3
-     - 19.1
-     - 19.2
-     - 15.8
+     - 17.3
+     - 18.1
+     - 18.2
+     - 16.8
    * - stop_out after its reference edge (ns)
-     - 0.92
-     - 1.13 to 1.14
-     - 1.14 (2.14 for one hit, see below)
-     - 0.79 to 0.80
+     - 0.84 to 0.85
+     - 1.007 to 1.009
+     - 1.014 to 1.018
+     - 0.73 to 0.75
    * - bias excursion while the lines run, worst net (mV)
      - 1.15
-     - 0.75
-     - 0.73
-     - 5.26
+     - 0.74
+     - 0.74
+     - 6.17
    * - bias residual at re-arm, worst net (mV)
-     - 1.49
-     - 0.09
-     - 0.27
-     - 5.37
+     - 1.29
+     - 0.33
+     - 0.42
+     - 4.57
    * - idle power (mW)
-     - 3.31
-     - 2.89
-     - 2.94
-     - 4.19
+     - 3.26
+     - 2.85
+     - 2.91
+     - 4.13
    * - energy of one hit (pJ)
-     - 12.3
-     - 10.3
-     - 11.0
-     - 15.5
+     - 12.4
+     - 10.5
+     - 11.1
+     - 15.4
    * - power at a 10 MHz hit rate (mW)
-     - 3.43
-     - 2.99
-     - 3.05
-     - 4.34
+     - 3.38
+     - 2.95
+     - 3.02
+     - 4.29
 
-At ss_hot the last hit falls 25 ps short of the boundary used for 1.08 V (316 ps, between the two slow
-corners' 311 and 320 ps) and takes the earlier edge, so it reads code 2; the word is still right. At
-ss_cold the last hit resolved in the sampler 525 ps after its edge, past the gate's window, and STOP passed
-on the next edge, 1.14 ns before stop_out; the measure counts from the sampler's edge and reads 2.14 ns.
-stop_out at ss is past the 1.1 ns of the project's own row, which is pending. The bias excursion at every
-corner is far above the 0.12 mV that 0.1 ps a cell allows at typical (a stretch row). At ff_cold both the
-excursion and the residual are about 5 mV, because the loops are still settling from their 335 ps
-overshoot when the hits start.
+At ss_hot and ss_cold the last hit, placed 970 ps past the boundary assumed for 1.08 V (316 ps before the
+source edge), passes the synchroniser's boundary and takes the earlier edge, so it reads code 1; the word
+is still right. stop_out is within the 0.5 to 1.1 ns of the project's own rows at every corner.
+The bias excursion at every corner is far above the 0.12 mV that 0.1 ps a cell allows at typical (a
+stretch row). At ff_cold the excursion and the residual are 4.6 to 6.2 mV, because the loops, which
+overshoot by 166 and 190 ps after the release, are still settling when the hits start.
 
 The power figures are for the schematic array without wire loads; with the former 1.5 fF estimates on each
 cell and buffer output the power bench gave 3.93 mW at tt.
@@ -151,29 +149,29 @@ starving gates). Lock is the cycle after which the phase error stays within 5 ps
      - ss_cold
      - ff_cold
    * - slow lock (cycles)
-     - 52.7
-     - 58.8
+     - 46.7
+     - 55.8
      - 59.8
-     - 81.6
+     - 67.6
    * - slow static phase error (ps)
-     - -0.67
-     - +0.25
-     - -0.92
-     - -1.83
+     - -0.74
+     - +0.19
+     - -0.97
+     - -1.80
    * - slow locked vctrl (V)
      - 0.479
      - 0.540
      - 0.582
      - 0.427
    * - fast lock (cycles)
-     - 52.7
-     - 58.8
-     - 52.8
-     - 82.6
+     - 48.7
+     - 44.8
+     - 41.8
+     - 69.6
    * - fast static phase error (ps)
-     - -0.30
-     - +1.59
-     - +0.91
+     - -0.37
+     - +1.53
+     - +0.81
      - -1.75
    * - fast locked vctrl (V)
      - 0.495
@@ -186,24 +184,24 @@ starving gates). Lock is the cycle after which the phase error stays within 5 ps
      - 0.884
      - 1.049
    * - loop gain, slow / fast (per cycle)
-     - 0.16 / 0.11
-     - 0.17 / 0.13
-     - 0.09 / 0.15
-     - 0.12 / 0.12
+     - 0.15 / 0.17
+     - 0.25 / 0.17
+     - 0.23 / 0.19
+     - 0.15 / 0.12
    * - overshoot past lock, slow / fast (ps)
-     - 91 / 74
-     - 0 / 2
-     - 0 / 1
-     - 382 / 401
+     - 49 / 62
+     - 4 / 2
+     - 3 / 1
+     - 166 / 190
 
-Both loops hold within 1.9 ps and lock within 83 cycles at every corner. At ff_cold they lock last,
+Both loops hold within 1.8 ps and lock within 70 cycles at every corner. At ff_cold they lock last,
 because the pump's ceiling puts them furthest from their period at the release, and they overshoot by
-about 400 ps on the way.
+166 and 190 ps on the way.
 
-Under mismatch at typical (8 fixed seeds, sign-off run) the slow loop settles at +2.8, -11.4, -3.4, +0.7,
-+4.0, -10.6, -4.1 and -8.9 ps and the fast loop at +2.9, -5.6, -3.5, -5.6, -1.8, +3.2 and -1.1 ps for
-samples 1 to 7. Samples 2, 6 and 8 of the slow loop and 2 and 4 of the fast loop lie outside 5 ps, so they
-never lock by the 5 ps rule; the others lock in 42 to 77 cycles. The pump bench under the same seeds points
+Under mismatch at typical (8 fixed seeds, sign-off run) the slow loop settles at +2.6, -11.6, -3.4, +0.7,
++4.0, -10.7, -4.1 and -8.9 ps and the fast loop at +3.0, -5.7, -3.5, -5.7, -1.6, +3.2, -1.1 and -1.9 ps
+for samples 1 to 8. Samples 2, 6 and 8 of the slow loop and 2 and 4 of the fast loop lie outside 5 ps, so they
+never lock by the 5 ps rule; the others lock in 44 to 64 cycles. The pump bench under the same seeds points
 at the switch drivers (doc/failures.rst).
 
 Blocks
@@ -252,38 +250,38 @@ Figures of the block benches in the sign-off run (schematic).
    * - synchroniser, decision boundary, hit before the buffered reference edge (ps)
      - 276
      - 405
-     - 424
-     - no figure
+     - 414
+     - 205
    * - synchroniser, interval at the line inputs, shortest to longest (ps)
-     - 62 to 1052
-     - 68 to 1039
-     - 77 to 1054
-     - no figure
+     - 54 to 1046
+     - 46 to 1030
+     - 51 to 1035
+     - 63 to 1059
    * - synchroniser, path-offset spread (ps)
-     - 7.7
-     - 8.8
-     - 7.2
-     - no figure
+     - 7.6
+     - 9.3
+     - 7.8
+     - 10.5
    * - synchroniser, stop_out after its reference edge (ps)
-     - 903 to 906
-     - 1126 to 1351
-     - 1134 to 1146
-     - no figure
+     - 829 to 832
+     - 1001 to 1008
+     - 1011 to 1018
+     - 726 to 733
    * - synchroniser, resets that left STOP without START; boundary hits with two STOPs or none
      - 0; 0
      - 0; 0
      - 0; 0
-     - no figure
+     - 0; 0
    * - pump, up / down current at 20 uA bias (uA)
      - 27.3 / 27.2
      - 25.2 / 25.1
      - 25.0 / 24.9
      - 29.8 / 29.6
    * - pump, offset with aligned inputs at 20 / 50 uA (ps)
-     - -0.81 / +1.7
-     - -1.29 / +10.6
-     - +0.63 / +8.7
-     - +0.50 / +0.47
+     - -0.64 / +1.8
+     - -0.62 / +11.0
+     - +1.07 / +8.9
+     - +0.61 / +0.55
    * - pfd, reset pulse (ps)
      - 100.9
      - 156.5
@@ -295,16 +293,13 @@ Figures of the block benches in the sign-off run (schematic).
      - 1; 0
      - 1; 0
    * - cp_buffer, phase margin, worst over 0.35 to 0.75 V (deg)
-     - 67.1
-     - 71.8
-     - 70.8
-     - 63.1
+     - 69.2
+     - 72.8
+     - 72.6
+     - 65.2
 
-In the sign-off run the synchroniser bench gave no figure at ff_cold, where its search of the fast bias
-stepped out of range. With the search held above 0.42 V a `signoff sim` run at ff_cold gives a decision
-boundary of 205 ps, an interval window of 68 to 1063 ps, a path-offset spread of 9.6 ps, stop_out 775 to
-783 ps, and no STOP without START and no double or missing STOP. At 50 uA the pump's current sources run
-out of headroom at ss, so the offset there grows to +8.7 and +10.6 ps; the loops run near 20 uA. The first
+At 50 uA the pump's current sources run
+out of headroom at ss, so the offset there grows to +8.9 and +11.0 ps; the loops run near 20 uA. The first
 edge after rest is far above its 0.2 ps budget at every corner (a stretch row); the delay_cell bench's cells
 carry no wire estimates since the drawn array took them out of the cell.
 
@@ -367,13 +362,13 @@ energy is that of one hit.
      -
      - 0.0
    * - slow PFD, pump and pump buffer
-     - 410.6
-     - 0.493
+     - 392.5
+     - 0.471
      - 0.15 for both loops
      - -0.09
    * - fast PFD, pump and pump buffer
-     - 416.7
-     - 0.500
+     - 396.6
+     - 0.476
      -
      - -0.07
    * - sequencer
@@ -392,22 +387,28 @@ energy is that of one hit.
      - 2.7
      - 12.1
 
-At a 10 MHz hit rate the power bench gives 3.44 mW and the channel deck 3.43 mW at tt, against 3 mW. The
+The two PFD, pump and pump buffer rows are from a power bench run at tt after the pump buffers' tails were
+halved (0.99 mW for both before); the other rows are from the run before (a power bench run on the shortened STOP path gave the same clock buffer and synchroniser currents). At a
+10 MHz hit rate the channel deck of the clean-clone sign-off run gives 3.38 mW at tt, against 3 mW. The
 replica biases stay within their budget and cannot shrink (design review C1). The pumps, PFDs and pump
-buffers draw 0.99 mW against 0.15 mW, and the replica chains 0.99 mW against 0.8 mW, so those are where the
+buffers draw 0.95 mW against 0.15 mW, and the replica chains 0.99 mW against 0.8 mW, so those are where the
 next cut must come from. These figures are for the schematic array without wire loads; with the former
 1.5 fF estimates on each cell and buffer output the same bench gave 3.93 mW before the pump was redesigned.
 
 Array layout
 ------------
 
-The array is drawn by tools/array_layout.py (`make layout`) as one column 146.26 um wide and 979.10 um
-tall, 143,203 um2 (the script and signoff's bounding box of the GDS agree). From the
-bottom it holds 12 replica rows, a supply entry, the head tile, 48 tiles, the tail tile and a second supply
-entry for the line straps. Each row holds a slow cell, a fast cell and an arbiter (or its dummy input
-stage), with vertical gates, and each leaf is drawn once and stepped. In the array run of this landing
-(`signoff run signoff/array.toml`) the kit's DRC deck finds nothing, LVS matches 3628 devices and 68 ports,
-and the planted fault (an arbiter clocked from the slow line) is caught by LVS.
+The array is drawn by tools/array_layout.py (`make layout`) as one column 136.22 um wide and 979.10 um
+tall, 133,378 um2 (the script and signoff's bounding box of the GDS agree). From the bottom it holds 12
+replica rows, a supply entry, the head tile, 48 tiles, the tail tile and a second supply entry for the line
+straps. Each row holds, from left to right, the two slow tap buffers, the slow cell, the fast tap buffer,
+the fast cell and the arbiter's core (or its load in the replica and end rows), with vertical gates, and
+each leaf is drawn once and stepped. The tap buffers drive the runs across the row, so a cell output
+carries only its own tracks, 9.9 to 14.8 fF in a line row and within 0.2 fF of that in a replica row
+(Magic's extraction, tile 10 against replica cell 4). In the array run of the clean-clone run of this
+landing (`signoff run signoff/array.toml`) the kit's DRC deck finds nothing, LVS matches 3628 devices and
+68 ports, the idle current stays below 25 uA, and the planted fault (every row's clock tap buffer fed from
+the slow line) is caught by LVS.
 
 .. image:: array_layout.png
 
@@ -425,22 +426,24 @@ in from the kit's typical values):
      - 210.8 ohm
    * - line vdd and vss, six in parallel between the two entries
      - TopMetal2 over TopMetal1
-     - 0.107 ohm, 0.027 ohm to the worst row
+     - 0.123 ohm, 0.031 ohm to the worst row
    * - replica vdd and vss, six in parallel from the entry
      - TopMetal2 over TopMetal1
-     - 0.026 and 0.027 ohm
+     - 0.029 and 0.031 ohm
    * - supply stack of one cell; rail to the far end of a cell
      - Metal1 to TopMetal1
      - 0.671 ohm; 0.072 ohm
 
 tools/supply_drop.py bounds the supply drop that a line cell and its replica do not share, since the
-extraction is capacitance only. With 0.83 mA through the replica straps the static drop is 0.099 mV
-(0.060 ps a cell) against the 0.16 mV budget. During a conversion, with 1.64 mA a tile, the drop in the line
-straps at the worst row is 0.087 mV (0.052 ps); with the stacks and rails it is 1.18 mV, which a replica
-cell also sees when it switches.
+extraction is capacitance only. With 0.83 mA through the replica straps the static drop is 0.106 mV
+(0.064 ps a cell) against the 0.16 mV budget. During a conversion, with 1.64 mA a tile, the drop in the line
+straps at the worst row is 0.101 mV (0.061 ps); with the stacks and rails it is 1.15 mV, which a replica
+cell also sees when it switches (tools/supply_drop.py in the clean-clone run of this landing).
 
-The extracted wiring puts 20.2, 23.0 and 20.9 fF on the slow p, slow n and fast p outputs of a line cell,
-and 4.8 fF between the slow outputs, against the 1.5 fF that the cells were sized with. The replica cells
-carry the same loads within 1 %. On an earlier layout with 25.9 to 29.6 fF the channel at typical read a
-mean LSB of 103.4 ps, because neither loop reaches its period at the pump's ceiling, so the channel decks
-simulate the schematic array until the arbiter's input stages sit beside the cells.
+With the tap buffers beside the cells, the extracted wiring on the slow p, slow n, fast p and fast n outputs of
+a line cell is 14.8, 12.9, 13.6 and 9.9 fF, down from 20.2, 23.0, 20.9 and 10.0 fF, against the 1.5 fF that
+the cells were sized with. On this array the channel deck (configs/channel_extracted.toml, extracted, every
+corner) found neither loop locked at tt and the slow loop unlocked at ss, and drew 12.74 mW at tt; every
+word read code 48 because of a track in the arbiter core that has since been moved, and that layout has not
+been run in the channel again. The delay cells must be sized for this wiring, or drawn far smaller, before
+the drawn array can replace the schematic in the channel decks.

@@ -111,15 +111,15 @@ every figure at every corner.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| function_typical, code error at tt | 1 LSB | 0.28 LSB | met |
-| function, code error at every corner | 1 LSB | 0.28 at tt, 0.27 at ss_hot, 0.44 at ss_cold, 0.49 LSB at ff_cold | met |
-| conversion, hit to word with the lines reset | 10 ns | 8.46 at tt, 9.20 at ss_hot, 9.39 at ss_cold, 7.84 ns at ff_cold | met |
-| mean_lsb | 22 to 28 ps on the extracted array | 24.87 at tt, 24.84 at ss_hot, 24.14 at ss_cold, 26.59 ps at ff_cold on the schematic array; 103.4 ps at tt on an earlier drawn array | met on the schematic; the drawn array is pending |
-| power at tt with 10 MHz hits | 3 mW | 3.43 mW (3.31 mW idle, 12.3 pJ a hit) | pending |
-| dll_slow_lock, dll_fast_lock | 200 cycles | 52.7 to 81.6 (slow) and 52.7 to 82.6 cycles (fast); within the project's 100 at every corner | met |
-| dll_slow_phase_error, dll_fast_phase_error | 5 ps | -1.83 to +0.25 ps (slow), -1.75 to +1.59 ps (fast) | met |
-| dll_slow_phase_error_mismatch, dll_fast_phase_error_mismatch (8 seeds) | 5 ps | slow: 3 of 8 samples outside (worst -11.4 ps); fast: samples 2 and 4 outside (-5.57 and -5.65 ps); the same samples never settle, so the 100-cycle mismatch lock rows are pending too | pending |
-| cp_buffer_stability | 45 deg | 67.1 at tt, 63.1 deg worst (ff_cold) | met |
+| function_typical, code error at tt | 1 LSB | 0.57 LSB | met |
+| function, code error at every corner | 1 LSB | 0.57 at tt, 0.45 at ss_hot, 0.29 at ss_cold, 0.41 LSB at ff_cold | met |
+| conversion, hit to word with the lines reset | 10 ns | 8.45 at tt, 9.17 at ss_hot, 9.19 at ss_cold, 7.87 ns at ff_cold | met |
+| mean_lsb | 22 to 28 ps on the extracted array | 25.11 at tt, 24.56 at ss_hot, 24.26 at ss_cold, 25.61 ps at ff_cold on the schematic array; no figure on the drawn array (every word code 48) | met on the schematic; the drawn array is pending |
+| power at tt with 10 MHz hits | 3 mW | 3.38 mW (3.26 mW idle, 12.4 pJ a hit) | pending |
+| dll_slow_lock, dll_fast_lock | 200 cycles | 46.7 to 67.6 (slow) and 41.8 to 69.6 cycles (fast); within the project's 100 at every corner | met |
+| dll_slow_phase_error, dll_fast_phase_error | 5 ps | -1.80 to +0.19 ps (slow), -1.75 to +1.53 ps (fast) | met |
+| dll_slow_phase_error_mismatch, dll_fast_phase_error_mismatch (8 seeds) | 5 ps | slow: 3 of 8 samples outside (worst -11.56 ps); fast: samples 2 and 4 outside (-5.67 and -5.74 ps); the same samples never settle, so the 100-cycle mismatch lock rows are pending too | pending |
+| cp_buffer_stability | 45 deg | 69.2 at tt, 65.2 deg worst (ff_cold) | met |
 | area of the drawn array | reported | 133,378 um2 (136.22 x 979.10 um) | reported |
 | inl, precision, model_agreement | 2 LSB, 12 ps, 1 LSB | the model is not built | pending |
 | logic and flow rows | | the logic is not built | pending |
@@ -129,22 +129,21 @@ releases swept over a period, the start mask holds, both loops lock inside the 0
 window, and the handshake cases (a hit held past one re-arm, a hit just after ready and a hit at the reset
 release) give one word each, the last one or none, and the synchroniser never leaves a STOP without a
 START for resets swept across a reference edge and never gives two STOPs or none for hits swept across its
-decision boundary; all of these are met. In the clean-clone run the synchroniser bench gave no figure at
-ff_cold, where its search of the fast bias stepped out of range; with the search held above 0.42 V it
-meets these rows there (a `signoff sim` run at ff_cold after the clean-clone run). Both loops lock within 100 cycles at every corner (the logic's ready
+decision boundary; all of these are met. Both loops lock within 100 cycles at every corner (the logic's ready
 hold of 128 cycles rests on it), but under mismatch three samples of each loop never settle within 5 ps,
 so the mismatch lock rows are pending. The pump's offset with aligned inputs stays within ±2 ps at every
-corner (met), while the PFD's reset pulse (100.8 to 157.5 ps against 60 to 100 ps) is pending. stop_out
-comes 0.79 to 0.92 ns after its reference edge at tt and ff_cold, but 1.13 to 1.14 ns at ss_hot and
-ss_cold in the channel deck (up to 1.35 ns in the synchroniser bench), past the 1.1 ns of its rows, which
-are pending. On the drawn array alone (`signoff/array.toml`) the
+corner (met), while the PFD's reset pulse (68.3 to 157.6 ps against 60 to 100 ps) is pending: a reset
+starved from the loop's own bias held the window at the locked bias but made both loops lock onto the wrong
+edge pair, and was withdrawn (design review D1 to D7). stop_out comes 0.73 to 1.02 ns after its reference
+edge at every corner in the channel deck and 0.73 to 1.02 ns in the synchroniser bench, within its rows. On the drawn array alone (`signoff/array.toml`) the
 kit's DRC deck finds nothing, LVS matches, the idle current stays below 25 uA and the layout fault is
 caught. Stretch rows print the architecture's budgets that are not met yet: the first edge after rest,
 the arbiter's time constant and the bias excursion of a conversion (0.73 to 5.3 mV against 0.12 mV).
 
 The crossings (`make crossings`, doc/crossings.rst) were run once on this design. Both loops lock within
-62 cycles and 2.2 ps at all six; the pump's offset at fs, stop_out at ss with the passives at bcs, and two
-benches that give no figure at some crossings are on the pending list.
+62 cycles and 2.2 ps at all six. The synchroniser bench was run again at all six on the shortened STOP
+path and meets its rows there. The pump's offset at fs and the arbiter bench, which gives no figure at ss
+1.32 V 0 C, are on the pending list.
 
 ## CPU
 
@@ -155,20 +154,21 @@ architecture on this machine.
 
 | Job | Runs | Minutes each | Minutes in all | Budget in all |
 |---|---|---|---|---|
-| channel deck, schematic array, 201 ns | 4 corners | 32.8 at tt, 30.4 at ss_hot, 30.7 at ss_cold, 39.7 at ff_cold | 133.7 | 120 |
-| handshake-case deck, 68 ns | tt | 10.7 | 10.7 | 15 |
-| dll_slow and dll_fast, 150 cycles | 4 corners and 8 samples each | 3.2 to 6.8 | 90.2 | 72 |
-| block benches (delay_cell, arbiter, synchroniser, pump, pfd_release, cp_buffer) | 4 corners | 0.0 to 3.6 | 26.4 | 20 |
-| faults (pump_swapped: dll_slow at every corner; the layout fault: drawing and LVS) | 4 and 1 | 2.4 to 5.4; 0.8 | 15.2 | 60 with the layout checks |
-| drawn array: drawing and extraction (1 min), DRC (2.0), LVS and extraction (1.3), idle current at 3 corners | 3 corners | 5.7 to 5.9 | 21.5 | |
+| channel deck, schematic array, 216 ns | 4 corners | 36.9 at tt, 33.9 at ss_hot, 34.8 at ss_cold, 44.9 at ff_cold | 150.4 | 120 |
+| handshake-case deck, 68 ns | tt | 11.6 | 11.6 | 15 |
+| dll_slow and dll_fast, 150 cycles | 4 corners and 8 samples each | 3.2 to 7.3 | 99.2 | 72 |
+| block benches (delay_cell, arbiter, synchroniser, pump, pfd_release, cp_buffer) | 4 corners | 0.0 to 4.5 | 30.4 | 20 |
+| faults (pump_swapped: dll_slow at every corner; the layout fault: drawing and LVS) | 4 and 1 | 2.3 to 5.2; 0.8 | 19.7 | 60 with the layout checks |
+| drawn array: drawing and extraction, DRC, LVS, idle current at 3 corners | 3 corners | 6.3 to 7.1 | 20.0 | |
 
-The whole `.ci/run` took 46.0 minutes of wall time on 8 cores, against the 60 budgeted, and 275 CPU
+The whole `.ci/run` took 51.3 minutes of wall time on 8 cores, against the 60 budgeted, and 306 CPU
 minutes in all (user time of the whole run) against 400. In that run signoff/array.toml ended SIGNOFF PASS
-and signoff/badtick.toml SIGNOFF FAIL, only because the synchroniser bench gave no figure at ff_cold; its
-search was mended after the run and checked at ff_cold and tt, and the whole run was not repeated. Every channel deck is at or over its 30-minute budget; the deck runs from
-reset, and the hits must wait for the loops, which lock last at ff_cold. The dll benches are over their share because each of the 24 runs takes 3.2 to 6.8 minutes
-against the 3 budgeted. The channel deck on the drawn array (configs/channel_extracted.toml) is not in the
-sign-off run; on an earlier layout it ran past 52 CPU minutes at tt with Magic's unmerged fingers.
+and signoff/badtick.toml SIGNOFF FAIL, only because two rows of the pending list had lost the space after
+their key; with that mended every failing item was on the list and no row was stale. Every channel deck is
+over its 30-minute budget: the deck runs from reset, and the hits wait until cycle 90 for the loops, which
+lock last at ff_cold. The dll benches are over their share because each of the 24 runs takes 3.2 to 7.3
+minutes against the 3 budgeted. The channel deck on the drawn array (configs/channel_extracted.toml) is
+not in the sign-off run; on this layout it took 28 to 39 CPU minutes a corner.
 signoff's time-outs are doubled (patience = 2).
 
 
