@@ -16,7 +16,7 @@ rrst rst_src rst_n 200
 * intervals span the window at every corner; the boundary against the source edge is the synchroniser
 * bench's boundary less the clock buffer's delay to the sampler (204 ps at 1.2 v, 311 and 320 ps at
 * 1.08 v hot and cold, 150 ps at 1.32 v); hits come 22 ns apart, beyond the slowest corner's dead time,
-* from cycle 90, after the slowest lock (the slow loop at ff_cold settles within 5 ps after 81.6 cycles)
+* from cycle 90, after the slowest lock (both loops settle within 5 ps by cycle 70 at ff_cold)
 .param boundary = {vdd < 1.14 ? 316p : vdd < 1.26 ? 204p : 150p}
 .param first = 95.3n
 .param spacing = 22n

@@ -130,7 +130,7 @@ window, and the handshake cases (a hit held past one re-arm, a hit just after re
 release) give one word each, the last one or none, and the synchroniser never leaves a STOP without a
 START for resets swept across a reference edge and never gives two STOPs or none for hits swept across its
 decision boundary; all of these are met. Both loops lock within 100 cycles at every corner (the logic's ready
-hold of 128 cycles rests on it), but under mismatch three samples of each loop never settle within 5 ps,
+hold of 128 cycles rests on it), but under mismatch three samples of the slow loop and two of the fast never settle within 5 ps,
 so the mismatch lock rows are pending. The pump's offset with aligned inputs stays within ±2 ps at every
 corner (met), while the PFD's reset pulse (68.3 to 157.6 ps against 60 to 100 ps) is pending: a reset
 starved from the loop's own bias held the window at the locked bias but made both loops lock onto the wrong
@@ -154,21 +154,21 @@ architecture on this machine.
 
 | Job | Runs | Minutes each | Minutes in all | Budget in all |
 |---|---|---|---|---|
-| channel deck, schematic array, 216 ns | 4 corners | 36.9 at tt, 33.9 at ss_hot, 34.8 at ss_cold, 44.9 at ff_cold | 150.4 | 120 |
-| handshake-case deck, 68 ns | tt | 11.6 | 11.6 | 15 |
-| dll_slow and dll_fast, 150 cycles | 4 corners and 8 samples each | 3.2 to 7.3 | 99.2 | 72 |
-| block benches (delay_cell, arbiter, synchroniser, pump, pfd_release, cp_buffer) | 4 corners | 0.0 to 4.5 | 30.4 | 20 |
-| faults (pump_swapped: dll_slow at every corner; the layout fault: drawing and LVS) | 4 and 1 | 2.3 to 5.2; 0.8 | 19.7 | 60 with the layout checks |
-| drawn array: drawing and extraction, DRC, LVS, idle current at 3 corners | 3 corners | 6.3 to 7.1 | 20.0 | |
+| channel deck, schematic array, 216 ns | 4 corners | 35.8 at tt, 33.0 at ss_hot, 32.7 at ss_cold, 43.7 at ff_cold | 145.2 | 120 |
+| handshake-case deck, 68 ns | tt | 11.7 | 11.7 | 15 |
+| dll_slow and dll_fast, 150 cycles | 4 corners and 8 samples each | 3.0 to 6.4 | 90.0 | 72 |
+| block benches (delay_cell, arbiter, synchroniser, pump, pfd_release, cp_buffer) | 4 corners | 0.0 to 5.2 | 31.4 | 20 |
+| faults (pump_swapped: dll_slow at every corner; the layout fault: drawing and LVS) | 4 and 1 | 2.1 to 4.8; 0.8 | 18.2 | 60 with the layout checks |
+| drawn array: drawing and extraction, DRC, LVS, idle current at 3 corners | 3 corners | 5.5 to 6.0 | 17.1 | |
 
-The whole `.ci/run` took 51.3 minutes of wall time on 8 cores, against the 60 budgeted, and 306 CPU
-minutes in all (user time of the whole run) against 400. In that run signoff/array.toml ended SIGNOFF PASS
-and signoff/badtick.toml SIGNOFF FAIL, only because two rows of the pending list had lost the space after
-their key; with that mended every failing item was on the list and no row was stale. Every channel deck is
-over its 30-minute budget: the deck runs from reset, and the hits wait until cycle 90 for the loops, which
-lock last at ff_cold. The dll benches are over their share because each of the 24 runs takes 3.2 to 7.3
-minutes against the 3 budgeted. The channel deck on the drawn array (configs/channel_extracted.toml) is
-not in the sign-off run; on this layout it took 28 to 39 CPU minutes a corner.
+The whole `.ci/run` took 49.5 minutes of wall time on 8 cores, against the 60 budgeted, and 291 CPU
+minutes in all (user time of the whole run) against 400, and exited 0: signoff/array.toml ended SIGNOFF
+PASS and signoff/badtick.toml SIGNOFF OPEN, with every failing item on the pending list and no stale row.
+Every channel deck is over its 30-minute budget: the deck runs from reset, and the hits wait until cycle 90
+for the loops, which lock last at ff_cold. The dll benches are over their share because each of the 24
+runs takes 3.0 to 6.4 minutes against the 3 budgeted. The channel deck on the drawn array
+(configs/channel_extracted.toml) is not in the sign-off run; on this layout it took 28 to 39 CPU minutes a
+corner.
 signoff's time-outs are doubled (patience = 2).
 
 
