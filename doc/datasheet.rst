@@ -136,8 +136,8 @@ Delay-locked loops
 Both loops start from reset at the pump's ceiling, the minimum-delay end, and pump down. The start mask
 drops the first reference edge after the reset release, so the delayed edge of wave n is compared with
 reference edge n+1. Each steering pair of the pump switches make-before-break, so its tail never collapses
-and both pulses reach their full current. Figures from the dll_slow and dll_fast benches of the sign-off
-run (schematic, 150 cycles, each chain with its tap loads and its bias nets loaded by a whole line's
+and both pulses reach their full current. Figures from the dll_slow and dll_fast benches of the clean-clone
+sign-off run of this landing (schematic, 150 cycles, each chain with its tap loads and its bias nets loaded by a whole line's
 starving gates). Lock is the cycle after which the phase error stays within 5 ps.
 
 .. list-table::
@@ -318,8 +318,8 @@ Power
 -----
 
 Each block's idle current at typical, from a transient with every block on its own supply source and the
-channel's real loads and edges (`make power`, the power bench at tt on the design of this landing,
-schematic array). A copy of the replica bias on the same control voltage separates the bias current from
+channel's real loads and edges (`make power`, power bench runs at tt, schematic array, each named below
+the table). A copy of the replica bias on the same control voltage separates the bias current from
 the rest of each loop. The idle window is 16 reference cycles after both loops have settled, and the hit
 energy is that of one hit.
 

@@ -202,9 +202,9 @@ Review of the starved phase detector reset
 The phase detector's reset pulse is made of gate delays, which spread 2.3 times between ss and ff against the
 1.67 times that 60 to 100 ps allows. A reset starved from each loop's own vbp, so that the pulse follows the
 locked cell delay, was written into the plan and read once against the specification before it was built.
-The change was then built and withdrawn, because both loops locked onto the wrong edge pair (Design failures, section "Phase detector
-reset"), so the findings below are carried to the next attempt and none is covered by a row
-yet.
+The change was then built and withdrawn, because both loops locked onto the wrong edge pair (Design
+failures, section "Phase detector reset"), so the findings below are carried to the next attempt and none
+is covered by a row yet.
 
 .. list-table::
    :header-rows: 1
