@@ -76,59 +76,106 @@ let coarse[3] = 20p
 let coarse[4] = -12p
 let coarse[5] = 12p
 let fine_count = 65
-let fine_start = -16p
 let fine_step = 0.5p
-let points = 6 + fine_count
-let cycles = 2*points
-
-* data lead over the clock for every cycle
-let lead = 0*vector(cycles)
-let j = 0
-while j < points
-  if j < 6
-    let value = coarse[j]
-    let side = coarse[j] gt 0
-  else
-    let value = fine_start + (j - 6)*fine_step
-    let side = (j - 6) eq 2*floor((j - 6)/2)
-  end
-  if side
-    let lead[2*j] = -preset
-  else
-    let lead[2*j] = preset
-  end
-  let lead[2*j + 1] = value
-  let j = j + 1
-end
-
-* driver inputs, the data rail rises when its input falls
 let high = @vsup[dc]
-let input_p = 0*vector(8*cycles + 2)
-let input_n = 0*vector(8*cycles + 2)
-let input_p[1] = high
-let c = 0
-while c < cycles
-  let k = 8*c + 2
-  let data_edge = c*period + clock_edge - lead[c]
-  let reset_time = c*period + reset_edge
-  let input_p[k] = data_edge
-  let input_p[k + 1] = high
-  let input_p[k + 2] = data_edge + 30p
-  let input_p[k + 4] = reset_time
-  let input_p[k + 6] = reset_time + 30p
-  let input_p[k + 7] = high
-  let input_n[k] = data_edge
-  let input_n[k + 2] = data_edge + 30p
-  let input_n[k + 3] = high
-  let input_n[k + 4] = reset_time
-  let input_n[k + 5] = high
-  let input_n[k + 6] = reset_time + 30p
-  let c = c + 1
-end
-alter @vdp_src[pwl] = input_p
-alter @vdn_src[pwl] = input_n
 
-run
+* A first pass of 4 ps steps finds the boundary, and the fine sweep is centred on it, because the
+* boundary moves by more than the fine sweep's width between corners (over 9 ps at ss 1.32 V 0 C).
+let search_count = 25
+let search_start = -48p
+let search_step = 4p
+let fine_start = -16p
+
+let pass = 0
+while pass < 2
+  if pass eq 0
+    let points = search_count
+  else
+    let points = 6 + fine_count
+  end
+  let cycles = 2*points
+
+  * data lead over the clock for every cycle
+  let lead = 0*vector(cycles)
+  let j = 0
+  while j < points
+    if pass eq 0
+      let value = search_start + j*search_step
+      let side = j eq 2*floor(j/2)
+    else
+      if j < 6
+        let value = coarse[j]
+        let side = coarse[j] gt 0
+      else
+        let value = fine_start + (j - 6)*fine_step
+        let side = (j - 6) eq 2*floor((j - 6)/2)
+      end
+    end
+    if side
+      let lead[2*j] = -preset
+    else
+      let lead[2*j] = preset
+    end
+    let lead[2*j + 1] = value
+    let j = j + 1
+  end
+
+  * driver inputs, the data rail rises when its input falls
+  let input_p = 0*vector(8*cycles + 2)
+  let input_n = 0*vector(8*cycles + 2)
+  let input_p[1] = high
+  let c = 0
+  while c < cycles
+    let k = 8*c + 2
+    let data_edge = c*period + clock_edge - lead[c]
+    let reset_time = c*period + reset_edge
+    let input_p[k] = data_edge
+    let input_p[k + 1] = high
+    let input_p[k + 2] = data_edge + 30p
+    let input_p[k + 4] = reset_time
+    let input_p[k + 6] = reset_time + 30p
+    let input_p[k + 7] = high
+    let input_n[k] = data_edge
+    let input_n[k + 2] = data_edge + 30p
+    let input_n[k + 3] = high
+    let input_n[k + 4] = reset_time
+    let input_n[k + 5] = high
+    let input_n[k + 6] = reset_time + 30p
+    let c = c + 1
+  end
+  alter @vdp_src[pwl] = input_p
+  alter @vdn_src[pwl] = input_n
+
+  if pass eq 0
+    let stop = cycles*period
+    tran 5p $&stop
+
+    * decision of each search cycle just before its reset, and the lead where it turns to q
+    linearize v(q) v(qb)
+    let step = time[1] - time[0]
+    let last_low = search_start - search_step
+    let first_high = search_start + search_count*search_step
+    let j = 0
+    while j < search_count
+      let sample = floor(((2*j + 1)*period + reset_edge - 20p)/step + 0.5)
+      let value = search_start + j*search_step
+      if v(q)[sample] gt v(qb)[sample]
+        if value lt first_high
+          let first_high = value
+        end
+      else
+        let last_low = value
+      end
+      let j = j + 1
+    end
+    let fine_start = 0.5*(last_low + first_high) - 0.5*(fine_count - 1)*fine_step
+    echo search boundary between $&last_low and $&first_high
+  else
+    tran 5p 284.2n
+  end
+  let pass = pass + 1
+end
+
 set wr_singlescale
 set wr_vecnames
 wrdata arbiter.txt v(d_p) v(d_n) v(clk) v(q) v(qb) v(vdd)

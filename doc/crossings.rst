@@ -152,14 +152,14 @@ Results
      - 51 to 1035
      - 63 to 1058
    * - arbiter aperture offset (ps), stretch ±15
-     - no figure
+     - +25.3
      - -7.2
      - +6.5
      - -4.1
      - -8.3
      - +3.8
    * - arbiter time constant (ps), stretch 15
-     - no figure
+     - 29.6
      - 32.0
      - 27.1
      - 30.0
@@ -183,7 +183,9 @@ The synchroniser rows come from a later run of the synchroniser bench alone at a
 shortened STOP path and the bench's bias search held above 0.38 V. Every row is met. stop_out stays within
 1018 ps of its edge, the latest at ss with the passives at bcs.
 
-The arbiter bench gives no figure at ss 1.32 V 0 C: its fine sweep of the data lead lies on one side of
-the decision boundary there, so the resolution fit finds no delays on the other side.
+At ss 1.32 V 0 C the arbiter's decision boundary lies 36 to 40 ps from the bench's nominal lead, outside the
+fine sweep of the first run, which therefore gave no figure. The bench now finds the boundary in a first pass of
+4 ps steps and centres the fine sweep on it. Run once at that crossing, it gives an aperture offset of +25.3 ps
+against the stretch of ±15 ps and a time constant of 29.6 ps. The offset is listed in signoff/pending.
 
 The other cases have not been mended. Each stands in signoff/pending.

@@ -506,7 +506,9 @@ Cell outputs still carry the cell's own wiring
 Arbiter bench without a figure at ss 1.32 V 0 C
    A fine sweep of the data lead widened to ±32 ps (129 points 0.5 ps apart) reached the decision boundary
    at ss 1.32 V 0 C, but only one resolved decision on each side lay in the fit window, against the three
-   that the fit needs, so the bench still gives no figure there. The bench keeps its ±16 ps sweep.
+   that the fit needs, so the bench still gave no figure there. The boundary lies 36 to 40 ps from the
+   nominal lead at that crossing. The bench now sweeps the lead in 4 ps steps first and centres its fine
+   sweep of ±16 ps on the boundary found, which gives +25.3 ps there (pending, outside the stretch of ±15 ps).
 
 Power
 -----
