@@ -28,12 +28,13 @@ xmu1 pu1 res pu0 vdd sg13_lv_pmos w=3u l=0.13u ng=2
 xmu2 au ref pu1 vdd sg13_lv_pmos w=3u l=0.13u ng=2
 * as xmu0
 xmu3 au res vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-* clears au within the reset; the pulse no longer rests on it
-xmu4 qbu au vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=2
-* off the pulse path, only ends the reset cycle
-xmu5 qbu ref nu1 vss sg13_lv_nmos w=2u l=0.13u ng=2
-* clock to output, matched on dly; the enable delay follows it, so it need not be fast
-xmu6 nu1 au vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+* clears au within the reset, off the pulse path
+xmu4 qbu au vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+* ends the reset cycle; 4u and 3u below keep the up and dn clock to output alike, and narrower
+* stacks moved the pump offset at ff_cold by +0.5 ps
+xmu5 qbu ref nu1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+* 3u stack sets clock to output, matched on dly
+xmu6 nu1 au vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 * as xmu5
 * weak keeper: qbu holds its state for a whole cycle at 85 c
 xmu10 qbu u1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
@@ -84,11 +85,11 @@ xmd2 ad dly pd1 vdd sg13_lv_pmos w=3u l=0.13u ng=2
 * as xmu2
 xmd3 ad res vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 * as xmu3
-xmd4 qbd ad vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=2
+xmd4 qbd ad vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 * as xmu4
-xmd5 qbd dly nd1 vss sg13_lv_nmos w=2u l=0.13u ng=2
+xmd5 qbd dly nd1 vss sg13_lv_nmos w=3u l=0.13u ng=2
 * as xmu5
-xmd6 nd1 ad vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xmd6 nd1 ad vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 * as xmu6
 xmd10 qbd d1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 * as xmu10
@@ -114,20 +115,25 @@ xmd15 dn resk vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 * reset ramp: charged through the rppd once both flip-flops are set
 * the resistor and the detecting inverter spread less over corners than the enable delay that
 * is subtracted from them, which keeps the overlap inside 60 to 100 ps at every corner
-xmr1 pr1 qbd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-* 2u: well below the resistor, so the ramp follows the rppd
-* qbd on top, as in the earlier oai21: the other order moved the pump offset by +1.4 ps at ff_cold
-xmr2 pr2 qbu pr1 vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xmr1 pr1 qbd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=2
+* two 1u stacks of opposite order, so qbu and qbd carry the same load; 1u is well below the
+* resistor, so the ramp follows the rppd
+xmr2 pr2 qbu pr1 vdd sg13_lv_pmos w=1u l=0.13u ng=2
 * as xmr1
-xrr pr2 ramp vss rppd w=0.5u l=18u
-* about 9.5 kohm, sets the pulse
+xmr13 pr3 qbu vdd vdd sg13_lv_pmos w=1u l=0.13u ng=2
+* as xmr1
+xmr14 pr2 qbd pr3 vdd sg13_lv_pmos w=1u l=0.13u ng=2
+* as xmr1
+xrr pr2 ramp vss rppd w=0.5u l=25u
+* about 13 kohm, sets the pulse
 xmr3 ramp qbu vss vss sg13_lv_nmos w=0.5u l=0.13u ng=2
 * empties the ramp as soon as either flip-flop clears
 xmr4 ramp qbd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=2
 * as xmr3
-xmr5 rb ramp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=2
-* its gate is most of the ramp capacitance; near the logic ratio, so it trips near mid-rail
-xmr6 rb ramp vss vss sg13_lv_nmos w=0.6u l=0.13u ng=2
+xmr5 rb ramp vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=2
+* its gate is most of the ramp capacitance; nmos-heavy, so it trips low on the ramp, where the
+* ramp time spreads least against the enable delay
+xmr6 rb ramp vss vss sg13_lv_nmos w=1u l=0.13u ng=2
 * as xmr5
 xmr7 resk rb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
 * drives both output nors
