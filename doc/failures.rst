@@ -312,6 +312,54 @@ Both loops locked onto the wrong edge pair
    within about 250 ps of the later edge at ss, and a bias-independent bound on the pulse, because with no
    starved current at ss below about 0.45 V both outputs would stay high.
 
+Ramp behind a slow detector
+   A ramp charged through an rppd once both storage nodes had fallen, detected by an inverter that then
+   cleared the flip-flops, spread like gate delays. Each micrometre of resistor added 1.3 to 1.45 times as
+   much pulse at ss and 0.77 to 0.85 times as much at ff_cold as at tt, because the detecting inverter and
+   the loaded reset net turned the slow ramp into slow gate delays, and the gates alone still gave 150 ps at
+   tt. A ramp starved from a current referenced to an NMOS threshold across an rppd spread in the same way
+   (1.45 and 0.77). These figures come from trial decks of four detectors driven like the pump bench
+   (tap-buffered inputs, the pump's NOR inputs as load, schematic), which are not kept.
+
+Outputs lost at ss behind a gated output stage
+   The overlap was then taken as the ramp time less an enable delay. Each output is enabled a fixed number
+   of gates after its flip-flop sets and is turned off by a reset taken from the ramp, so the enable's gate
+   spread is subtracted from the ramp. With a NAND of enable and reset and an inverter on each output, the
+   outputs at ss peaked at 0.2 to 0.7 V once the overlap there fell below about 150 ps, since the output
+   stage could not swing within the window (trial decks). Each output was then made a NOR of its enable
+   and the ramp reset, with 4 um series PMOS.
+
+Slow output fall moved the pump offset
+   With a 1.5 um reset device on each output NOR the outputs fell in about 60 ps, and the pump offset was
+   +31.5 ps at tt for a reset pulse of 86.9 ps (pump bench, schematic), because the pump's up and dn
+   drivers answer a slow falling edge differently. A 3 um device gives a fall of about 15 ps and +0.2 ps.
+
+Pump offset at ff_cold from a short overlap
+   With the ramp inverter near the logic ratio and an 18 um resistor the pulse was 76.6, 89.9, 93.1 and
+   64.3 ps (pump bench, schematic, all four corners met), but the pump offset at ff_cold was +3.29 ps, and
+   +2.03 ps at 66.2 ps and +6.5 ps at 61.6 ps. The pump's drivers lose more of a short dn pulse, and up
+   leads dn there by 1.5 ps, the same before and after the flip-flops' stacks and the ramp switches were
+   swapped or made symmetric. An NMOS-heavy ramp inverter (0.7 um and 1 um) trips lower on the ramp, where
+   the ramp spreads less against the enable delay, so the ff_cold pulse can be longer for the same ss
+   pulse. With a 25 um resistor the pulse is 81.1, 83.6, 87.6 and 71.0 ps and the pump offset +0.21, +0.69,
+   +0.39 and +1.33 ps (pump bench, schematic). The flip-flops keep their 4 um and 3 um stacks, because 2 um
+   moved the ff_cold offset by +0.5 ps.
+
+Reset cycle longer than the lag at the pump ceiling
+   With that detector pfd_release gave no failure at any corner, but neither loop locked at tt. Released
+   at the ceiling with the delayed edge 615 and 557 ps early, the slow and fast loops were still 520 and
+   517 ps early after 150 cycles, at vctrl 0.644 and 0.739 V (dll benches, tt, schematic). The reset now starts only after the ramp and the enable delay, about 250 ps after the
+   later edge at tt, and ends about 350 ps later, so the dn flip-flop was ready again only about 610 ps
+   after the later edge, while the delayed edge comes 390 to 440 ps after the reference edge at the
+   ceiling. Every other delayed edge was lost, and the detector alternated between the right and the
+   wrong pairing, which left the loop a small net charge a cycle. In a trial deck with dly 300, 450 and
+   690 ps behind ref, dly was paired with the following ref edge only at 690 ps at tt and only at 300 ps
+   at ss_cold (every other cycle skipped at 690 ps), where the earlier detector pairs it at 450 and 690 ps
+   at tt. A stronger res NAND and pull-ups on rb from the inverted storage nodes did not change the
+   pairing. The change was withdrawn and the detector keeps its gate-delay reset. Subtracting an enable
+   delay needs flip-flops that clear within the old reset loop and outputs held by latches of their own
+   until the ramp reset.
+
 Arbiter, leaner attempt
 -----------------------
 
@@ -532,6 +580,14 @@ Pump buffer tails at a quarter of the pump current
    130 uA a loop. The rest, about 270 uA a loop, is the 1 GHz switching of the detector's wide reset and
    clock-to-output devices and of the pump's switch drivers. The row stays unmet: the cut to 0.5 mW lies in
    those gates, and each of them sets the overlap or the switch timing that the pump offset rests on.
+
+Phase detector with a ramp reset
+   The detector whose reset came from an rppd ramp less an enable delay drew 286 uA at tt against 192 uA
+   for the gate-delay detector (trial deck of one detector with aligned, tap-buffered inputs and the pump's
+   NOR inputs as load, on its own supply), because its enable chains and output NORs switch every cycle. The
+   flip-flops' reset pull-up and clock-to-output stacks could not be narrowed in it either, since 2 um moved
+   the pump offset at ff_cold. It was withdrawn for its reset cycle (section "Phase detector reset"), so the
+   detector's share of the power is unchanged.
 
 Free-running gate clock cells
    The synchroniser's five gate clock cells ran on every reference edge and drew most of its 158 uA. They now run
