@@ -346,19 +346,19 @@ Pump offset at ff_cold from a short overlap
    moved the ff_cold offset by +0.5 ps.
 
 Reset cycle longer than the lag at the pump ceiling
-   With that detector pfd_release gave no failure at any corner, but neither loop locked at tt. Released
-   at the ceiling with the delayed edge 615 and 557 ps early, the slow and fast loops were still 520 and
-   517 ps early after 150 cycles, at vctrl 0.644 and 0.739 V (dll benches, tt, schematic). The reset now starts only after the ramp and the enable delay, about 250 ps after the
-   later edge at tt, and ends about 350 ps later, so the dn flip-flop was ready again only about 610 ps
-   after the later edge, while the delayed edge comes 390 to 440 ps after the reference edge at the
-   ceiling. Every other delayed edge was lost, and the detector alternated between the right and the
-   wrong pairing, which left the loop a small net charge a cycle. In a trial deck with dly 300, 450 and
-   690 ps behind ref, dly was paired with the following ref edge only at 690 ps at tt and only at 300 ps
-   at ss_cold (every other cycle skipped at 690 ps), where the earlier detector pairs it at 450 and 690 ps
-   at tt. A stronger res NAND and pull-ups on rb from the inverted storage nodes did not change the
-   pairing. The change was withdrawn and the detector keeps its gate-delay reset. Subtracting an enable
-   delay needs flip-flops that clear within the old reset loop and outputs held by latches of their own
-   until the ramp reset.
+   With that detector pfd_release gave no failure at any corner, but neither loop locked at tt. Released at the
+   ceiling with the delayed edge 615 and 557 ps early, the slow and fast loops were still 520 and 517 ps early
+   after 150 cycles, at vctrl 0.644 and 0.739 V (dll benches, tt, schematic). The reset started only after the
+   ramp and the enable delay, about 250 ps after the later edge at tt, and ended about 350 ps later, so the dn
+   flip-flop was ready again only about 610 ps after the later edge, while the delayed edge comes 390 to 440 ps
+   after the reference edge at the ceiling. Every other delayed edge was lost, and the detector alternated
+   between the right and the wrong pairing, which left the loop a small net charge a cycle. In a trial deck
+   with dly 300, 450 and 690 ps behind ref, dly was paired with the following ref edge only at 690 ps at tt and
+   only at 300 ps at ss_cold (every other cycle skipped at 690 ps), where the earlier detector pairs it at 450
+   and 690 ps at tt. A stronger res NAND and pull-ups on rb from the inverted storage nodes did not change the
+   pairing. The change was withdrawn and the detector keeps its gate-delay reset. Subtracting an enable delay
+   needs flip-flops that clear within the old reset loop and outputs held by latches of their own until the
+   ramp reset.
 
 Arbiter, leaner attempt
 -----------------------
