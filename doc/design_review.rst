@@ -256,3 +256,65 @@ is covered by a row yet.
      - note
      - Seeded pulse runs on both loops and the outputs' peaks after each reset.
      - dll mismatch rows, power
+
+Review of the phase detector reset from a passive ramp
+------------------------------------------------------
+
+The third attempt at the reset pulse took the overlap as the time of an rppd ramp less a gate-delay enable, so
+that the slow corners lose more of their pulse. Its plan was read once against the specification before the
+change was finished. The change met 60 to 100 ps at every corner in the pump bench but was withdrawn, because
+its reset cycle outlasts the lag of the delayed edge at the pump ceiling and neither loop locked at tt (Design
+failures, section "Phase detector reset"). The column on the right says how far each finding was followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 44
+
+   * - Id
+     - Failing case
+     - Severity
+     - Outcome
+   * - E1
+     - The aligned passive corners (ss with wcs, ff with bcs) push the pulse apart: a resistor 10 % high at ss and 10 % low at ff would give about 107 and 57 ps, a ratio of 1.9.
+     - costs CI
+     - The ss corners of the limits file already carry wcs passives and ff_cold bcs; the pump bench gave 87.6 and 71.0 ps there. The six crossings were not run.
+   * - E2
+     - A pump current mismatch multiplies the overlap into static phase error, and the plan gives no split of the 5 ps among its causes.
+     - costs CI
+     - Not reached: the mismatch runs were not made before the change was withdrawn.
+   * - E3
+     - Any difference between the up and dn enable chains enters the static phase error one for one, longest at ss 1.08 V.
+     - costs CI
+     - Not reached, as E2.
+   * - E4
+     - The outputs are runts at ss, so pump input thresholds turn into phase error and a dead zone near zero phase is possible.
+     - costs CI
+     - The outputs peaked at 0.94 to 0.95 V at ss (pump bench). The sweep of small phase errors through zero was not run.
+   * - E5
+     - The ramp is cleared when the faster flip-flop clears, so the slower one may be left set and pair the next edge wrongly.
+     - costs CI
+     - Borne out in substance: the reset cycle was about 610 ps at tt, longer than the lag at the pump ceiling, and neither loop locked. The change was withdrawn for it.
+   * - E6
+     - After the ramp reset falls each output is held low only by its own enable, so a slow clear can let it glitch high.
+     - costs CI
+     - No output rose above 9 mV after the ramp reset fell, at lock, at any corner (pump bench).
+   * - E7
+     - The reset cycle is given at no corner, and the pairing deck's lags are not tied to the corners' ceiling lags.
+     - costs CI
+     - A trial pairing deck with the delayed edge 300, 450 and 690 ps behind the reference paired correctly only at 690 ps at tt and only at 300 ps at ss_cold. This is the cause of the withdrawal.
+   * - E8
+     - An edge that arrives while the reset is asserted is lost, so near one period of phase error the detector reports the wrong sign.
+     - costs CI
+     - Not run; the change was withdrawn first.
+   * - E9
+     - The plan does not say where the start mask acts, and an output gate with three inputs would skew up against dn.
+     - note
+     - The start mask acts on the flip-flops' precharge stacks alone and both output NORs had two inputs; pfd_release gave no failure at any corner.
+   * - E10
+     - Read literally, the enable is a one-shot, and its active levels are not named.
+     - note
+     - The plan's wording was corrected; the enable starts from the storage node itself.
+   * - E11
+     - The detector's switching current rises by about a third.
+     - note
+     - Measured 286 against 192 uA at tt (trial deck on its own supply, Design failures, section Power).
