@@ -24,6 +24,16 @@ STACKED = {"tap_buffer"}
 # inner tracks drawn in this order, before the others of the leaf: each side of the strongarm latch next
 # to its own output, since y beside sa_a coupled the falling side into the other and flipped decisions
 TRACK_ORDER = {"arbiter_core": ["x", "sa_a", "sa_b", "y"]}
+# leaves drawn in columns, each a PMOS over an NMOS or one alone, left to right. The delay cell keeps each
+# starver beside its switch and the keepers between the two inverters, so that its internal nodes and
+# outputs stay a few um long.
+COLUMNS = {"delay_cell": [("xsp_b", "xsn_b"), ("xp_b", "xn_b"), ("xk_p", "xr_p"), ("xk_n", None),
+                          ("xp_a", "xn_a"), ("xsp_a", "xsn_a")]}
+# track slots of a column leaf, counted up from the NMOS. Where a column's NMOS and PMOS stubs share an x,
+# the NMOS net lies lower. The outputs keep a free slot between them and sit at the top, which shortens
+# the chain to the next row; nets that never overlap share a slot.
+SLOTS = {"delay_cell": {"in_n": 0, "in_p": 0, "sn_a": 1, "sn_b": 1, "vbn": 2, "rst": 3, "vbp": 4,
+                        "out_p": 7, "sp_a": 8, "sp_b": 8, "out_n": 9}}
 KIT = "ihp-sg13g2"
 
 # layers (number, datatype)
@@ -301,36 +311,58 @@ class Leaf:
 
     def place(self):
         self.pins = {}
+        if self.name in COLUMNS:
+            self.place_columns()
+        else:
+            self.place_row()
+        self.width = snap(self.right - DEVICE_GAP + 300)
+        self.tie_x = self.width - 450
+        self.access = self.access_points()
+
+    def put(self, part, x):
+        """Places a device with its active area's left edge at x; returns the active width."""
+        shape = self.shapes[device_key(part)]
+        ax0, _, ax1, _ = shape["active"]
+        part["x"] = x - ax0
+        part["shape"] = shape
+        rail = "vss" if part["kind"] == "nmos" else "vdd"
+        outer, inner = (part["s"], part["d"]) if part["d"] != rail else (part["d"], part["s"])
+        part["stripes"] = []
+        for index, (centre, span) in enumerate(shape["stripes"]):
+            net = outer if index % 2 == 0 else inner
+            part["stripes"].append((part["x"] + centre, span, net, net == rail))
+            if net != rail:
+                self.pins.setdefault(net, []).append(part["x"] + centre)
+        part["gate_x"] = x - 350
+        self.pins.setdefault(part["g"], []).append(part["gate_x"])
+        return ax1 - ax0
+
+    def place_row(self):
         x = MARGIN
         previous = None
         for part in self.parts:
-            shape = self.shapes[device_key(part)]
-            ax0, _, ax1, _ = shape["active"]
             if self.stacks_on(previous, part):
                 # the two drain stubs meet on the output track, even where the contact pitches differ
-                x = previous["x"] + previous["shape"]["active"][0]
-                reach = x + previous["shape"]["active"][2] - previous["shape"]["active"][0]
-            part["x"] = x - ax0
-            part["shape"] = shape
-            rail = "vss" if part["kind"] == "nmos" else "vdd"
-            outer, inner = (part["s"], part["d"]) if part["d"] != rail else (part["d"], part["s"])
-            part["stripes"] = []
-            for index, (centre, span) in enumerate(shape["stripes"]):
-                net = outer if index % 2 == 0 else inner
-                part["stripes"].append((part["x"] + centre, span, net, net == rail))
-                if net != rail:
-                    self.pins.setdefault(net, []).append(part["x"] + centre)
-            part["gate_x"] = x - 350
-            self.pins.setdefault(part["g"], []).append(part["gate_x"])
-            if self.stacks_on(previous, part):
+                active = previous["shape"]["active"]
+                x = previous["x"] + active[0]
+                reach = x + active[2] - active[0]
+                x = max(x + self.put(part, x), reach) + DEVICE_GAP
                 previous = None
-                x = max(x + ax1 - ax0, reach) + DEVICE_GAP
             else:
+                x += self.put(part, x) + DEVICE_GAP
                 previous = part
-                x += ax1 - ax0 + DEVICE_GAP
-        self.width = snap(x - DEVICE_GAP + 300)
-        self.tie_x = self.width - 450
-        self.access = self.access_points()
+        self.right = x
+
+    def place_columns(self):
+        by_name = {part["name"]: part for part in self.parts}
+        order = [name for column in COLUMNS[self.name] for name in column if name]
+        if sorted(order) != sorted(by_name):
+            raise ValueError(f"{self.name}: the columns list {sorted(order)}, the netlist {sorted(by_name)}")
+        self.parts = [by_name[name] for name in order]
+        x = MARGIN
+        for column in COLUMNS[self.name]:
+            x += max(self.put(by_name[name], x) for name in column if name) + DEVICE_GAP
+        self.right = x
 
     def stacks_on(self, previous, part):
         """An inverter's NMOS follows its PMOS and is drawn under it."""
@@ -345,27 +377,27 @@ class Leaf:
             # the run to the core leaves from the left end of the out track
             access["out"] = min(self.pins["out"]) - 450
         if "out_p" in self.ports:
-            # the chain to the next cell: out and in of one rail share a Metal3 column
-            for index, side in enumerate(("p", "n")):
-                access[f"in_{side}"] = access[f"out_{side}"] = MARGIN + 200 + 600 * index
+            # the chain to the next cell: out and in of one rail share a Metal3 column, at the out pin
+            # nearest the input gate
+            for side in ("p", "n"):
+                gate = access[f"in_{side}"]
+                column = min(self.pins[f"out_{side}"], key=lambda x: abs(x - gate))
+                access[f"in_{side}"] = access[f"out_{side}"] = column
             # reset and bias straps at the right end, clear of the supply stacks
             for index, port in enumerate(("rst", "vbn", "vbp")):
                 access[port] = self.width - 2300 + 700 * index
         return access
 
     def assign_tracks(self):
+        if self.name in SLOTS:
+            self.assign_slots()
+            return
         first = [port for port in self.ports if port.startswith("in") or port.startswith("d_") or port == "clk"]
         last = [port for port in self.ports if port.startswith("out")]
         middle = [port for port in self.ports if port not in first + last and port not in ("vdd", "vss")]
         order = first + middle
         self.track_of = {net: index for index, net in enumerate(order)}
-        self.spans = {}
-        for net in order + last:
-            xs = self.pins.get(net, []) + ([self.access[net]] if net in self.access else [])
-            start, end = min(xs) - 150, max(xs) + 150
-            # a port track holds at least the minimum Metal2 area
-            grow = max(0, MIN_TRACK - (end - start)) // 2
-            self.spans[net] = (start - grow, end + grow)
+        self.spans = {net: self.port_span(net) for net in order + last}
         lanes = []
         first_inner = TRACK_ORDER.get(self.name, [])
         inner = sorted((net for net in self.pins if net not in self.spans),
@@ -385,7 +417,29 @@ class Leaf:
         for index, net in enumerate(last):
             self.track_of[net] = len(order) + len(lanes) + index
         self.tracks = len(order) + len(lanes) + len(last)
-        self.last = last
+
+    def port_span(self, net):
+        xs = self.pins.get(net, []) + ([self.access[net]] if net in self.access else [])
+        start, end = min(xs) - 150, max(xs) + 150
+        # a port track holds at least the minimum Metal2 area
+        grow = max(0, MIN_TRACK - (end - start)) // 2
+        return start - grow, end + grow
+
+    def assign_slots(self):
+        slots = SLOTS[self.name]
+        nets = [port for port in self.ports if port not in ("vdd", "vss")] + [net for net in self.pins if net not in self.ports]
+        missing = [net for net in nets if net not in slots]
+        if missing:
+            raise ValueError(f"{self.name}: no track slot for {', '.join(missing)}")
+        self.spans = {net: self.port_span(net) for net in nets}
+        self.track_of = {net: slots[net] for net in nets}
+        for net in nets:
+            for other in nets:
+                if net < other and slots[net] == slots[other]:
+                    (a0, a1), (b0, b1) = self.spans[net], self.spans[other]
+                    if a0 < b1 + 300 and b0 < a1 + 300:
+                        raise ValueError(f"{self.name}: {net} and {other} overlap on slot {slots[net]}")
+        self.tracks = max(self.track_of.values()) + 1
 
     def heights(self):
         active = lambda kind: [part["shape"]["active"] for part in self.parts if part["kind"] == kind]
@@ -514,18 +568,18 @@ def leaf_cells(table):
 
 # supply stacks stay this far from the Metal3 and Metal5 columns that cross the rails (nm)
 KEEP_OUT = 700
-# Metal4 levels over the PMOS row (nm from its lower edge). The jogs from a cell's outputs to its tap
-# buffers lie lowest, in line and replica rows alike. A run from a tap buffer to the core that is shorter
+# Metal4 levels over the PMOS row (nm from its lower edge). The jog from a cell's output to its tap buffer
+# lies over the output's own track, in line and replica rows alike. A run from a tap buffer to the core that is shorter
 # than the longest first turns back on the level above the jogs and climbs to its own level on Metal3,
 # so that the data and clock taps reach the core through the same length of wire. The clock run lies
 # between the data runs, so that both couple to it alike.
-JOG_LEVELS = {"p": -1150, "n": -700}
 OUT_LEVEL = -250
 RUN_LEVELS = {"d_n": 650, "clk": 1100, "d_p": 1550}
 # top metal straps over 5 um wide need 5 um to their neighbours (TM2.bR)
 STRAP_SPACE = 5000
 NARROW_STRAP = 4900
 NARROW_SPACE = 2000
+MIN_STRAP = 2100
 ENTRY = 21000
 
 
@@ -555,6 +609,7 @@ class Array:
         self.top = self.line_y + (STAGES + 2) * self.pitch - ROW_GAP
 
         self.chain_x = {side: leaves["delay_cell"].access[f"out_{side}"] for side in ("p", "n")}
+        self.jog = {side: leaves["delay_cell"].track_y(template, f"out_{side}") - template.p_bottom for side in ("p", "n")}
         self.strap_x = {net: leaves["delay_cell"].access[net] for net in ("rst", "vbn", "vbp")}
         tap = leaves["tap_buffer"]
         self.sources = {"d_p": (self.slow_x, "p"), "d_n": (self.slow_x, "n"), "clk": (self.fast_x, "p")}
@@ -570,9 +625,6 @@ class Array:
     def check_levels(self):
         """The jogs clear the out tracks, the turns cross no other run, and the runs stay off the rails."""
         template, leaf = self.template, self.leaves["delay_cell"]
-        for side, level in JOG_LEVELS.items():
-            if template.p_bottom + level - 100 <= leaf.track_y(template, f"out_{side}"):
-                raise ValueError(f"the {side} jog lies below its out track")
         if template.p_bottom + max(RUN_LEVELS.values()) + 145 > template.height - RAIL - 300:
             raise ValueError("the top run reaches the vdd rail's stacks")
         turned = sorted((self.turn[port], self.tap_out[port], port) for port in RUN_LEVELS if self.turn[port] < self.tap_out[port] - 300)
@@ -584,7 +636,7 @@ class Array:
         for turn, _, port in turned:
             if any(abs(turn - x) < 600 for x in columns):
                 raise ValueError(f"the turn of {port} meets a Metal3 column")
-        for side, level in JOG_LEVELS.items():
+        for side, level in self.jog.items():
             if abs(level - OUT_LEVEL) < 450:
                 raise ValueError(f"the {side} jog lies on the turned runs")
 
@@ -621,7 +673,7 @@ class Array:
             if not present[port]:
                 continue
             drawing.place(tap.drawing.cell, self.tap_x[port], y)
-            self.wire(y + template.p_bottom + JOG_LEVELS[side], cell_x + self.chain_x[side], self.tap_in[port],
+            self.wire(y + template.p_bottom + self.jog[side], cell_x + self.chain_x[side], self.tap_in[port],
                       y + tap.track_y(template, "in"))
         if core:
             drawing.place(self.leaves[core].drawing.cell, self.core_x, y)
@@ -675,7 +727,7 @@ class Array:
             low = y + leaf.track_y(self.template, f"out_{side}")
             self.drawing.via(VIA2, x, low, "h", "v")
             # long enough for the minimum Metal3 area
-            self.drawing.rect(METAL3, x - 100, low - 145, x + 100, y + self.template.p_bottom + max(JOG_LEVELS.values()) + 545)
+            self.drawing.rect(METAL3, x - 100, low - 145, x + 100, y + self.template.p_bottom + max(self.jog.values()) + 545)
 
     def replica_row(self, row):
         """Row r holds fast replica cell r and slow replica cell r - 1, each with the taps of its outputs."""
@@ -770,7 +822,7 @@ class Array:
         for cell_x in (self.slow_x, self.fast_x):
             edges = sorted(cell_x + x for x in crossing)
             bounds = [cell_x + 300] + [edge for x in edges for edge in (x - KEEP_OUT, x + KEEP_OUT)] + [cell_x + self.cell_width - 300]
-            regions += [(bounds[i], bounds[i + 1]) for i in range(0, len(bounds), 2) if bounds[i + 1] - bounds[i] >= 6000]
+            regions += [(bounds[i], bounds[i + 1]) for i in range(0, len(bounds), 2) if bounds[i + 1] - bounds[i] >= 3000]
         # the tap buffers' wires stay below the rails
         regions.append((300, 2 * self.tap_width - 300))
         regions.append((self.tap_x["clk"] + 300, self.tap_x["clk"] + self.tap_width - 300))
@@ -782,7 +834,13 @@ class Array:
         """Supply strap x ranges (nm), vdd and vss by turns, inside the supply regions."""
         columns = []
         regions = self.supply_regions()
+        single = 0
         for start, end in regions:
+            if end <= self.core_x and end - start < 2 * MIN_STRAP + NARROW_SPACE:
+                # a stretch too narrow for a pair takes one strap, vdd and vss by turns along the row
+                columns.append(["vdd" if single % 2 == 0 else "vss", start, end])
+                single += 1
+                continue
             if end <= self.core_x:
                 # narrow straps over the cells, close together and so close to every device
                 count, space = 2 * -(-(end - start + NARROW_SPACE) // (2 * (NARROW_STRAP + NARROW_SPACE))), NARROW_SPACE
@@ -800,7 +858,7 @@ class Array:
             if short > 0:
                 left[2] -= snap(short // 2 + 5)
                 right[1] += snap(short // 2 + 5)
-        return [tuple(column) for column in columns if column[2] - column[1] >= 2100]
+        return [tuple(column) for column in columns if column[2] - column[1] >= MIN_STRAP]
 
     def supply(self):
         """Topmetal straps from the entry: the line's up through the tiles, the replicas' down through their own rows."""
@@ -840,25 +898,45 @@ class Array:
             side = "replica" if row["y"] < self.entry_y else "line"
             for net in ("vdd", "vss"):
                 rail = row["y"] + (self.template.height - RAIL if net == "vdd" else 0)
-                for start, end in self.supply_regions():
-                    start, end = max(start, row["start"] + 300), min(end, row["end"] - 300)
-                    straps = [(max(x0, start), min(x1, end)) for name, x0, x1 in columns if name == net]
+                for group in self.supply_groups():
+                    stretches = [(max(start, row["start"] + 300), min(end, row["end"] - 300)) for start, end in group]
+                    stretches = [(start, end) for start, end in stretches if end - start >= 2000]
+                    if not stretches:
+                        continue
+                    low, high = stretches[0][0], stretches[-1][1]
+                    straps = [(max(x0, low), min(x1, high)) for name, x0, x1 in columns if name == net]
                     straps = [(x0, x1) for x0, x1 in straps if x1 - x0 >= 2000]
-                    if end - start >= 2000 and straps:
-                        self.stacks.append(self.stack(net, side, row, start, end, straps, rail))
+                    if straps:
+                        self.stacks.append(self.stack(net, side, row, stretches, straps, rail))
 
-    def stack(self, net, side, row, start, end, straps, rail):
-        """Cuts from a row's Metal2 rail to a Metal5 bar along the whole stretch, and up to the straps
-        above it; the resistance includes the bar from the far end of the stretch to the nearest strap."""
+    def supply_groups(self):
+        """The supply regions, those over one delay cell in a group, since one Metal5 bar joins them
+        across the cell's Metal3 chain columns."""
+        groups = []
+        for start, end in self.supply_regions():
+            inside = [cell_x for cell_x in (self.slow_x, self.fast_x) if cell_x <= start and end <= cell_x + self.cell_width]
+            if groups and inside and groups[-1][1] == inside[0]:
+                groups[-1][0].append((start, end))
+            else:
+                groups.append(([(start, end)], inside[0] if inside else None))
+        return [stretches for stretches, _ in groups]
+
+    def stack(self, net, side, row, stretches, straps, rail):
+        """Cuts from a row's Metal2 rail to a Metal5 bar along each stretch, one bar over them all, and
+        top vias up to the straps above it; the resistance includes the bar from the farthest stretch end
+        to the nearest strap."""
         drawing = self.drawing
         size, space = CUT_RULES[VIA1][0], ARRAY_SPACE[VIA1]
+        start, end = stretches[0][0], stretches[-1][1]
+        # the leaves' rail cuts run under the whole bar, chain columns included
         counts = {VIA1: (RAIL - 200 + space) // (size + space) * ((end - start) // (size + space))}
         for cut in (VIA2, VIA3, VIA4):
-            counts[cut] = drawing.cuts(cut, start, rail, end, rail + RAIL)
+            counts[cut] = sum(drawing.cuts(cut, x0, rail, x1, rail + RAIL) for x0, x1 in stretches)
         drawing.rect(METAL5, start, rail, end, rail + RAIL)
         counts[TOPVIA1] = sum(drawing.cuts(TOPVIA1, x0, rail - 100, x1, rail + RAIL + 100) for x0, x1 in straps)
         counts[TOPVIA2] = sum(drawing.cuts(TOPVIA2, x0, rail - 3000, x1, rail + RAIL + 3000) for x0, x1 in straps)
-        far = max(min(abs(x - x0) if x < x0 else abs(x - x1) if x > x1 else 0 for x0, x1 in straps) for x in (start, end))
+        ends = [x for stretch in stretches for x in stretch]
+        far = max(min(abs(x - x0) if x < x0 else abs(x - x1) if x > x1 else 0 for x0, x1 in straps) for x in ends)
         ohms = sum(CUT_OHMS[cut] / count for cut, count in counts.items()) + SHEET[METAL5] * far / RAIL
         return {"net": net, "side": side, "y": row["y"], "x0": start, "x1": end, "ohms": ohms,
                 "cuts": {f"{cut[0]}/{cut[1]}": count for cut, count in counts.items()}}
