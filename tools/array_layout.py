@@ -33,7 +33,9 @@ COLUMNS = {"delay_cell": [("xsp_b", "xsn_b"), ("xp_b", "xn_b"), ("xk_p", "xr_p")
 # the NMOS net lies lower. The outputs keep a free slot between them and sit at the top, which shortens
 # the chain to the next row; nets that never overlap share a slot.
 SLOTS = {"delay_cell": {"in_n": 0, "in_p": 0, "sn_a": 1, "sn_b": 1, "vbn": 2, "rst": 3, "vbp": 4,
-                        "out_p": 7, "sp_a": 8, "sp_b": 8, "out_n": 9}}
+                        "out_p": 6, "sp_a": 8, "sp_b": 8, "out_n": 9},
+         # the input away from the first stage's output, which swings against it
+         "tap_buffer": {"mid": 0, "out": 2, "in": 4}}
 KIT = "ihp-sg13g2"
 
 # layers (number, datatype)
@@ -727,7 +729,7 @@ class Array:
             low = y + leaf.track_y(self.template, f"out_{side}")
             self.drawing.via(VIA2, x, low, "h", "v")
             # long enough for the minimum Metal3 area
-            self.drawing.rect(METAL3, x - 100, low - 145, x + 100, y + self.template.p_bottom + max(self.jog.values()) + 545)
+            self.drawing.rect(METAL3, x - 100, low - 145, x + 100, max(low + 800, y + self.template.p_bottom + max(self.jog.values()) + 545))
 
     def replica_row(self, row):
         """Row r holds fast replica cell r and slow replica cell r - 1, each with the taps of its outputs."""
