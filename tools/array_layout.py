@@ -836,21 +836,23 @@ class Array:
         """Supply strap x ranges (nm), vdd and vss by turns, inside the supply regions."""
         columns = []
         regions = self.supply_regions()
-        single = 0
         for start, end in regions:
-            if end <= self.core_x and end - start < 2 * MIN_STRAP + NARROW_SPACE:
-                # a stretch too narrow for a pair takes one strap, vdd and vss by turns along the row
-                columns.append(["vdd" if single % 2 == 0 else "vss", start, end])
-                single += 1
-                continue
             if end <= self.core_x:
-                # narrow straps over the cells, close together and so close to every device
-                count, space = 2 * -(-(end - start + NARROW_SPACE) // (2 * (NARROW_STRAP + NARROW_SPACE))), NARROW_SPACE
-            else:
-                count, space = max(2, 2 * round((end - start) / 40000)), STRAP_SPACE
-            width = (end - start - (count - 1) * space) // count
+                # narrow straps over the cells, close together and so close to every device, vdd and vss by
+                # turns along the whole row
+                x = max(start, columns[-1][2] + NARROW_SPACE) if columns else start
+                while end - x >= MIN_STRAP:
+                    rest = end - x
+                    width = rest if rest < 2 * MIN_STRAP + NARROW_SPACE else max(MIN_STRAP, (rest - NARROW_SPACE) // 2)
+                    width = snap(min(width, NARROW_STRAP), 10)
+                    net = "vss" if columns and columns[-1][0] == "vdd" else "vdd"
+                    columns.append([net, x, x + width])
+                    x += width + NARROW_SPACE
+                continue
+            count = max(2, 2 * round((end - start) / 40000))
+            width = (end - start - (count - 1) * STRAP_SPACE) // count
             for index in range(count):
-                x0 = snap(start + index * (width + space))
+                x0 = snap(start + index * (width + STRAP_SPACE))
                 columns.append(["vdd" if index % 2 == 0 else "vss", x0, snap(x0 + width)])
 
         # a strap wider than the narrow limit keeps the wide-line space to every neighbour
