@@ -582,6 +582,8 @@ STRAP_SPACE = 5000
 NARROW_STRAP = 4900
 NARROW_SPACE = 2000
 MIN_STRAP = 2100
+CELL_STRAP = 2500
+BAR_REACH = 2000
 ENTRY = 21000
 
 
@@ -844,7 +846,8 @@ class Array:
                 while end - x >= MIN_STRAP:
                     rest = end - x
                     width = rest if rest < 2 * MIN_STRAP + NARROW_SPACE else max(MIN_STRAP, (rest - NARROW_SPACE) // 2)
-                    width = snap(min(width, NARROW_STRAP), 10)
+                    # kept narrow so that both nets reach every cell
+                    width = snap(min(width, CELL_STRAP), 10)
                     net = "vss" if columns and columns[-1][0] == "vdd" else "vdd"
                     columns.append([net, x, x + width])
                     x += width + NARROW_SPACE
@@ -872,30 +875,31 @@ class Array:
         self.buses = {"vdd": vdd_bus, "vss": vss_bus}
         for low, high in (vdd_bus, vss_bus):
             drawing.rect(TOPMETAL1, 0, low, self.width, high)
-        # the line's straps also reach a second pair of buses above the tail
+        # the line's straps also reach a second pair of buses above the tail, the replicas' a pair below
+        # the first replica row
         far_buses = {"vdd": (self.top + 4000, self.top + 10000), "vss": (self.top + 12000, self.top + 18000)}
+        low_buses = {"vdd": (-12500, -6500), "vss": (-20500, -14500)}
         for net in ("vdd", "vss"):
-            for low, high in (self.buses[net], far_buses[net]):
+            for low, high in (self.buses[net], far_buses[net], low_buses[net]):
                 drawing.rect(TOPMETAL1, 0, low, self.width, high)
                 drawing.label(TOPMETAL1, net, 2000, (low + high) // 2)
         columns = self.strap_columns()
         for net, x0, x1 in columns:
-            bus, far = self.buses[net], far_buses[net]
-            drawing.cuts(TOPVIA2, x0, bus[0], x1, bus[1])
-            drawing.cuts(TOPVIA2, x0, far[0], x1, far[1])
+            bus, far, below = self.buses[net], far_buses[net], low_buses[net]
+            for bar in (bus, far, below):
+                drawing.cuts(TOPVIA2, x0, bar[0], x1, bar[1])
             # Topmetal1 joins its own buses and keeps clear of the others
             line = {"side": "line", TOPMETAL2: (bus[0], far[1]),
                     TOPMETAL1: (vss_bus[1], self.top + 1500) if net == "vss" else (self.line_y - 2000, far[1])}
-            replica = {"side": "replica", TOPMETAL2: (-4500, bus[1]),
-                       TOPMETAL1: (-4500, vdd_bus[0] if net == "vdd" else self.entry_y + 1000)}
+            replica = {"side": "replica", TOPMETAL2: (below[0], bus[1]),
+                       TOPMETAL1: (below[0], vdd_bus[0]) if net == "vdd" else (-4500, self.entry_y + 1000)}
             for strap in (line, replica):
                 for layer in (TOPMETAL2, TOPMETAL1):
                     drawing.rect(layer, x0, strap[layer][0], x1, strap[layer][1])
-                # a line strap runs between its two buses; a replica strap from its bus to the farthest row
-                reach = far[0] - bus[1] if strap["side"] == "line" else bus[0] - self.rows[0]["y"]
+                # every strap runs between its two buses
+                reach = far[0] - bus[1] if strap["side"] == "line" else bus[0] - below[1]
                 self.straps.append({"net": net, "side": strap["side"], "layers": ["TopMetal2", "TopMetal1"],
-                                    "width": x1 - x0, "length": reach, "x0": x0, "x1": x1,
-                                    "ends": 2 if strap["side"] == "line" else 1,
+                                    "width": x1 - x0, "length": reach, "x0": x0, "x1": x1, "ends": 2,
                                     "ohms": reach / (x1 - x0) / (1 / SHEET[TOPMETAL2] + 1 / SHEET[TOPMETAL1])})
         self.stacks = []
         for row in self.rows:
@@ -936,12 +940,14 @@ class Array:
         counts = {VIA1: (RAIL - 200 + space) // (size + space) * ((end - start) // (size + space))}
         for cut in (VIA2, VIA3, VIA4):
             counts[cut] = sum(drawing.cuts(cut, x0, rail, x1, rail + RAIL) for x0, x1 in stretches)
-        drawing.rect(METAL5, start, rail, end, rail + RAIL)
-        counts[TOPVIA1] = sum(drawing.cuts(TOPVIA1, x0, rail - 100, x1, rail + RAIL + 100) for x0, x1 in straps)
-        counts[TOPVIA2] = sum(drawing.cuts(TOPVIA2, x0, rail - 3000, x1, rail + RAIL + 3000) for x0, x1 in straps)
+        # the bar reaches into the row, clear of the next row's rail, for more top vias
+        low, high = (rail, rail + RAIL + BAR_REACH) if net == "vss" else (rail - BAR_REACH, rail + RAIL)
+        drawing.rect(METAL5, start, low, end, high)
+        counts[TOPVIA1] = sum(drawing.cuts(TOPVIA1, x0, low - 100, x1, high + 100) for x0, x1 in straps)
+        counts[TOPVIA2] = sum(drawing.cuts(TOPVIA2, x0, low - 3000, x1, high + 3000) for x0, x1 in straps)
         ends = [x for stretch in stretches for x in stretch]
         far = max(min(abs(x - x0) if x < x0 else abs(x - x1) if x > x1 else 0 for x0, x1 in straps) for x in ends)
-        ohms = sum(CUT_OHMS[cut] / count for cut, count in counts.items()) + SHEET[METAL5] * far / RAIL
+        ohms = sum(CUT_OHMS[cut] / count for cut, count in counts.items()) + SHEET[METAL5] * far / (high - low)
         return {"net": net, "side": side, "y": row["y"], "x0": start, "x1": end, "ohms": ohms,
                 "cuts": {f"{cut[0]}/{cut[1]}": count for cut, count in counts.items()}}
 
