@@ -129,3 +129,40 @@ def test_turn_on_a_metal3_column_fails():
     # a clock input that puts the clock run's turn on the slow cell's bias column
     with pytest.raises(ValueError, match="turn"):
         fake_array({"d_p": 350, "d_n": 7190, "clk": 34000})
+
+
+CELL = [part("xsp", "pmos", "sp", "vbp", "vdd"), part("xsn", "nmos", "sn", "vbn", "vss"),
+        part("xp", "pmos", "out", "in", "sp"), part("xn", "nmos", "out", "in", "sn")]
+
+
+def column_leaf(monkeypatch, columns, slots):
+    monkeypatch.setitem(array_layout.COLUMNS, "cell", columns)
+    monkeypatch.setitem(array_layout.SLOTS, "cell", slots)
+    shapes = {array_layout.device_key(one): shape(1320) for one in CELL}
+    return array_layout.Leaf("cell", ["in", "out", "vbn", "vbp", "vdd", "vss"], [dict(one) for one in CELL], shapes)
+
+
+def test_columns_put_each_pmos_over_its_nmos(monkeypatch):
+    leaf = column_leaf(monkeypatch, [("xsp", "xsn"), ("xp", "xn")],
+                       {"in": 0, "sn": 1, "vbn": 2, "vbp": 3, "sp": 4, "out": 5})
+    x = {one["name"]: one["x"] for one in leaf.parts}
+    assert x["xsp"] == x["xsn"] < x["xp"] == x["xn"]
+    # two columns take two places, not four
+    assert leaf.width == array_layout.snap(array_layout.MARGIN + 2 * 1320 + array_layout.DEVICE_GAP + 300)
+    assert leaf.track_of["out"] == 5 and leaf.tracks == 6
+
+
+def test_column_list_must_hold_every_device(monkeypatch):
+    with pytest.raises(ValueError, match="columns"):
+        column_leaf(monkeypatch, [("xsp", "xsn"), ("xp", None)], {})
+
+
+def test_slots_must_name_every_net(monkeypatch):
+    with pytest.raises(ValueError, match="no track slot for sp"):
+        column_leaf(monkeypatch, [("xsp", "xsn"), ("xp", "xn")], {"in": 0, "sn": 1, "vbn": 2, "vbp": 3, "out": 5})
+
+
+def test_overlapping_nets_on_one_slot_fail(monkeypatch):
+    # sn and sp both run from the starver column to the switch column
+    with pytest.raises(ValueError, match="overlap on slot 1"):
+        column_leaf(monkeypatch, [("xsp", "xsn"), ("xp", "xn")], {"in": 0, "sn": 1, "sp": 1, "vbn": 2, "vbp": 3, "out": 5})
