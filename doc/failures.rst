@@ -508,6 +508,42 @@ Arbiter bench without a figure at ss 1.32 V 0 C
    at ss 1.32 V 0 C, but only one resolved decision on each side lay in the fit window, against the three
    that the fit needs, so the bench still gives no figure there. The bench keeps its ±16 ps sweep.
 
+Cell wiring of a leaf drawn in one row
+   The delay cell's eleven devices stood in one row 28.6 um wide, so each output track ran 10 to 13 um
+   across the cell beside the starved source nodes (2.6 fF between out_p and sn_b) and next to the other
+   output (4.4 fF). The cell is now drawn in six columns, each PMOS over its NMOS, with each starver beside
+   its switch and the keepers between the inverters, and every net has a fixed track slot. The outputs are
+   two slots apart and clear of the bias tracks, and the tap buffer's input is kept away from its first
+   stage's output. With the first cell sizes the extraction gave 9.3, 9.0, 8.8 and 6.5 fF on a line
+   cell's slow p, slow n, fast p and fast n outputs (replica 9.2, 8.8, 8.8 and 6.4 fF), down from 14.8,
+   12.9, 13.6 and 9.9 fF. The aim of about 3 fF is not met. What is left is a net's length, which the
+   column floorplan sets: the Metal3 chain of one row pitch (about 12 um), the Metal4 jog to the tap
+   buffer (8 to 15 um), and Metal1 across the track band at four stacked gates and drains.
+
+Metal3 drops of the last cells under the minimum area
+   Once the out tracks moved to the top slots, the Metal3 stub that lets the last cell of each chain
+   reach its jog was 0.69 um long, under the Metal3 area (4 M3.d markers). It is now at least 0.8 um long.
+
+First cell sizes too slow for the drawn wiring
+   A chain of the first-size cells with 8.5 fF on each output and 0.8 fF between them ran 189 ps a cell
+   at ss 1.08 V 85 C and vctrl 0.7 V, against 84.5 ps with no wiring, so the fast loop could not reach
+   100 ps inside its window. Both starvers and both switches are now twice as wide, since a chain with
+   three times the starvers and the first switches still gave 103 ps at vctrl 0.75 V. On the extracted
+   array with these cells (replica chains at 1 GHz on fixed biases from the delay table), a fast cell
+   takes 91.2 ps at ss 1.08 V 85 C and vctrl 0.7 V and a slow cell 112.8 ps at ff 1.32 V 0 C and 0.45 V,
+   which puts both loops inside the window with margin at both ends. A line cell's outputs then carry
+   10.2, 9.8, 9.6 and 7.0 fF of wiring (replica 10.1, 9.6, 9.6 and 6.9 fF), since the starvers widen the
+   cell to 21.0 um. Of the 10.2 fF on the slow p output, 5.0 fF goes to vss and vdd (mostly substrate),
+   1.1 fF to the slow n output and 1.4 fF to the switch's own source nodes.
+
+Static drop over its budget at the larger replica current
+   The replica chains of the resized cells draw 1.48 mA at 1 GHz on the drawn array at typical, against
+   the 0.83 mA that the drop bound had assumed, and the narrower cell left one strap of a net over some
+   cells. The bound came to 0.237 mV against 0.16 mV. The narrow straps now alternate along the whole row
+   so that every cell has both nets above it, the replica straps also reach a pair of buses below the
+   first replica row, and each Metal5 bar reaches 2 um into its row for more top vias, which gives
+   0.124 mV.
+
 Power
 -----
 
