@@ -2,23 +2,24 @@
 * the inverters cross over, so out_p rises with in_p and every p rail carries the front
 
 * in_p to out_n
-xsp_a sp_a vbp vdd vdd sg13_lv_pmos w=16u l=0.26u ng=8
-* starver 2x the nmos one for equal rise and fall; 2x the first size, for the 7 to 10 ff of drawn wiring on each output
+xsp_a sp_a vbp vdd vdd sg13_lv_pmos w=12u l=0.26u ng=6
+* starver 2x the nmos one for equal rise and fall; 1.5x the first size for the 7 to 10 ff of drawn wiring, since 2x slowed the bias
+* poles until the slow loop rang at ff 1.32 v 0 c
 xp_a out_n in_p sp_a vdd sg13_lv_pmos w=3u l=0.13u ng=2
-* switch wide enough that the starver, not the switch, sets the delay; 2x the first size, which capped the drawn cell near 103 ps at ss even with larger starvers
+* switch wide enough that the starver, not the switch, sets the delay; 2x the first size, which capped the drawn cell near 103 ps at ss even with 3x starvers
 xn_a out_n in_p sn_a vss sg13_lv_nmos w=1.6u l=0.13u ng=2
 * switch, half the pmos width for its mobility
-xsn_a sn_a vbn vss vss sg13_lv_nmos w=8u l=0.26u ng=8
-* starver, l=0.26 for output resistance without losing the ss floor; eight fingers keep the row height
+xsn_a sn_a vbn vss vss sg13_lv_nmos w=6u l=0.26u ng=6
+* starver, l=0.26 for output resistance without losing the ss floor; six fingers keep the row height
 
 * in_n to out_p
-xsp_b sp_b vbp vdd vdd sg13_lv_pmos w=16u l=0.26u ng=8
+xsp_b sp_b vbp vdd vdd sg13_lv_pmos w=12u l=0.26u ng=6
 * as xsp_a
 xp_b out_p in_n sp_b vdd sg13_lv_pmos w=3u l=0.13u ng=2
 * as xp_a
 xn_b out_p in_n sn_b vss sg13_lv_nmos w=1.6u l=0.13u ng=2
 * as xn_a
-xsn_b sn_b vbn vss vss sg13_lv_nmos w=8u l=0.26u ng=8
+xsn_b sn_b vbn vss vss sg13_lv_nmos w=6u l=0.26u ng=6
 * as xsn_a
 
 * weak cross-coupled pair

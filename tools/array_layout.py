@@ -845,9 +845,12 @@ class Array:
                 x = max(start, columns[-1][2] + NARROW_SPACE) if columns else start
                 while end - x >= MIN_STRAP:
                     rest = end - x
-                    width = rest if rest < 2 * MIN_STRAP + NARROW_SPACE else max(MIN_STRAP, (rest - NARROW_SPACE) // 2)
-                    # kept narrow so that both nets reach every cell
-                    width = snap(min(width, CELL_STRAP), 10)
+                    if rest < 2 * MIN_STRAP + NARROW_SPACE:
+                        width = min(rest, NARROW_STRAP)
+                    else:
+                        # a pair is kept narrow so that both nets reach every cell
+                        width = min(max(MIN_STRAP, (rest - NARROW_SPACE) // 2), CELL_STRAP)
+                    width = snap(width, 10)
                     net = "vss" if columns and columns[-1][0] == "vdd" else "vdd"
                     columns.append([net, x, x + width])
                     x += width + NARROW_SPACE
