@@ -527,17 +527,24 @@ Metal3 drops of the last cells under the minimum area
 First cell sizes too slow for the drawn wiring
    A chain of the first-size cells with 8.5 fF on each output and 0.8 fF between them ran 189 ps a cell
    at ss 1.08 V 85 C and vctrl 0.7 V, against 84.5 ps with no wiring, so the fast loop could not reach
-   100 ps inside its window. Both starvers and both switches are now twice as wide, since a chain with
-   three times the starvers and the first switches still gave 103 ps at vctrl 0.75 V. On the extracted
-   array with these cells (replica chains at 1 GHz on fixed biases from the delay table), a fast cell
-   takes 91.2 ps at ss 1.08 V 85 C and vctrl 0.7 V and a slow cell 112.8 ps at ff 1.32 V 0 C and 0.45 V,
-   which puts both loops inside the window with margin at both ends. A line cell's outputs then carry
-   10.2, 9.8, 9.6 and 7.0 fF of wiring (replica 10.1, 9.6, 9.6 and 6.9 fF), since the starvers widen the
-   cell to 21.0 um. Of the 10.2 fF on the slow p output, 5.0 fF goes to vss and vdd (mostly substrate),
+   100 ps inside its window. A chain with three times the starvers and the first switches still gave
+   103 ps at vctrl 0.75 V, so the switches are now twice as wide as well. With twice the starvers the
+   extracted array (replica chains at 1 GHz on fixed biases from the delay table) gave a fast cell of
+   91.2 ps at ss 1.08 V 85 C and vctrl 0.7 V and a slow cell of 112.8 ps at ff 1.32 V 0 C and 0.45 V.
+
+Slow loop rang at ff 1.32 V 0 C with twice the starvers
+   Twice the starver gate area on the bias nets halves the bias poles, and the dll_slow bench (schematic)
+   at ff_cold then never settled within 5 ps in 150 cycles: it overshot by 390 ps and still rippled by
+   13.8 ps, against a lock in 67.6 cycles with the first cell. The starvers are now 1.5 times their first
+   size, and the same bench locks in 95.6 cycles with a 267 ps overshoot. The fast cell on the extracted
+   array then takes 103.3 ps at ss 1.08 V 85 C and vctrl 0.7 V, so the fast loop locks near the top of its
+   window there. A line cell's outputs carry 10.1, 9.7, 9.6 and 7.0 fF of wiring (replica 10.0, 9.6, 9.5
+   and 7.0 fF). Of the 10.1 fF on the slow p output, about 5 fF goes to vss and vdd (mostly substrate),
    1.1 fF to the slow n output and 1.4 fF to the switch's own source nodes.
 
 Static drop over its budget at the larger replica current
-   The replica chains of the resized cells draw 1.48 mA at 1 GHz on the drawn array at typical, against
+   The replica chains of the cells with twice the starvers drew 1.48 mA at 1 GHz on the drawn array at
+   typical (vctrl 0.5 V), which the bound keeps, against
    the 0.83 mA that the drop bound had assumed, and the narrower cell left one strap of a net over some
    cells. The bound came to 0.237 mV against 0.16 mV. The narrow straps now alternate along the whole row
    so that every cell has both nets above it, the replica straps also reach a pair of buses below the

@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 NETWORK = ROOT / "build" / "layout" / "supply.json"
 
-REPLICA_MA = 1.48     # both replica chains at 1 GHz, drawn array at tt with vctrl 0.5 V
+REPLICA_MA = 1.48     # both replica chains at 1 GHz, drawn array with 2x starvers at tt, vctrl 0.5 V
 HIT_PJ = 12.3         # energy of one hit, channel deck at tt
 VDD = 1.2
 STAGE_PS = 125.0      # a slow cell, the time that the front spends in one tile
