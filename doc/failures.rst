@@ -403,6 +403,31 @@ Every word full on the drawn array
    it down as y fell. With each side's track next to its own output the same deck clears every arbiter.
    The loops that cannot reach their delays are the cell wiring of the array layout entry above.
 
+Code offset at ss on the drawn array
+   With the cells redrawn in columns and resized (1.5 times the first starvers, twice the first switches),
+   the channel deck on the drawn array (configs/channel_extracted.toml, extracted and finger-merged) gives
+   every word at every corner run, and both loops settle within 3 mV of their control voltage by 45 to
+   66 ns. The figures per corner are below (power includes 10 MHz of hits).
+
+   =======  ========  ==========  ======  =======  =========================  ========
+   corner   mean LSB  code error  words   power    locked vctrl, slow / fast  CPU
+   =======  ========  ==========  ======  =======  =========================  ========
+   tt       25.95 ps  0.37 LSB    6 of 6  5.27 mW  0.544 / 0.560 V            34.0 min
+   ss_hot   24.98 ps  0.67 LSB    6 of 6  5.46 mW  0.669 / 0.732 V            30.9 min
+   ss_cold  30.50 ps  2.12 LSB    6 of 6  5.52 mW  0.686 / 0.733 V            31.8 min
+   =======  ========  ==========  ======  =======  =========================  ========
+
+   At ss_cold the mean LSB and the code error fail, and the fit hides a constant offset that grows from
+   tt to ss: an interval of 82 to 89 ps reads code 6 at tt, 10 at ss_hot and 19 at ss_cold, against about
+   3.5, and the hit of 1020 ps gives an all-ones word at both ss corners. Between the other hits the codes
+   step by about 26 ps, and the fast line runs 99.2 ps a stage from STOP to done during every conversion,
+   so the extra lead belongs to the first stages of the slow line or to the line inputs. The switches are
+   twice their first width and the inputs carry the drawn wiring, so the synchroniser's START and STOP
+   latches drive about twice the load they were sized for, and an edge slowed more on STOP than on START
+   would give this offset; it has not been measured. At ss_cold arbiter 45 also read 1 in every word. Not
+   mended. The deck with twice the first starvers gave 25.47 ps, 0.35 LSB and 4.67 mW at tt (32.5 CPU
+   minutes), with lower control voltages (0.504 and 0.515 V) and so less bias current.
+
 Array layout
 ------------
 
