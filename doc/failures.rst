@@ -451,6 +451,31 @@ Every word full on the drawn array
    it down as y fell. With each side's track next to its own output the same deck clears every arbiter.
    The loops that cannot reach their delays are the cell wiring of the array layout entry above.
 
+Code offset at ss on the drawn array
+   With the cells redrawn in columns and resized (1.5 times the first starvers, twice the first switches),
+   the channel deck on the drawn array (configs/channel_extracted.toml, extracted and finger-merged) gives
+   every word at every corner run, and both loops settle within 3 mV of their control voltage by 45 to
+   66 ns. The figures per corner are below (power includes 10 MHz of hits).
+
+   =======  ========  ==========  ======  =======  =========================  ========
+   corner   mean LSB  code error  words   power    locked vctrl, slow / fast  CPU
+   =======  ========  ==========  ======  =======  =========================  ========
+   tt       25.95 ps  0.37 LSB    6 of 6  5.27 mW  0.544 / 0.560 V            34.0 min
+   ss_hot   24.98 ps  0.67 LSB    6 of 6  5.46 mW  0.669 / 0.732 V            30.9 min
+   ss_cold  30.50 ps  2.12 LSB    6 of 6  5.52 mW  0.686 / 0.733 V            31.8 min
+   =======  ========  ==========  ======  =======  =========================  ========
+
+   At ss_cold the mean LSB and the code error fail, and the fit hides a constant offset that grows from
+   tt to ss: an interval of 82 to 89 ps reads code 6 at tt, 10 at ss_hot and 19 at ss_cold, against about
+   3.5, and the hit of 1020 ps gives an all-ones word at both ss corners. Between the other hits the codes
+   step by about 26 ps, and the fast line runs 99.2 ps a stage from STOP to done during every conversion,
+   so the extra lead belongs to the first stages of the slow line or to the line inputs. The switches are
+   twice their first width and the inputs carry the drawn wiring, so the synchroniser's START and STOP
+   latches drive about twice the load they were sized for, and an edge slowed more on STOP than on START
+   would give this offset; it has not been measured. At ss_cold arbiter 45 also read 1 in every word. Not
+   mended. The deck with twice the first starvers gave 25.47 ps, 0.35 LSB and 4.67 mW at tt (32.5 CPU
+   minutes), with lower control voltages (0.504 and 0.515 V) and so less bias current.
+
 Array layout
 ------------
 
@@ -557,6 +582,49 @@ Arbiter bench without a figure at ss 1.32 V 0 C
    that the fit needs, so the bench still gave no figure there. The boundary lies 36 to 40 ps from the
    nominal lead at that crossing. The bench now sweeps the lead in 4 ps steps first and centres its fine
    sweep of ±16 ps on the boundary found, which gives +25.3 ps there (pending, outside the stretch of ±15 ps).
+
+Cell wiring of a leaf drawn in one row
+   The delay cell's eleven devices stood in one row 28.6 um wide, so each output track ran 10 to 13 um
+   across the cell beside the starved source nodes (2.6 fF between out_p and sn_b) and next to the other
+   output (4.4 fF). The cell is now drawn in six columns, each PMOS over its NMOS, with each starver beside
+   its switch and the keepers between the inverters, and every net has a fixed track slot. The outputs are
+   two slots apart and clear of the bias tracks, and the tap buffer's input is kept away from its first
+   stage's output. With the first cell sizes the extraction gave 9.3, 9.0, 8.8 and 6.5 fF on a line
+   cell's slow p, slow n, fast p and fast n outputs (replica 9.2, 8.8, 8.8 and 6.4 fF), down from 14.8,
+   12.9, 13.6 and 9.9 fF. The aim of about 3 fF is not met. What is left is a net's length, which the
+   column floorplan sets: the Metal3 chain of one row pitch (about 12 um), the Metal4 jog to the tap
+   buffer (8 to 15 um), and Metal1 across the track band at four stacked gates and drains.
+
+Metal3 drops of the last cells under the minimum area
+   Once the out tracks moved to the top slots, the Metal3 stub that lets the last cell of each chain
+   reach its jog was 0.69 um long, under the Metal3 area (4 M3.d markers). It is now at least 0.8 um long.
+
+First cell sizes too slow for the drawn wiring
+   A chain of the first-size cells with 8.5 fF on each output and 0.8 fF between them ran 189 ps a cell
+   at ss 1.08 V 85 C and vctrl 0.7 V, against 84.5 ps with no wiring, so the fast loop could not reach
+   100 ps inside its window. A chain with three times the starvers and the first switches still gave
+   103 ps at vctrl 0.75 V, so the switches are now twice as wide as well. With twice the starvers the
+   extracted array (replica chains at 1 GHz on fixed biases from the delay table) gave a fast cell of
+   91.2 ps at ss 1.08 V 85 C and vctrl 0.7 V and a slow cell of 112.8 ps at ff 1.32 V 0 C and 0.45 V.
+
+Slow loop rang at ff 1.32 V 0 C with twice the starvers
+   Twice the starver gate area on the bias nets halves the bias poles, and the dll_slow bench (schematic)
+   at ff_cold then never settled within 5 ps in 150 cycles: it overshot by 390 ps and still rippled by
+   13.8 ps, against a lock in 67.6 cycles with the first cell. The starvers are now 1.5 times their first
+   size, and the same bench locks in 95.6 cycles with a 267 ps overshoot. The fast cell on the extracted
+   array then takes 103.3 ps at ss 1.08 V 85 C and vctrl 0.7 V, so the fast loop locks near the top of its
+   window there. A line cell's outputs carry 10.1, 9.7, 9.6 and 7.0 fF of wiring (replica 10.0, 9.6, 9.5
+   and 7.0 fF). Of the 10.1 fF on the slow p output, about 5 fF goes to vss and vdd (mostly substrate),
+   1.1 fF to the slow n output and 1.4 fF to the switch's own source nodes.
+
+Static drop over its budget at the larger replica current
+   The replica chains of the cells with twice the starvers drew 1.48 mA at 1 GHz on the drawn array at
+   typical (vctrl 0.5 V), which the bound keeps, against
+   the 0.83 mA that the drop bound had assumed, and the narrower cell left one strap of a net over some
+   cells. The bound came to 0.237 mV against 0.16 mV. The narrow straps now alternate along the whole row
+   so that every cell has both nets above it, the replica straps also reach a pair of buses below the
+   first replica row, and each Metal5 bar reaches 2 um into its row for more top vias, which gives
+   0.124 mV.
 
 Power
 -----
