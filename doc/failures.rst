@@ -276,6 +276,39 @@ Reset pulse outside 60 to 100 ps
    window. A delay that holds over corners (a stage starved from the pump's own current, or a cell biased
    by the locked DLL) needs a bias port on the detector. Not fixed.
 
+Charge lost in the steering pairs' tails
+   The pump bench's deck was run at tt under mismatch seeds 1 to 8 with a zero-volt meter at the drain of
+   each steering switch and on the supply of each driver stage (tools/pump_probe.py, schematic). The
+   offsets were -16.1, -3.9, -10.0, +1.2, -7.8, +12.9, +16.1 and -4.5 ps. Split along the drivers, their
+   spread over the seeds (standard deviation) was 4.5 ps between the detector's up and dn outputs (its tap
+   buffers included), 2.2 ps in the NOR stage, 2.6 ps in the first inverter, 2.3 ps from there to the
+   crossing of each pair's gates, and 6.5 ps between that crossing and the charge that the switch
+   delivered. The last term is the charge that the pulse widths did not explain. Both switches of a pair
+   sit in triode at 4 to 6 kohm, so sp (about 50 fF) and sn (about 25 fF, mostly the cascodes' drains)
+   settle in 100 to 300 ps, longer than a pulse. At the end of a dn pulse sn was still 0 to 38 mV from where
+   it started, depending on the overlap and on the pair's thresholds, and the offset followed that swing
+   at about -0.5 ps/mV.
+
+Narrower cascodes on both tails
+   Cascodes a quarter as wide (12 um on the source, 4 um on the sink, with their copies in the references)
+   cut the switch term to 2.3 ps over seeds 0 to 5, but the PMOS reference lost drain voltage, vbp fell and
+   the buffer's tails drew 42.6 against 30.1 uA. The source side keeps its 48 um cascode.
+
+Longer weak devices in the skewed stages
+   The weak devices of the four skewed stages were made 1 um by 0.26 um in place of 0.5 um by 0.13 um, the
+   same drive at four times the area. The offset at tt moved to -2.6 ps and seeds 1 and 3 gave -20.9 and
+   -17.3 ps. Abandoned.
+
+Sink tail settled within a pulse
+   The sink cascode and its copies are 4 um wide and the NMOS switches 2 um, so sn settles within a pulse.
+   The switch term fell to 1.0, 0.5, -1.2 and -0.2 ps over seeds 0 to 3. Wider PMOS switches as well (4 um)
+   gave -4.5 ps at tt and -16.3 ps under seed 1, so the source side was left. The tail charge had been
+   cancelling an imbalance of the drivers themselves, which now showed as +5.2, +5.5 and +7.6 ps at tt,
+   ss_hot and ff_cold. Skewing the strong devices of the two late edges (1.7 um against 2 um) centred tt
+   but scales with gate delay: +0.07, -2.55, -1.67 and +4.23 ps. An NMOS of 1 um by 40 um on ibias now
+   sinks a fixed fraction of the pump current from vctrl, which shifts every corner by the same time
+   (6 to 7 ps): -1.32, -1.17, -0.42 and +1.40 ps.
+
 Phase detector reset
 --------------------
 
@@ -560,3 +593,49 @@ Synchroniser bench cycle too short at ss
    With the resets moved 250 ps earlier, so that they fall 0 to 200 ps after the buffered edge, a STOP that moved
    to the next edge at ss_cold came after the next cycle's reset and was counted as a STOP without START. The
    bench's cycles are now 5 ns long.
+
+Pump current by stage at typical
+   Each switch-driver stage of the loop pump in the pump bench's deck got its own supply meter (tools/pump_probe.py,
+   tt, schematic, pump current 27 uA). The pump with its buffer drew 237 uA.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Part
+        - up driver (uA)
+        - dn driver (uA)
+      * - NOR stage
+        - 13.2
+        - 13.1
+      * - first inverter
+        - 24.6
+        - 24.2
+      * - second inverter and pass gate
+        - 10.0
+        - 9.9
+      * - cross-coupled pair
+        - 5.6
+        - 5.4
+      * - skewed stages
+        - 12.3
+        - 11.4
+
+   The bias branches took 77.6 uA and the buffer 30.1 uA. With the power bench's 392.5 and 396.7 uA for the
+   detector, pump and buffer of each loop (tt, pump current near 20 uA), the detector takes about 150 uA a loop
+   and the drivers about 130 uA.
+
+Switch drivers cut
+   The first inverter draws the most because it drives the pass gate and, through it, uq against the
+   cross-coupled pair. Every cut tried broke the switch timing (pump bench deck, tt, schematic):
+
+   * Without the first inverter, the NOR driving the second stage and the branches swapped: the drivers drew
+     121 uA, the pulses at the switches grew to 167 ps and seed 1 gave -22.7 ps. Abandoned.
+   * The first inverter at half width, also with the cross-coupled pairs twice as long: the pass-gate branch
+     no longer overturned the cross-coupled pair, so ui and uq stopped switching and the switch gates stayed
+     put.
+   * The first and second stages at half width without the cross-coupled pairs: 80 against 130 uA, but the
+     offset at tt moved to -8.8 ps (-4.7 ps with narrow cascodes on both tails) and seed 1 gave -19.5 ps.
+   * The cross-coupled pairs twice as long alone: 5 uA less and -3.1 ps at tt.
+
+   The drivers keep their sizes and the row stays unmet. A cut needs the cross-coupled pairs replaced and the
+   offset centred again at every corner.
