@@ -77,19 +77,14 @@ def bench(up_width=100e-12, down_width=90e-12, stage_ua=30.0):
     return waves
 
 
+KNOWN = {"first_up_ua": 30.0, "up_current_ua": 20.0, "down_current_ua": 20.0, "up_charge_ps": 100.0,
+         "down_charge_ps": 90.0, "offset_ps": 10.0, "pfd_ps": 10.0, "nu_stage_ps": 2.0, "bu_stage_ps": 2.0,
+         "to_pair_ps": 6.0, "pair_to_charge_ps": -10.0}
+
+
 def test_known_widths_charges_and_currents():
     figures = probe.report(bench())
-    assert figures["first_up_ua"] == pytest.approx(30.0, rel=1e-3)
-    assert figures["up_current_ua"] == pytest.approx(20.0, rel=1e-3)
-    assert figures["down_current_ua"] == pytest.approx(20.0, rel=1e-3)
-    assert figures["up_charge_ps"] == pytest.approx(100.0, abs=0.1)
-    assert figures["down_charge_ps"] == pytest.approx(90.0, abs=0.1)
-    assert figures["offset_ps"] == pytest.approx(10.0, abs=0.1)
-    assert figures["pfd_ps"] == pytest.approx(10.0, abs=0.1)
-    assert figures["nu_stage_ps"] == pytest.approx(2.0, abs=0.1)
-    assert figures["bu_stage_ps"] == pytest.approx(2.0, abs=0.1)
-    assert figures["to_pair_ps"] == pytest.approx(6.0, abs=0.1)
-    assert figures["pair_to_charge_ps"] == pytest.approx(-10.0, abs=0.1)
+    assert {name: round(figures[name], 1) for name in KNOWN} == KNOWN
 
 
 def test_swapped_widths_change_sign():

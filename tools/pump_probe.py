@@ -219,8 +219,7 @@ def main(argv=None):
     except (WaveError, OSError) as error:
         print(f"pump_probe: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+    print("\n".join(f"{name} = {value:.4g}" for name, value in figures.items()))
     return 0
 
 
