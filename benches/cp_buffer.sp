@@ -30,29 +30,29 @@ vac3 ac3 0 0 ac 1
 xpl1 o1 0 sp1 vdd sg13_lv_pmos w=2u l=0.13u ng=2
 xpv1 in1 vdd sp1 vdd sg13_lv_pmos w=2u l=0.13u ng=2
 xpc1 sp1 vdd vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8
-xnl1 o1 vdd sn1 0 sg13_lv_nmos w=2u l=0.13u ng=2
-xnv1 in1 0 sn1 0 sg13_lv_nmos w=2u l=0.13u ng=2
-xgn1 o1 vdd o1 0 sg13_lv_nmos w=2u l=0.13u ng=2
+xnl1 o1 vdd sn1 0 sg13_lv_nmos w=1u l=0.13u ng=2
+xnv1 in1 0 sn1 0 sg13_lv_nmos w=1u l=0.13u ng=2
+xgn1 o1 vdd o1 0 sg13_lv_nmos w=1u l=0.13u ng=2
 xgp1 o1 0 o1 vdd sg13_lv_pmos w=2u l=0.13u ng=2
-xnc1 sn1 0 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+xnc1 sn1 0 0 0 sg13_lv_nmos w=16u l=0.5u ng=8
 cw1 o1 0 5f
 xpl2 o2 0 sp2 vdd sg13_lv_pmos w=2u l=0.13u ng=2
 xpv2 in2 vdd sp2 vdd sg13_lv_pmos w=2u l=0.13u ng=2
 xpc2 sp2 vdd vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8
-xnl2 o2 vdd sn2 0 sg13_lv_nmos w=2u l=0.13u ng=2
-xnv2 in2 0 sn2 0 sg13_lv_nmos w=2u l=0.13u ng=2
-xgn2 o2 vdd o2 0 sg13_lv_nmos w=2u l=0.13u ng=2
+xnl2 o2 vdd sn2 0 sg13_lv_nmos w=1u l=0.13u ng=2
+xnv2 in2 0 sn2 0 sg13_lv_nmos w=1u l=0.13u ng=2
+xgn2 o2 vdd o2 0 sg13_lv_nmos w=1u l=0.13u ng=2
 xgp2 o2 0 o2 vdd sg13_lv_pmos w=2u l=0.13u ng=2
-xnc2 sn2 0 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+xnc2 sn2 0 0 0 sg13_lv_nmos w=16u l=0.5u ng=8
 cw2 o2 0 5f
 xpl3 o3 0 sp3 vdd sg13_lv_pmos w=2u l=0.13u ng=2
 xpv3 in3 vdd sp3 vdd sg13_lv_pmos w=2u l=0.13u ng=2
 xpc3 sp3 vdd vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8
-xnl3 o3 vdd sn3 0 sg13_lv_nmos w=2u l=0.13u ng=2
-xnv3 in3 0 sn3 0 sg13_lv_nmos w=2u l=0.13u ng=2
-xgn3 o3 vdd o3 0 sg13_lv_nmos w=2u l=0.13u ng=2
+xnl3 o3 vdd sn3 0 sg13_lv_nmos w=1u l=0.13u ng=2
+xnv3 in3 0 sn3 0 sg13_lv_nmos w=1u l=0.13u ng=2
+xgn3 o3 vdd o3 0 sg13_lv_nmos w=1u l=0.13u ng=2
 xgp3 o3 0 o3 vdd sg13_lv_pmos w=2u l=0.13u ng=2
-xnc3 sn3 0 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+xnc3 sn3 0 0 0 sg13_lv_nmos w=16u l=0.5u ng=8
 cw3 o3 0 5f
 
 * the operating point is written from a two-point sweep of this spare source, since the waveform reader wants a table

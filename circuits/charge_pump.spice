@@ -5,7 +5,7 @@ xrf vdd ibias vss rppd w=0.5u l=230u
 * floor 7 uA at tt, 5 uA at ss 1.08 v, 9 uA at ff
 xmd nd ibias vss vss sg13_lv_nmos w=16u l=2u ng=8
 * diode of every mirror below, 32 um2 so the up and down currents match within about 1 % (sigma)
-xmdc ibias vbnc nd vss sg13_lv_nmos w=4u l=0.5u ng=2
+xmdc ibias vbnc nd vss sg13_lv_nmos w=16u l=0.5u ng=8
 * cascoded like the sink, so the diode and its copies see the same drain voltage
 
 * cascode bias
@@ -21,7 +21,7 @@ xmb4 vbnc vbnc vss vss sg13_lv_nmos w=1u l=2u ng=1
 * pmos reference, low-voltage cascode
 xmr ncr ibias vss vss sg13_lv_nmos w=16u l=2u ng=8
 * same size and drain voltage as the sink
-xmrc vbp vbnc ncr vss sg13_lv_nmos w=4u l=0.5u ng=2
+xmrc vbp vbnc ncr vss sg13_lv_nmos w=16u l=0.5u ng=8
 * same as the sink cascode
 xmpr pcr vbp vdd vdd sg13_lv_pmos w=48u l=2u ng=8
 * same as the source
@@ -37,18 +37,13 @@ xmpsc sp vbpc ps vdd sg13_lv_pmos w=48u l=0.5u ng=8
 * sink
 xmns ns ibias vss vss sg13_lv_nmos w=16u l=2u ng=8
 * 1:1 with the diode
-xmnsc sn vbnc ns vss sg13_lv_nmos w=4u l=0.5u ng=2
-* narrow: its drain was most of the sn capacitance, whose swing in a pulse set the offset under mismatch
-
-* offset sink
-xmoff vctrl ibias vss vss sg13_lv_nmos w=1u l=40u ng=2
-* about 1/160 of the pump current, so the loop sets the up pulse about 6.3 ps wider at every corner;
-* it takes out the drivers' own +5 to +7.6 ps, which no longer cancels against the tails' charge
+xmnsc sn vbnc ns vss sg13_lv_nmos w=16u l=0.5u ng=8
+* wide cascode keeps the down current within 2 % down to 0.3 v
 
 * reset bleeder
 xmk nk ibias vss vss sg13_lv_nmos w=12u l=2u ng=6
 * three quarters of the pump current: vctrl settles where the source has lost a quarter, at the top of its compliance
-xmkc nkc vbnc nk vss sg13_lv_nmos w=3u l=0.5u ng=2
+xmkc nkc vbnc nk vss sg13_lv_nmos w=12u l=0.5u ng=6
 * three quarters of xmnsc, as xmk is of xmns
 xmks vctrl rst nkc vss sg13_lv_nmos w=1u l=0.13u ng=2
 * small switch, vctrl sits high under reset
@@ -59,16 +54,16 @@ xmsu vctrl upc sp vdd sg13_lv_pmos w=2u l=0.13u ng=2
 * 0.26 v drop at 60 uA and 1.2 v, inside the source headroom up to vctrl 0.75 v
 xmsui idle upt sp vdd sg13_lv_pmos w=2u l=0.13u ng=2
 * matched to xmsu, so sp sees the same drop on either branch
-xmsd vctrl dnt sn vss sg13_lv_nmos w=2u l=0.13u ng=2
-* 2u: sn settles within a pulse, so the dn charge no longer follows the thresholds of the pair
-xmsdi idle dnc sn vss sg13_lv_nmos w=2u l=0.13u ng=2
+xmsd vctrl dnt sn vss sg13_lv_nmos w=1u l=0.13u ng=2
+* 0.2 v drop at 60 uA, inside the sink headroom down to vctrl 0.35 v
+xmsdi idle dnc sn vss sg13_lv_nmos w=1u l=0.13u ng=2
 * matched to xmsd, so sn sees the same drop on either branch
 
 * gate loads of the other switch type, so all four switch gates carry the same load
 * the two on vctrl are driven in antiphase to its switches and take back part of their feedthrough
-xlu1 idle upc idle vss sg13_lv_nmos w=2u l=0.13u ng=2
+xlu1 idle upc idle vss sg13_lv_nmos w=1u l=0.13u ng=2
 * as xmsd
-xlu2 vctrl upt vctrl vss sg13_lv_nmos w=1u l=0.13u ng=2
+xlu2 vctrl upt vctrl vss sg13_lv_nmos w=0.5u l=0.13u ng=2
 * half of xmsd: source and drain both on vctrl
 xld1 idle dnt idle vdd sg13_lv_pmos w=2u l=0.13u ng=2
 * as xmsu
