@@ -307,7 +307,15 @@ Sink tail settled within a pulse
    ss_hot and ff_cold. Skewing the strong devices of the two late edges (1.7 um against 2 um) centred tt
    but scales with gate delay: +0.07, -2.55, -1.67 and +4.23 ps. An NMOS of 1 um by 40 um on ibias now
    sinks a fixed fraction of the pump current from vctrl, which shifts every corner by the same time
-   (6 to 7 ps): -1.32, -1.17, -0.42 and +1.40 ps.
+   (6 to 7 ps): -1.32, -1.17, -0.42 and +1.40 ps. The dll benches (schematic) then gave -2.50, -1.22, -1.19
+   and -2.71 ps on the slow loop and -1.56, +0.21, +0.25 and -2.71 ps on the fast loop at tt, ss_hot, ss_cold
+   and ff_cold, but at ff_cold the loops locked in 95.6 and 97.6 cycles against 67.6 and 69.6, and overshot
+   by 436 and 479 ps against 166 and 190 ps (119 and 124 against 49 and 62 ps at tt). The sink's 40 um2 of
+   gate on ibias slows the pump current's tracking of the replica bias. A sink of 0.3 um by 12 um gave 66 ps
+   of overshoot at tt, but still 80.6 cycles and 314 ps at ff_cold, so the narrow sink cascode costs damping
+   as well. Under the seeds the pump bench's spread hardly fell (+5.2, -5.2, +10.6 and -3.0 ps over seeds 0
+   to 3 before the centring), because the detector and the driver stages now dominate it. The pump went
+   back to its landed version. Not fixed.
 
 Phase detector reset
 --------------------
