@@ -286,7 +286,7 @@ Charge lost in the steering pairs' tails
    delivered. The last term is the charge that the pulse widths did not explain. Both switches of a pair
    sit in triode at 4 to 6 kohm, so sp (about 50 fF) and sn (about 25 fF, mostly the cascodes' drains)
    settle in 100 to 300 ps, longer than a pulse. At the end of a dn pulse sn was still 0 to 38 mV from where
-   it started, depending on the overlap and on the pair's thresholds, and the offset followed that swing
+   it started, depending on the overlap and on the pair's thresholds, and the switch term followed that swing
    at about -0.5 ps/mV.
 
 Narrower cascodes on both tails
