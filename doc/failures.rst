@@ -407,7 +407,7 @@ Code offset at ss on the drawn array
    With the cells redrawn in columns and resized (1.5 times the first starvers, twice the first switches),
    the channel deck on the drawn array (configs/channel_extracted.toml, extracted and finger-merged) gives
    every word at every corner run, and both loops settle within 3 mV of their control voltage by 45 to
-   66 ns. The figures per corner are below (power includes 10 MHz of hits).
+   95 ns. The figures per corner are below (power includes 10 MHz of hits).
 
    =======  ========  ==========  ======  =======  =========================  ========
    corner   mean LSB  code error  words   power    locked vctrl, slow / fast  CPU
@@ -415,6 +415,7 @@ Code offset at ss on the drawn array
    tt       25.95 ps  0.37 LSB    6 of 6  5.27 mW  0.544 / 0.560 V            34.0 min
    ss_hot   24.98 ps  0.67 LSB    6 of 6  5.46 mW  0.669 / 0.732 V            30.9 min
    ss_cold  30.50 ps  2.12 LSB    6 of 6  5.52 mW  0.686 / 0.733 V            31.8 min
+   ff_cold  25.97 ps  0.50 LSB    6 of 6  6.23 mW  0.474 / 0.484 V            40.5 min
    =======  ========  ==========  ======  =======  =========================  ========
 
    At ss_cold the mean LSB and the code error fail, and the fit hides a constant offset that grows from
@@ -575,6 +576,12 @@ Static drop over its budget at the larger replica current
    so that every cell has both nets above it, the replica straps also reach a pair of buses below the
    first replica row, and each Metal5 bar reaches 2 um into its row for more top vias, which gives
    0.124 mV.
+
+Idle current read while the array settles
+   With the resized cells the array_idle bench read 22.6, 20.0 and 26.6 uA at tt, ss_hot and ff_cold
+   against 25 uA, up from 6.0, 5.4 and 7.1 uA. A 40 ns run at ff_cold reads 26.7, 3.8 and 0.76 uA from
+   14, 24 and 38 ns on, so the figure is the settling of the larger bias loads, not rest current. The
+   bench still takes its window from 14 to 16 ns; it must move later. Not mended.
 
 Power
 -----
