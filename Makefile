@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test unit signoff pending channel channel-extracted power tables netlists layout layout-gds plots crossings clean
+.PHONY: setup test unit signoff pending channel power tables netlists layout layout-gds plots crossings clean
 
 setup:
 	$(PYTHON) -c "import pytest, numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest numpy
@@ -29,17 +29,13 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-channel: setup
+channel: setup layout
 	$(SIGNOFF) sim signoff/badtick.toml channel --corner tt --samples 0 --out build/channel
 	@cat build/channel/spec/channel/tt/post.log
 
 power: setup
 	$(SIGNOFF) sim signoff/badtick.toml power --corner tt --samples 0 --out build/power
 	@cat build/power/spec/power/tt/post.log
-
-channel-extracted: setup layout
-	$(SIGNOFF) sim configs/channel_extracted.toml channel --corner tt --samples 0 --out build/channel_extracted
-	@cat build/channel_extracted/spec/channel/tt/post.log
 
 netlists:
 	$(PYTHON) tools/array_netlist.py

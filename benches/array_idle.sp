@@ -3,8 +3,8 @@ array at rest: supply current with both lines held in reset and the replica inpu
 .param bias_n=0.6 bias_p=0.6
 
 * The supply ramps up from zero because the operating point of the whole extracted array was still
-* in gmin stepping after minutes. The array then settles with a time constant near 2 ns, so the
-* current is taken after 14 ns.
+* in gmin stepping after minutes. The bias nets then settle through the starving gates with a time
+* constant near 5 ns at ff_cold, so the current is taken after 24 ns.
 vsup vdd 0 pwl(0 0 500p {vdd})
 
 * biases through about the output resistance of a replica bias branch
@@ -50,11 +50,11 @@ xarray start_p start_n stop_p stop_n therm0 therm1 therm2 therm3 therm4 therm5 t
 + v(therm43)=0 v(therm44)=0 v(therm45)=0 v(therm46)=0 v(therm47)=0
 
 .save i(vsup)
-.tran 10p 16n uic
+.tran 10p 26n uic
 
 .control
 run
-meas tran idle avg i(vsup) from=14n to=16n
+meas tran idle avg i(vsup) from=24n to=26n
 let idle_ua = -idle*1e6
 print idle_ua
 .endc

@@ -175,7 +175,10 @@ Results
 
 Both loops lock within 62 cycles and within 2.2 ps at every crossing, inside the control window.
 
-The pump's offset leaves its ±2 ps at fs (-3.1 ps); the cause has not been analysed yet. The PFD's reset
+The pump's offset leaves its ±2 ps at fs (-3.1 ps). A later probe of the pump bench's deck at fs (tools/pump_probe.py)
+gave -2.92 ps against -0.64 ps at tt, a shift that comes from the rise and fall skew of the pump's driver stages
+(-1.0 ps in the first inverter, -0.8 ps from the second stage to the pair's crossing, -0.4 ps in the detector),
+not from the steering tails. The PFD's reset
 pulse leaves 60 to 100 ps as it does at the corners, since it is set by gate delays alone. Both are listed
 in signoff/pending.
 

@@ -672,7 +672,7 @@ Idle current read while the array settles
    With the resized cells the array_idle bench read 22.6, 20.0 and 26.6 uA at tt, ss_hot and ff_cold
    against 25 uA, up from 6.0, 5.4 and 7.1 uA. A 40 ns run at ff_cold reads 26.7, 3.8 and 0.76 uA from
    14, 24 and 38 ns on, so the figure is the settling of the larger bias loads, not rest current. The
-   bench still takes its window from 14 to 16 ns; it must move later. Not mended.
+   bench now runs 26 ns and takes its window from 24 to 26 ns.
 
 Power
 -----
