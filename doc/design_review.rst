@@ -196,6 +196,14 @@ against the circuits and the measured figures before the plan was changed.
        by a calculation of the project's own.
      - the layout script's strap resistances and the supply drop calculation with its tests
 
+The delay cells were later resized for the drawn wiring, with 1.5 times the starvers and twice the switches,
+so the starving gate area on each bias net, and with it the load behind each bias pole of C1, grew by 1.5
+times while the replica bias kept its branch current. The four-times rule has not been recomputed for the
+resized cell. The dll benches still lock every corner within 100 cycles, but at ff_cold the lock moved from
+67.6 and 69.6 to 95.6 cycles and the overshoot from 166 and 190 to 267 and 312 ps (sign-off run of that
+landing), and the rule stands on the pending list (bias-poles). Holding the poles would take about 1.5
+times the replica-bias current, about 1.6 mW against 1.05 mW, which the power row cannot give.
+
 Review of the starved phase detector reset
 ------------------------------------------
 

@@ -63,7 +63,7 @@ def code_curve(runs, out):
     figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
     axes.plot(*zip(*points), "o")
     axes.set(xlabel="interval STOP - START at the line inputs (ps)", ylabel="code",
-             title="Channel codes at typical, schematic")
+             title="Channel codes at typical, extracted array")
     figure.tight_layout()
     figure.savefig(out, metadata={"Description": MARK})
 

@@ -67,20 +67,14 @@ drop that a line cell and its replica do not share, since the extraction is capa
 schematic, the array's idle current on its extracted netlist and the planted layout fault. Magic writes
 every finger as a transistor of its own, so `tools/merge_fingers.py` merges the fingers of each transistor
 into one multi-finger device, with the summed areas and perimeters and every coupling capacitor unchanged,
-and `configs/channel_extracted.toml` (`make channel-extracted`) runs the channel deck on that netlist after
-signoff has matched it against the schematic.
+and the channel decks of the sign-off run simulate that netlist after signoff has matched it against the
+schematic.
 
-The drawn array does not work in the channel yet. The arbiter's three tap buffers are drawn beside the
-cells that drive them, and the long runs across the row to the arbiter's core are driven by those buffers,
-but each line cell output still carries 9.9 to 14.8 fF of the cell's own wiring (its output tracks, the
-chain of one row pitch to the next cell and the coupling between its p and n outputs), against the 1.5 fF
-that the cells were sized with. The replica cells carry the same within 0.2 fF. With these loads neither
-loop reaches its period at typical, and the channel deck on the drawn array gave code 48 for every hit at
-every corner and drew 12.74 mW at typical (channel deck at each corner on configs/channel_extracted.toml,
-extracted; the code 48 came from a track fault in the arbiter core that was mended afterwards and not run
-again). The delay cells must be sized for this wiring or drawn far smaller. The channel decks of the
-sign-off run therefore simulate the schematic array, whose cells carry no wire estimates, and the case
-stands on the pending list (array-in-channel).
+The delay cell is drawn in six columns, each PMOS over its NMOS and each starver beside its switch, so that
+its output tracks stay short. A line cell output still carries 7.0 to 10.1 fF of wiring (the chain of one row
+pitch to the next cell, the jog to its tap buffer and the Metal1 across the track band), and each replica
+cell output the same within 0.2 fF. The delay cells are sized for it, with 1.5 times the starvers and twice
+the switches of their first sizing. The array is 115.78 x 967.82 um (112,059 um2).
 
 | Channel port | Direction | Function |
 |---|---|---|
@@ -103,47 +97,56 @@ generated files, rebuilt with `make tables`.
 
 ## Results
 
-The figures are from the schematic and come from the sign-off run of this landing (`signoff run` on both
-configurations in `signoff/`, at the corners of the limits file), except where a row names another run.
-The array is drawn and passes DRC and LVS, but the channel decks simulate its schematic, because the drawn
-wiring loads the line cells far beyond their sizing (see Layout). The datasheet (`doc/datasheet.rst`) has
-every figure at every corner.
+The figures come from the sign-off run of this landing (`signoff run` on both configurations in `signoff/`,
+at the corners of the limits file), except where a row names another run. The channel decks simulate the
+extracted array; every other bench simulates the schematic. The datasheet (`doc/datasheet.rst`) has every
+figure at every corner.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| function_typical, code error at tt | 1 LSB | 0.57 LSB | met |
-| function, code error at every corner | 1 LSB | 0.57 at tt, 0.45 at ss_hot, 0.29 at ss_cold, 0.41 LSB at ff_cold | met |
-| conversion, hit to word with the lines reset | 10 ns | 8.45 at tt, 9.17 at ss_hot, 9.19 at ss_cold, 7.87 ns at ff_cold | met |
-| mean_lsb | 22 to 28 ps on the extracted array | 25.11 at tt, 24.56 at ss_hot, 24.26 at ss_cold, 25.61 ps at ff_cold on the schematic array; no figure on the drawn array (every word code 48) | met on the schematic; the drawn array is pending |
-| power at tt with 10 MHz hits | 3 mW | 3.38 mW (3.26 mW idle, 12.4 pJ a hit) | pending |
-| dll_slow_lock, dll_fast_lock | 200 cycles | 46.7 to 67.6 (slow) and 41.8 to 69.6 cycles (fast); within the project's 100 at every corner | met |
-| dll_slow_phase_error, dll_fast_phase_error | 5 ps | -1.80 to +0.19 ps (slow), -1.75 to +1.53 ps (fast) | met |
-| dll_slow_phase_error_mismatch, dll_fast_phase_error_mismatch (8 seeds) | 5 ps | slow: 3 of 8 samples outside (worst -11.56 ps); fast: samples 2 and 4 outside (-5.67 and -5.74 ps); the same samples never settle, so the 100-cycle mismatch lock rows are pending too | pending |
+| function_typical, code error at tt | 1 LSB | 0.37 LSB | met |
+| function, code error at every corner | 1 LSB | 0.37 at tt, 0.67 at ss_hot, 2.12 at ss_cold, 0.50 LSB at ff_cold | pending (ss_cold) |
+| conversion, hit to word with the lines reset | 10 ns | 8.29 at tt, 9.21 at ss_hot, 9.22 at ss_cold, 7.75 ns at ff_cold | met |
+| mean_lsb on the extracted array | 22 to 28 ps | 25.95 at tt, 24.98 at ss_hot, 30.50 at ss_cold, 25.97 ps at ff_cold | pending (ss_cold) |
+| power at tt with 10 MHz hits | 3 mW | 5.27 mW (4.99 mW idle, 27.4 pJ a hit) | pending |
+| dll_slow_lock, dll_fast_lock | 200 cycles | 57.8 to 95.6 (slow) and 37.8 to 95.6 cycles (fast); within the project's 100 at every corner | met |
+| dll_slow_phase_error, dll_fast_phase_error | 5 ps | -2.09 to +0.56 ps (slow), -1.48 to +0.86 ps (fast) | met |
+| dll_slow_phase_error_mismatch, dll_fast_phase_error_mismatch (8 seeds) | 5 ps | slow: samples 2, 6 and 8 outside (worst -11.51 ps); fast: samples 2 and 4 outside (-6.19 and -5.31 ps); the same samples never settle, so the 100-cycle mismatch lock rows are pending too | pending |
 | cp_buffer_stability | 45 deg | 69.2 at tt, 65.2 deg worst (ff_cold) | met |
-| area of the drawn array | reported | 133,378 um2 (136.22 x 979.10 um) | reported |
+| area of the drawn array | reported | 112,059 um2 (115.78 x 967.82 um) | reported |
 | inl, precision, model_agreement | 2 LSB, 12 ps, 1 LSB | the model is not built | pending |
 | logic and flow rows | | the logic is not built | pending |
+
+At ss_cold a constant code offset spoils the fit: an interval of 82 to 89 ps reads code 6 at tt, 10 at
+ss_hot and 19 at ss_cold, and the 1020 ps hit gives an all-ones word at both ss corners, while the fast line
+runs at its locked delay during the conversion. The lead lies in the slow line's first stages or in the line
+inputs, whose START and STOP latches drive about twice the load they were sized for; it has not been
+measured. The power rose from 3.38 mW on the schematic array with the first cell sizes to 5.27 mW, because
+the replica chains switch the drawn wiring at 1 GHz and the resized cells lock at a higher bias current.
 
 The project adds rows of its own. For cases of the design review: the PFD never pairs the wrong edges for
 releases swept over a period, the start mask holds, both loops lock inside the 0.35 to 0.75 V control
 window, and the handshake cases (a hit held past one re-arm, a hit just after ready and a hit at the reset
 release) give one word each, the last one or none, and the synchroniser never leaves a STOP without a
 START for resets swept across a reference edge and never gives two STOPs or none for hits swept across its
-decision boundary; all of these are met. Both loops lock within 100 cycles at every corner (the logic's ready
-hold of 128 cycles rests on it), but under mismatch three samples of the slow loop and two of the fast never settle within 5 ps,
-so the mismatch lock rows are pending. The pump's offset with aligned inputs stays within ±2 ps at every
-corner (met), while the PFD's reset pulse (68.3 to 157.6 ps against 60 to 100 ps) is pending: a reset
-starved from the loop's own bias held the window at the locked bias but made both loops lock onto the wrong
-edge pair, and was withdrawn (design review D1 to D7). stop_out comes 0.73 to 1.02 ns after its reference
-edge at every corner in the channel deck and 0.73 to 1.02 ns in the synchroniser bench, within its rows. On the drawn array alone (`signoff/array.toml`) the
-kit's DRC deck finds nothing, LVS matches, the idle current stays below 25 uA and the layout fault is
-caught. Stretch rows print the architecture's budgets that are not met yet: the first edge after rest,
-the arbiter's time constant and the bias excursion of a conversion (0.73 to 5.3 mV against 0.12 mV).
+decision boundary; all of these are met. Both loops lock within 100 cycles at every corner (the logic's
+ready hold of 128 cycles rests on it), the latest at ff_cold (95.6 cycles), but under mismatch three samples
+of the slow loop and two of the fast never settle within 5 ps, so the mismatch lock rows are pending. The
+pump's offset with aligned inputs stays within ±2 ps at every corner (met), while the PFD's reset pulse
+(68.3 to 157.6 ps against 60 to 100 ps) is pending after three attempts: the gate-delay reset, a reset
+starved from the loop's own bias (design review D1 to D7) and a reset from an rppd ramp less an enable delay
+(design review E1 to E11), which met the window but made the loops lose lock. stop_out comes 0.59 to 0.85 ns
+after its reference edge at every corner in the channel deck and 749 to 1026 ps in the synchroniser bench,
+within its rows. On the drawn array alone (`signoff/array.toml`) the kit's DRC deck finds nothing, LVS
+matches, the idle current stays below 25 uA and the layout fault is caught. Stretch rows print the
+architecture's budgets that are not met yet: the first edge after rest (13.9 ps at tt with the resized
+cell), the arbiter's time constant, the synchroniser window's upper end at ff_cold and the bias excursion
+of a conversion (1.5 to 5.6 mV against 0.12 mV).
 
-The crossings (`make crossings`, doc/crossings.rst) were run once on this design. Both loops lock within
-62 cycles and 2.2 ps at all six. The synchroniser bench was run again at all six on the shortened STOP
-path and meets its rows there. The pump's offset at fs and the arbiter bench, which gives no figure at ss
-1.32 V 0 C, are on the pending list.
+The crossings (`make crossings`, doc/crossings.rst) were run once on the design before the delay cells were
+resized. Both loops locked within 62 cycles and 2.2 ps at all six. The pump's offset at fs (-2.92 ps, from
+the skew of its driver stages) and the arbiter's aperture offset at ss 1.32 V 0 C (+25.3 ps against the
+stretch of ±15 ps) are on the pending list.
 
 ## CPU
 
