@@ -494,7 +494,7 @@ Every word full on the drawn array
 
 Code offset at ss on the drawn array
    With the cells redrawn in columns and resized (1.5 times the first starvers, twice the first switches),
-   the channel deck on the drawn array (configs/channel_extracted.toml, extracted and finger-merged) gives
+   the channel deck on the drawn array (extracted and finger-merged, then run from a configuration of its own) gives
    every word at every corner run, and both loops settle within 3 mV of their control voltage by 45 to
    95 ns. The figures per corner are below (power includes 10 MHz of hits).
 
@@ -517,6 +517,9 @@ Code offset at ss on the drawn array
    would give this offset; it has not been measured. At ss_cold arbiter 45 also read 1 in every word. Not
    mended. The deck with twice the first starvers gave 25.47 ps, 0.35 LSB and 4.67 mW at tt (32.5 CPU
    minutes), with lower control voltages (0.504 and 0.515 V) and so less bias current.
+
+   The channel decks of the sign-off run now simulate this drawn array, where the shortest hit reads code 7 at
+   tt, and mean_lsb and function stay on the pending list at ss_cold.
 
 Array layout
 ------------

@@ -117,7 +117,7 @@ figure at every corner.
 | inl, precision, model_agreement | 2 LSB, 12 ps, 1 LSB | the model is not built | pending |
 | logic and flow rows | | the logic is not built | pending |
 
-At ss_cold a constant code offset spoils the fit: an interval of 82 to 89 ps reads code 6 at tt, 10 at
+At ss_cold a constant code offset spoils the fit: an interval of 82 to 89 ps reads code 7 at tt, 10 at
 ss_hot and 19 at ss_cold, and the 1020 ps hit gives an all-ones word at both ss corners, while the fast line
 runs at its locked delay during the conversion. The lead lies in the slow line's first stages or in the line
 inputs, whose START and STOP latches drive about twice the load they were sized for; it has not been
