@@ -15,8 +15,10 @@ rrst rst_src rst_n 200
 * hits lead a reference source edge by the decision boundary plus 30 to 970 ps, so that the six
 * intervals span the window at every corner; the boundary against the source edge is the synchroniser
 * bench's boundary less the clock buffer's delay to the sampler (204 ps at 1.2 v, 311 and 320 ps at
-* 1.08 v hot and cold, 150 ps at 1.32 v); hits come 22 ns apart, beyond the slowest corner's dead time,
-* from cycle 90, after the slowest lock (both loops settle within 5 ps by cycle 70 at ff_cold)
+* 1.08 v hot and cold, 150 ps at 1.32 v, taken with the first delay cell sizes; the resized cell moved the
+* bench's boundary 21 to 32 ps later); hits come 22 ns apart, beyond the slowest corner's dead time,
+* from cycle 90, which was after the slowest lock with the first cell (cycle 70 at ff_cold) but comes
+* before the 95.6 cycles of the dll benches at ff_cold with the resized cell
 .param boundary = {vdd < 1.14 ? 316p : vdd < 1.26 ? 204p : 150p}
 .param first = 95.3n
 .param spacing = 22n
