@@ -416,9 +416,9 @@ each starver beside its switch. The tap buffers drive the runs across the row, s
 slow n, fast p and fast n outputs carry 10.1, 9.7, 9.6 and 7.0 fF of wiring, and the replica cells the same
 within 0.2 fF (Magic's extraction, tile 20 against replica cell 4). Most of it is the chain of one row
 pitch to the next cell, the jog to the tap buffer and the Metal1 across the track band. In the array run of
-the sign-off run of this landing (`signoff run signoff/array.toml`) the kit's DRC deck finds nothing, LVS
-matches, the idle current is 20.0 to 22.6 uA at tt and ss_hot and 3.8 uA at ff_cold after the bias nets
-have settled (array_idle bench, 24 to 26 ns), against 25 uA, and the planted fault (every row's clock tap
+the clean-clone sign-off run of this landing (`signoff run signoff/array.toml`) the kit's DRC deck finds nothing, LVS
+matches, the idle current is 2.9, 2.4 and 3.8 uA at tt, ss_hot and ff_cold after the bias nets have
+settled (array_idle bench, 24 to 26 ns), against 25 uA, and the planted fault (every row's clock tap
 buffer fed from the slow line) is caught by LVS.
 
 .. image:: array_layout.png

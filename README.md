@@ -157,23 +157,22 @@ architecture on this machine.
 
 | Job | Runs | Minutes each | Minutes in all | Budget in all |
 |---|---|---|---|---|
-| channel deck, schematic array, 216 ns | 4 corners | 35.8 at tt, 33.0 at ss_hot, 32.7 at ss_cold, 43.7 at ff_cold | 145.2 | 120 |
-| handshake-case deck, 68 ns | tt | 11.7 | 11.7 | 15 |
-| dll_slow and dll_fast, 150 cycles | 4 corners and 8 samples each | 3.0 to 6.4 | 90.0 | 72 |
-| block benches (delay_cell, arbiter, synchroniser, pump, pfd_release, cp_buffer) | 4 corners | 0.0 to 5.2 | 31.4 | 20 |
-| faults (pump_swapped: dll_slow at every corner; the layout fault: drawing and LVS) | 4 and 1 | 2.1 to 4.8; 0.8 | 18.2 | 60 with the layout checks |
-| drawn array: drawing and extraction, DRC, LVS, idle current at 3 corners | 3 corners | 5.5 to 6.0 | 17.1 | |
+| channel deck, extracted array, 216 ns | 4 corners | 35.4 at tt, 32.9 at ss_hot, 33.5 at ss_cold, 41.8 at ff_cold | 143.6 | 120 |
+| handshake-case deck, extracted array, 68 ns | tt | 11.2 | 11.2 | 15 |
+| dll_slow and dll_fast, 150 cycles | 4 corners and 8 samples each | 3.0 to 6.1 | 91.8 | 72 |
+| block benches (delay_cell, arbiter, synchroniser, pump, pfd_release, cp_buffer) | 4 corners | 0.0 to 4.5 | 31.6 | 20 |
+| faults (pump_swapped: dll_slow at every corner; the layout fault: drawing and LVS) | 4 and 1 | 2.8 to 5.3; 0.7 | 15.4 | 60 with the layout checks |
+| drawn array: drawing and extraction, DRC, LVS, idle current at 3 corners | 3 corners | 8.9 to 9.4 | 30.1 | |
 
-The whole `.ci/run` took 49.5 minutes of wall time on 8 cores, against the 60 budgeted, and 291 CPU
+The whole `.ci/run` took 48.6 minutes of wall time on 8 cores, against the 60 budgeted, and 295 CPU
 minutes in all (user time of the whole run) against 400, and exited 0: signoff/array.toml ended SIGNOFF
 PASS and signoff/badtick.toml SIGNOFF OPEN, with every failing item on the pending list and no stale row.
-Every channel deck is over its 30-minute budget: the deck runs from reset, and the hits wait until cycle 90
-for the loops, which lock last at ff_cold. The dll benches are over their share because each of the 24
-runs takes 3.0 to 6.4 minutes against the 3 budgeted. The channel deck on the drawn array
-(configs/channel_extracted.toml) is not in the sign-off run; on this layout it took 28 to 39 CPU minutes a
-corner.
+Every channel deck is over its 30-minute budget: the deck runs from reset, the hits wait until cycle 90 for
+the loops, and ngspice evaluates the extracted array's 3618 transistors and its coupling capacitors at
+every time point. The dll benches are over their share because each of the 24 runs takes 3.0 to 6.1
+minutes against the 3 budgeted, and the block benches because the synchroniser bench takes 2.7 to 4.5
+minutes a corner. The array's idle-current bench runs 26 ns so that the bias nets have settled.
 signoff's time-outs are doubled (patience = 2).
-
 
 ## Running
 
