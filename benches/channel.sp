@@ -16,7 +16,7 @@ rrst rst_src rst_n 200
 * intervals span the window at every corner; the boundary against the source edge is the synchroniser
 * bench's boundary less the clock buffer's delay to the sampler (204 ps at 1.2 v, 311 and 320 ps at
 * 1.08 v hot and cold, 150 ps at 1.32 v, taken with the first delay cell sizes; the resized cell moved the
-* bench's boundary 21 to 32 ps later); hits come 22 ns apart, beyond the slowest corner's dead time,
+* bench's boundary 21 to 32 ps further ahead of the edge); hits come 22 ns apart, beyond the slowest corner's dead time,
 * from cycle 90, which was after the slowest lock with the first cell (cycle 70 at ff_cold) but comes
 * before the 95.6 cycles of the dll benches at ff_cold with the resized cell
 .param boundary = {vdd < 1.14 ? 316p : vdd < 1.26 ? 204p : 150p}
