@@ -121,7 +121,8 @@ At ss_cold a constant code offset spoils the fit: an interval of 82 to 89 ps rea
 ss_hot and 19 at ss_cold, and the 1020 ps hit gives an all-ones word at both ss corners, while the fast line
 runs at its locked delay during the conversion. The lead lies in the slow line's first stages or in the line
 inputs, whose START and STOP latches drive about twice the load they were sized for; it has not been
-measured. The power rose from 3.38 mW on the schematic array with the first cell sizes to 5.27 mW, because
+measured. The power rose from 3.38 mW on the schematic array with the first cell sizes (clean-clone run of the
+landing before) to 5.27 mW, because
 the replica chains switch the drawn wiring at 1 GHz and the resized cells lock at a higher bias current.
 
 The project adds rows of its own. For cases of the design review: the PFD never pairs the wrong edges for
