@@ -117,9 +117,10 @@ from the channel decks of the sign-off run of this landing (extracted array).
 At both ss corners the codes carry a constant offset that grows from tt: the shortest interval reads code 7
 at tt, 10 at ss_hot and 19 at ss_cold, and the longest reads 48, an all-ones word. At ss_cold the offset
 breaks the straight line, so the code error (2.12 LSB) and the mean LSB (30.50 ps) miss their rows. The
-fast line runs at its locked delay during each conversion, so the lead lies in the slow line's first stages
-or in the line inputs, whose START and STOP latches drive about twice the load they were sized for; it has
-not been measured. stop_out is within the 0.5 to 1.1 ns of the project's own rows at every corner. The bias
+lines themselves are right: a copy of the deck that saved the line taps shows STOP passing START between
+stages 2 and 3 at tt and ss_cold, while the arbiters of stages 3 to 6 at tt and 3 to 18 at ss_cold still
+read START first. The offset lies between the taps and the arbiters' decisions on the drawn array, most
+likely the clock tap's run to the core (Design failures, section Channel deck). stop_out is within the 0.5 to 1.1 ns of the project's own rows at every corner. The bias
 excursion at every corner is far above the 0.12 mV that 0.1 ps a cell allows at typical (a stretch row). At
 ff_cold the excursion and the residual are 5.6 and 6.4 mV, because the loops, which overshoot by 267 and
 312 ps after the release, are still settling when the hits start.

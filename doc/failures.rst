@@ -521,6 +521,15 @@ Code offset at ss on the drawn array
    The channel decks of the sign-off run now simulate this drawn array, where the shortest hit reads code 7 at
    tt, and mean_lsb and function stay on the pending list at ss_cold.
 
+   A copy of the channel deck that also saved the P rail of stages 0 to 8 and every eighth stage, run to the
+   first hit at tt and ss_cold (extracted array, not kept in the project), rules out the lines and their inputs.
+   STOP reaches stage 0 79 and 76 ps after START, gains 25 to 27 ps a stage over every two stages, and passes
+   START between stages 2 and 3 at both corners, as an interval of 89 and 82 ps should. The arbiters of stages 3
+   to 6 at tt and 3 to 18 at ss_cold still read START first, although STOP leads there by up to 80 ps and by over
+   300 ps. The offset therefore lies between the line taps and the arbiters' decisions on the drawn array, most
+   likely the clock tap's run to the core, which a minimum tap buffer drives into the strongarm's clock load and
+   which slows far more at ss 1.08 V 0 C than the data runs. Not mended.
+
 Array layout
 ------------
 

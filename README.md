@@ -119,11 +119,12 @@ figure at every corner.
 
 At ss_cold a constant code offset spoils the fit: an interval of 82 to 89 ps reads code 7 at tt, 10 at
 ss_hot and 19 at ss_cold, and the 1020 ps hit gives an all-ones word at both ss corners, while the fast line
-runs at its locked delay during the conversion. The lead lies in the slow line's first stages or in the line
-inputs, whose START and STOP latches drive about twice the load they were sized for; it has not been
-measured. The power rose from 3.38 mW on the schematic array with the first cell sizes (clean-clone run of the
-landing before) to 5.27 mW, because
-the replica chains switch the drawn wiring at 1 GHz and the resized cells lock at a higher bias current.
+runs at its locked delay during the conversion. A copy of the deck that saved the line taps shows both lines
+right at tt and ss_cold, with STOP passing START between stages 2 and 3, while later arbiters still read
+START first, so the offset lies between the taps and the arbiters' decisions on the drawn array, most likely
+the clock tap's run to the core; it is not mended. The power rose from 3.38 mW on the schematic array with
+the first cell sizes (clean-clone run of the landing before) to 5.27 mW, because the replica chains switch
+the drawn wiring at 1 GHz and the resized cells lock at a higher bias current.
 
 The project adds rows of its own. For cases of the design review: the PFD never pairs the wrong edges for
 releases swept over a period, the start mask holds, both loops lock inside the 0.35 to 0.75 V control
