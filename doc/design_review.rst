@@ -326,3 +326,73 @@ failures, section "Phase detector reset"). The column on the right says how far 
      - The detector's switching current rises by about a third.
      - note
      - Measured 286 against 192 uA at tt (trial deck on its own supply, Design failures, section Power).
+
+Review of the logic's sequences and the model's equations
+---------------------------------------------------------
+
+Before the logic and the error model were built, their sequences and equations were written out as a
+detail of the plan and read once by a reviewer who had only the specification and the plan. The reviewer
+worked reset in each state, back-to-back words, the ready hold, the Gray capture, the timestamp's wrap and
+bubbles through the logic, and recomputed the model's equations with numbers. Each finding below was built
+into the part it concerns. The last column names the test or row that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 44
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix and coverage
+   * - L1
+     - stop_out comes 0.5 to 1.1 ns after the rising reference edge and the count is stable from 0.4 to 1.2 ns, so only 100 ps is left at each end for the capture register's setup, hold and insertion delay; a late capture takes count n + 1, a timestamp 1 ns late.
+     - costs margin
+     - The capture register sits at the stop_out input. The logic bench drives the count with its real timing (0.2 to 0.4 ns after the edge) and stop_out at both ends of its window; the channel decks' stop_out rows hold 0.5 to 1.1 ns.
+   * - L2
+     - Coarse 1 with fine 43 must give 163837, but an unsigned 18-bit difference gives 262141, and a wrap applied only at coarse 0 misses it.
+     - blocks
+     - A signed difference with 163840 added when it is negative. The logic bench vectors (0, 1), (1, 43), (1, 40) and (4095, 0).
+   * - L3
+     - Registers left out of the reset (timestamp, fine, coarse, overflow, the Gray register) stay unknown from reset to the first word, so the reset test fails.
+     - blocks
+     - Every register has an asynchronous reset; logic_reset.
+   * - L4
+     - A 48-bit ones count, Gray to binary and an 18-bit subtract with the wrap in one 2 ns cycle do not close at the slow corner with a 5 % derate.
+     - blocks
+     - The word and the count are registered at the read, and the encode takes two more clocks; flow_setup_slow.
+   * - L5
+     - Hit to word_valid (6.6 ns), two synchroniser flops each way and the ack register make the re-arm 15 to 19 ns, past the plan's 16 ns dead time, so hits 16 ns apart would find the channel unarmed.
+     - costs CI
+     - The channel decks space their hits beyond the re-arm time measured with the real logic; function and the decks' word counts.
+   * - M1
+     - A cell moves about 1 ps per mV of vctrl while a static phase error of 2 ps is 0.25 mV, so an array deck held 1 mV off shifts the code at stage 40 by 1.6 LSB.
+     - blocks
+     - Each line's stage delays are scaled by one period plus the loop's static phase error over that line's replica chain delay in the same array deck; model_agreement.
+   * - M2
+     - An interval below the first transition point has no pair of points to interpolate between, so the period-boundary step is undefined there.
+     - blocks
+     - Below the first point the code is extrapolated with the first stage's LSB; a unit test of the model.
+   * - M3
+     - If the interval is taken at the line inputs while the stage delays start at the head tile's taps, every model code is one high.
+     - costs margin
+     - The interval is taken at the same points in the array deck and the six-hit run; model_agreement.
+   * - M4
+     - A few conversions bracket one aperture offset only within about 25 ps, and a single offset leaves the arbiters' own mismatch out of the INL.
+     - costs margin
+     - The effective offset comes from the array deck's own decisions; the mismatch model says how it treats arbiter mismatch (doc/model.rst).
+   * - M5
+     - With the budget's inputs the rms over codes 1 to 48 is 8.74 ps where code 44 gives 9.40 ps, so an rms would pass a design that misses the budget at the top codes.
+     - costs margin
+     - precision_ps is the worst over codes 1 to 44 of the bin's quantisation and the jitter accumulated to it; precision.
+   * - M6
+     - Noise integrated at a forced switching point depends on an output resistance that the cross-coupled pair can cancel, and control ripple reaches every cell at once.
+     - costs margin
+     - Cell jitter from the starving device's noise current, the cell delay and its current; the ripple term grows with the code.
+   * - M7
+     - Under mismatch the replica means give an LSB σ of about 0.5 ps, a step σ of 20 ps, while e_s/8 − e_f/10 shows only the static phase errors' part.
+     - costs margin
+     - The mismatch model prints the fitted LSB error beside e_s/8 − e_f/10 and the step for each sample.
+
+The reviewer also noted that the plan's sentence "the fine code is positive for every hit" conflicts with an
+all-zeros word read as code 0; code 0 stays valid, because the bottom of the range can reach the first
+arbiter with STOP level with START.
