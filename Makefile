@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test unit signoff pending channel power tables netlists layout layout-gds plots crossings clean
+.PHONY: setup test unit signoff pending channel power tables netlists layout layout-gds plots crossings flow clean
 
 setup:
 	$(PYTHON) -c "import pytest, numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest numpy
@@ -36,6 +36,10 @@ channel: setup layout
 power: setup
 	$(SIGNOFF) sim signoff/badtick.toml power --corner tt --samples 0 --out build/power
 	@cat build/power/spec/power/tt/post.log
+
+# the logic's OpenROAD flow, into build/flow
+flow:
+	$(PYTHON) tools/flow.py
 
 netlists:
 	$(PYTHON) tools/array_netlist.py
