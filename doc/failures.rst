@@ -792,3 +792,27 @@ Switch drivers cut
 
    The drivers keep their sizes and the row stays unmet. A cut needs the cross-coupled pairs replaced and the
    offset centred again at every corner.
+
+Logic flow
+----------
+
+Slow-corner setup slack of -1.17 ns after synthesis
+   The flow's speed script maps with ABC's area-flow mapper, which gave this logic longer paths at the slow
+   corner (-1.17 ns) than the area script's delay-oriented map (-0.76 ns). The flow sets ABC_AREA = 1.
+
+Flow over its CPU budget
+   The first run took 6.8 CPU minutes, about 50 s of it pin access, done once in global routing and again
+   in detailed routing, and slower still on the platform's own tracks. The flow now makes tracks at the
+   cells' pitches and passes -no_pin_access to detailed routing, which reuses global routing's access
+   points. Routing still ends with no violation.
+
+Wrapped arithmetic operators
+   SYNTH_WRAPPED_OPERATORS stops the flow unless OPENROAD_HIERARCHICAL is set, and with it set the slow
+   setup slack fell to -1.72 ns. It is not used.
+
+Encode stages too deep for 500 MHz
+   With the Gray-to-binary conversion as a serial chain of up to eleven XORs, the sum of eight group
+   counts in one stage and the subtraction with its wrap in another, 40 endpoints missed setup at the slow
+   corner by up to 0.99 ns (1.08 V, 125 C, 5 % derate), and repair after global routing then added a chain
+   of 14 small buffers on one of them. At that corner a 2 ns cycle holds about five gates after clock to
+   output, setup and uncertainty. The encode was split into shorter stages (doc/logic.rst).
