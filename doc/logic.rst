@@ -1,0 +1,209 @@
+Timestamp logic
+===============
+
+The timestamp logic (``badtick_logic``) reads the channel's thermometer word and the chip's 12-bit Gray
+count and forms a timestamp in 25 ps units. It runs on a 500 MHz clock (clk). The Gray count is captured
+by STOP itself, word_valid is synchronised into the clk domain, and the word is encoded over two pipeline
+stages before the timestamp register.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk
+     - in
+     - 1
+     - 500 MHz logic clock
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - therm
+     - in
+     - 48
+     - thermometer word from the arbiters, held until the next STOP
+   * - word_valid
+     - in
+     - 1
+     - asynchronous, high from the latched word until the channel sees ack
+   * - stop_out
+     - in
+     - 1
+     - STOP from the channel, clocks the Gray capture register
+   * - gray
+     - in
+     - 12
+     - the chip's reference count in Gray code
+   * - ack
+     - out
+     - 1
+     - the word has been read
+   * - ready
+     - out
+     - 1
+     - low during the hold after reset, words are dropped while it is low
+   * - ts_valid
+     - out
+     - 1
+     - one clk cycle high with each kept word
+   * - timestamp
+     - out
+     - 18
+     - (40 x coarse - fine) mod 163840, 25 ps units
+   * - overflow
+     - out
+     - 1
+     - the word was all ones
+   * - fine
+     - out
+     - 6
+     - number of ones in the word
+   * - coarse
+     - out
+     - 12
+     - captured count in binary
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Clock
+     - Contents
+   * - gray_stop
+     - rising stop_out
+     - Gray count at STOP
+   * - valid_meta, valid_sync
+     - clk
+     - word_valid synchroniser
+   * - hold_count, ready
+     - clk
+     - ready hold
+   * - therm_read, gray_read, ack
+     - clk
+     - read stage and handshake
+   * - group_ones, count_binary, count_full
+     - clk
+     - first encode stage
+   * - sum_fine, sum_coarse, sum_scaled
+     - clk
+     - second encode stage
+   * - timestamp, fine, coarse, overflow, ts_valid
+     - clk
+     - outputs
+
+Every register, the Gray capture register included, is cleared by rst_n asynchronously, so no output is
+unknown after a reset.
+
+Gray capture
+------------
+
+The chip's count changes 0.2 to 0.4 ns after each rising reference edge, and stop_out follows the edge
+that became STOP by 0.5 to 1.1 ns. The count is therefore settled when stop_out rises, and the register
+placed at the stop_out input holds the count of that edge. word_valid rises several ns after STOP and is
+synchronised before the captured count is read, so the count crosses into the clk domain without a
+synchroniser of its own.
+
+Handshake
+---------
+
+word_valid passes two flip-flops on clk. At the first clk edge at which the synchronised level is high
+and ack is low, the word and the captured count are registered and ack is set. The channel removes
+word_valid when it sees ack, and ack is cleared at the first clk edge at which the synchronised level is
+low. The channel re-arms after ack has fallen and the hit is low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - clk edges after word_valid rises
+   * - valid_meta high
+     - 1
+   * - valid_sync high
+     - 2
+   * - word read, ack rises
+     - 3
+   * - ts_valid and timestamp
+     - 6
+   * - ack falls
+     - 3 after word_valid falls
+
+ack rises on the read edge and not after the encode. The word is held in the read register by then, and
+the next word cannot reach that register before the encode has finished, because the channel must first
+see ack fall and take a new hit.
+
+Ready hold
+----------
+
+ready is low after rst_n rises and goes high at the 64th clk edge after the release (128 reference
+cycles), once both delay-locked loops have locked. A word read while ready is low is acknowledged as
+usual, so the channel never stalls, but no ts_valid is given for it. The hold is judged at the read edge.
+A reset at any time clears the words in flight and restarts the hold.
+
+Encoder and timestamp
+---------------------
+
+fine is the number of ones in the word. The drawn array's words carry up to two bubbles next to the
+transition, and a count of ones gives the exact code for such a word, while a vote over three neighbours
+does not. An all-zeros word is code 0. Only an all-ones word (48 ones) sets overflow, and it still gives
+a timestamp.
+
+coarse is the captured count converted from Gray code to binary. The timestamp is 40 x coarse - fine,
+and 163840 is added whenever that difference is negative, not only at coarse 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - coarse
+     - fine
+     - timestamp
+   * - 0
+     - 1
+     - 163839
+   * - 1
+     - 43
+     - 163837
+   * - 1
+     - 40
+     - 0
+   * - 4095
+     - 0
+     - 163800
+
+The first encode stage counts the ones in eight groups of six bits and converts the count to binary. The
+second adds the eight group counts and forms 40 x coarse as 32 x coarse + 8 x coarse. The output stage
+subtracts and wraps. The deepest path is the eight-input adder of the second stage, and the split is
+chosen so that the design closes 500 MHz at the slow corner with a 5 % derate.
+
+Verification
+------------
+
+``tools/logic_model.py`` is the reference model. It writes the vector files in ``tests/cases/`` with the
+expected outputs of every word and the fate of each (kept, dropped in the hold or by a reset after the
+read, or lost to a reset before the read). ``benches/logic_tb.sv`` drives the logic from a model of the
+channel with its delays, a Gray count on a 1 GHz reference with 0.2 to 0.4 ns clock to output, and
+stop_out 0.5 to 1.1 ns after the edge. It compares every ts_valid word with the expected list, checks
+that every dropped word was acknowledged and that ready rises exactly at the end of the hold, and checks
+every output for X or Z around each reset. ``python3 tools/logic_bench.py`` compiles and runs it with
+both vector files and prints ``failures`` and ``unknown_outputs``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Vector file
+     - Contents
+   * - logic_words
+     - words in the hold and on both sides of its end, stop_out at both ends of its window, bubbles next
+       to and far from the transition, all-zeros and all-ones words, counts 0, 1, 4094 and 4095, the wrap
+       of the timestamp, back-to-back words and 150 random words
+   * - logic_resets
+     - a reset during the conversion, before the read, with ack and word_valid high, during the encode
+       and during the re-arm, and a word in the hold reset during its encode
