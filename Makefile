@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test unit signoff pending channel power tables netlists layout layout-gds plots crossings clean
+.PHONY: setup test unit signoff pending channel power tables netlists layout layout-gds cosim logic plots crossings clean
 
 setup:
 	$(PYTHON) -c "import pytest, numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest numpy
@@ -13,7 +13,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # the configurations run side by side, each into its own log, and every log is printed whole
-signoff: layout
+signoff: layout cosim
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
@@ -29,13 +29,21 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-channel: setup layout
+channel: setup layout cosim
 	$(SIGNOFF) sim signoff/badtick.toml channel --corner tt --samples 0 --out build/channel
 	@cat build/channel/spec/channel/tt/post.log
 
 power: setup
 	$(SIGNOFF) sim signoff/badtick.toml power --corner tt --samples 0 --out build/power
 	@cat build/power/spec/power/tt/post.log
+
+# the logic for the channel decks' d_cosim, with the reference's Gray count
+cosim:
+	@mkdir -p build/cosim
+	iverilog -g2012 -s channel_logic -o build/cosim/channel_logic.vvp rtl/badtick_logic.sv benches/gray_reference.sv benches/channel_logic.sv
+
+logic:
+	$(PYTHON) tools/logic_bench.py
 
 netlists:
 	$(PYTHON) tools/array_netlist.py

@@ -1,5 +1,6 @@
 channel: the whole badtick channel converting six hits after lock from reset
 .include levels.sp
+.include logic_cosim.sp
 
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
@@ -16,12 +17,15 @@ rrst rst_src rst_n 200
 * intervals span the window at every corner; the boundary against the source edge is the synchroniser
 * bench's boundary less the clock buffer's delay to the sampler (204 ps at 1.2 v, 311 and 320 ps at
 * 1.08 v hot and cold, 150 ps at 1.32 v, taken with the first delay cell sizes; the resized cell moved the
-* bench's boundary 21 to 32 ps further ahead of the edge); hits come 22 ns apart, beyond the slowest corner's dead time,
-* from cycle 90, which was after the slowest lock with the first cell (cycle 70 at ff_cold) but comes
-* before the 95.6 cycles of the dll benches at ff_cold with the resized cell
+* bench's boundary 21 to 32 ps further ahead of the edge); hits come from cycle 95, which was after the
+* slowest lock with the first cell (cycle 70 at ff_cold) but comes before the 95.6 cycles of the dll benches
+* at ff_cold with the resized cell
+* the hits come 26 ns apart: the dead time was 19 ns at ss_cold with a two-flop stand-in for the logic, and
+* the logic's ack register adds a clk cycle on each side of the handshake; the first word falls in the
+* logic's ready hold, which ends 128 ns after the reset release, and the logic drops it
 .param boundary = {vdd < 1.14 ? 316p : vdd < 1.26 ? 204p : 150p}
 .param first = 95.3n
-.param spacing = 22n
+.param spacing = 26n
 .param width = 2n
 .param lead = {boundary + 20p}
 .param hit0 = {first + 0*spacing - lead - 30p}
@@ -39,11 +43,10 @@ vhit hit_src 0 pwl(0 0
 + {hit5} 0 {hit5 + 40p} {vdd} {hit5 + width} {vdd} {hit5 + width + 40p} 0)
 rhit hit_src hit 200
 
-* the logic: a two-flop synchroniser at 500 mhz returns ack, inverters read the word
+* the logic's clock; the logic itself comes through d_cosim, and every pin that it reads carries a kit
+* inverter as its input load
 vclk clk_src 0 pulse(0 {vdd} 0.1n 50p 50p 950p 2n)
 rclk clk_src clk_logic 100
-xsync1 sync1 sync1_n clk_logic word_valid rst_n vddl 0 sg13g2_dfrbp_1
-xsync2 ack ack_n clk_logic sync1 rst_n vddl 0 sg13g2_dfrbp_1
 xgray stop_read stop_out vddl 0 sg13g2_inv_1
 xread0 read0 therm0 vddl 0 sg13g2_inv_1
 xread1 read1 therm1 vddl 0 sg13g2_inv_1
@@ -99,9 +102,12 @@ xch vdd 0 ref_clk hit rst_n ack therm0 therm1 therm2 therm3 therm4 therm5 therm6
 * klu and a 20 ps step limit: about 20 cpu seconds a simulated ns with 4300 transistors, since some
 * replica cell always switches; cell delays agree within 0.5 ps with a 10 ps limit
 .options method=gear reltol=1e-3 klu
-.tran 20p 216n
-.save v(vdd) v(hit) v(rst_n) v(ref_clk) v(stop_out) v(xch.xsync.sq) v(xch.xsync.gck) v(xch.done) v(xch.vbn_s) v(xch.vbp_s) v(xch.vbn_f) v(xch.vbp_f) v(xch.start_p) v(xch.stop_p) v(word_valid) v(ready) v(ack) v(xch.vctrl_s) v(xch.vctrl_f) i(vdd) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(therm15) v(therm16) v(therm17) v(therm18) v(therm19) v(therm20) v(therm21) v(therm22) v(therm23) v(therm24) v(therm25) v(therm26) v(therm27) v(therm28) v(therm29) v(therm30) v(therm31) v(therm32) v(therm33) v(therm34) v(therm35) v(therm36) v(therm37) v(therm38) v(therm39) v(therm40) v(therm41) v(therm42) v(therm43) v(therm44) v(therm45) v(therm46) v(therm47)
+.tran 20p 236n
+.save v(vdd) v(hit) v(rst_n) v(ref_clk) v(clk_logic) v(logic_ready) v(ts_valid) v(overflow) v(timestamp0) v(timestamp1) v(timestamp2) v(timestamp3) v(timestamp4) v(timestamp5) v(timestamp6) v(timestamp7) v(timestamp8) v(timestamp9) v(timestamp10) v(timestamp11) v(timestamp12) v(timestamp13) v(timestamp14) v(timestamp15) v(timestamp16) v(timestamp17) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(coarse0) v(coarse1) v(coarse2) v(coarse3) v(coarse4) v(coarse5) v(coarse6) v(coarse7) v(coarse8) v(coarse9) v(coarse10) v(coarse11) v(stop_out) v(xch.xsync.sq) v(xch.xsync.gck) v(xch.done) v(xch.vbn_s) v(xch.vbp_s) v(xch.vbn_f) v(xch.vbp_f) v(xch.start_p) v(xch.stop_p) v(word_valid) v(ready) v(ack) v(xch.vctrl_s) v(xch.vctrl_f) i(vdd) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(therm15) v(therm16) v(therm17) v(therm18) v(therm19) v(therm20) v(therm21) v(therm22) v(therm23) v(therm24) v(therm25) v(therm26) v(therm27) v(therm28) v(therm29) v(therm30) v(therm31) v(therm32) v(therm33) v(therm34) v(therm35) v(therm36) v(therm37) v(therm38) v(therm39) v(therm40) v(therm41) v(therm42) v(therm43) v(therm44) v(therm45) v(therm46) v(therm47)
 .control
+* ngspice lowers the truncation tolerance of the whole circuit to 1 when it holds xspice devices, which
+* slows the transistors for the logic's sake; keep the default of 7
+set xtrtol=7
 run
 write channel.raw
 .endc

@@ -1,5 +1,6 @@
 channel_cases: a hit held past one re-arm, a hit just after ready and a hit at the reset release
 .include levels.sp
+.include logic_cosim.sp
 
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
@@ -21,11 +22,10 @@ vhit hit_src 0 pwl(0 0
 + 58.950n 0 58.990n {vdd} 60.950n {vdd} 61.000n 0)
 rhit hit_src hit 200
 
-* the logic: a two-flop synchroniser at 500 mhz returns ack, inverters read the word
+* the logic's clock; the logic itself comes through d_cosim, and every pin that it reads carries a kit
+* inverter as its input load
 vclk clk_src 0 pulse(0 {vdd} 0.1n 50p 50p 950p 2n)
 rclk clk_src clk_logic 100
-xsync1 sync1 sync1_n clk_logic word_valid rst_n vddl 0 sg13g2_dfrbp_1
-xsync2 ack ack_n clk_logic sync1 rst_n vddl 0 sg13g2_dfrbp_1
 xgray stop_read stop_out vddl 0 sg13g2_inv_1
 xread0 read0 therm0 vddl 0 sg13g2_inv_1
 xread1 read1 therm1 vddl 0 sg13g2_inv_1
@@ -82,8 +82,11 @@ xch vdd 0 ref_clk hit rst_n ack therm0 therm1 therm2 therm3 therm4 therm5 therm6
 * replica cell always switches; cell delays agree within 0.5 ps with a 10 ps limit
 .options method=gear reltol=1e-3 klu
 .tran 20p 68n
-.save v(vdd) v(hit) v(rst_n) v(xch.start_p) v(xch.stop_p) v(word_valid) v(ready) v(ack) v(xch.vctrl_s) v(xch.vctrl_f) i(vdd) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(therm15) v(therm16) v(therm17) v(therm18) v(therm19) v(therm20) v(therm21) v(therm22) v(therm23) v(therm24) v(therm25) v(therm26) v(therm27) v(therm28) v(therm29) v(therm30) v(therm31) v(therm32) v(therm33) v(therm34) v(therm35) v(therm36) v(therm37) v(therm38) v(therm39) v(therm40) v(therm41) v(therm42) v(therm43) v(therm44) v(therm45) v(therm46) v(therm47)
+.save v(vdd) v(hit) v(rst_n) v(clk_logic) v(logic_ready) v(ts_valid) v(xch.start_p) v(xch.stop_p) v(word_valid) v(ready) v(ack) v(xch.vctrl_s) v(xch.vctrl_f) i(vdd) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(therm15) v(therm16) v(therm17) v(therm18) v(therm19) v(therm20) v(therm21) v(therm22) v(therm23) v(therm24) v(therm25) v(therm26) v(therm27) v(therm28) v(therm29) v(therm30) v(therm31) v(therm32) v(therm33) v(therm34) v(therm35) v(therm36) v(therm37) v(therm38) v(therm39) v(therm40) v(therm41) v(therm42) v(therm43) v(therm44) v(therm45) v(therm46) v(therm47)
 .control
+* ngspice lowers the truncation tolerance of the whole circuit to 1 when it holds xspice devices, which
+* slows the transistors for the logic's sake; keep the default of 7
+set xtrtol=7
 run
 write channel.raw
 .endc

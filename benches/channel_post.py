@@ -1,5 +1,6 @@
 """Conversion figures of the channel deck: codes against intervals, conversion time and power."""
 
+import math
 import statistics
 import sys
 
@@ -16,6 +17,13 @@ REGULAR = 5
 SAMPLE_DELAY = 0.2e-9
 BIAS_NETS = ("vbn_s", "vbp_s", "vbn_f", "vbp_f")
 AVERAGE_STEP = 0.05e-9
+LSB = 25e-12
+HOLD_CYCLES = 64
+CLOCK_PERIOD = 2e-9
+COUNT_PERIOD = 4096
+PERIODS_PER_COARSE = 40
+TIMESTAMP_WRAP = 163840
+BUSES = (("timestamp", 18), ("fine", 6), ("coarse", 12))
 
 
 def line_fit(xs, ys):
@@ -139,8 +147,8 @@ def power(waves, hits):
     return {"idle_power_mw": idle * 1e3, "hit_energy_pj": energy * 1e12, "power_mw": (idle + HIT_RATE * energy) * 1e3}
 
 
-def stop_out_delays(waves, hits):
-    """Earliest and latest stop_out after the rising reference edge whose gate clock passed STOP, in ns.
+def stop_sources(waves, hits):
+    """The rising reference edge whose gate clock passed STOP, and stop_out, for each hit that gave a STOP.
 
     The gate clock edge that passed STOP is the last one before STOP rises, and its reference edge is the
     last one before it. A decision that resolves late takes STOP on the next edge, so that edge must be the
@@ -153,7 +161,7 @@ def stop_out_delays(waves, hits):
     gates = crossings(time, waves["v(xch.xsync.gck)"], half)
     stops = crossings(time, waves["v(xch.stop_p)"], half)
     outputs = crossings(time, waves["v(stop_out)"], half)
-    delays = []
+    sources = {}
     for index, hit in enumerate(hits):
         following = hits[index + 1] if index + 1 < len(hits) else time[-1]
         stop = first_after(stops, hit)
@@ -177,10 +185,82 @@ def stop_out_delays(waves, hits):
             raise WaveError(f"the gate clock of {label} comes {moved:.2f} periods after the sampler's edge")
         if output < source[-1]:
             raise WaveError(f"stop_out of {label} comes before its reference edge")
-        delays.append(output - source[-1])
+        sources[hit] = (len(source), source[-1], output)
+    return sources
+
+
+def stop_out_delays(waves, hits):
+    """Earliest and latest stop_out after the rising reference edge whose gate clock passed STOP, in ns."""
+    delays = [output - edge for _, edge, output in stop_sources(waves, hits).values()]
     if not delays:
         raise WaveError("no hit gave a STOP")
     return {"stop_out_min_ns": min(delays) * 1e9, "stop_out_max_ns": max(delays) * 1e9}
+
+
+def bus_value(waves, name, width, when, half):
+    time = waves["time"]
+    return sum(1 << bit for bit in range(width) if value_at(time, waves[f"v({name}{bit})"], when) > half)
+
+
+def hold_end(clocks, releases, when):
+    """The last clk edge of the ready hold that covers a read at the given time."""
+    before = [release for release in releases if release < when]
+    if not before:
+        raise WaveError(f"the logic read a word at {when * 1e9:.3f} ns before any reset release")
+    edges = [edge for edge in clocks if edge > before[-1]]
+    return edges[HOLD_CYCLES - 1] if len(edges) >= HOLD_CYCLES else math.inf
+
+
+def logic_words(waves, records, sources=None):
+    """The logic's handling of each word: acked once, dropped in the ready hold or kept, and its timestamp.
+
+    A word read at the 64th clk edge after the reset release or earlier must be dropped, a later one kept.
+    A kept word's timestamp, fine and coarse must equal what the channel's own word and the count of the
+    reference edge that became STOP give. Its timestamp less the hit time in LSBs, against the first kept
+    word, is reported as a spread: the channel's LSB differs from 25 ps, so this spread is no exact check.
+    sources maps each hit to its STOP edge (stop_sources); without it no word may be kept.
+    """
+    time = waves["time"]
+    half = max(waves["v(vdd)"]) / 2
+    acks = crossings(time, waves["v(ack)"], half)
+    outputs = crossings(time, waves["v(ts_valid)"], half)
+    clocks = crossings(time, waves["v(clk_logic)"], half)
+    releases = crossings(time, waves["v(rst_n)"], half)
+    counts = {"words_kept": 0, "words_dropped": 0, "logic_word_errors": 0, "timestamp_errors": 0}
+    claimed, offsets = set(), []
+    for index, record in enumerate(records):
+        if record["words"] == 0:
+            continue
+        word = record["hit"] + record["ready"]
+        following = records[index + 1]["hit"] if index + 1 < len(records) else time[-1]
+        mine = [edge for edge in acks if word < edge <= following]
+        given = [edge for edge in outputs if word < edge <= following]
+        claimed.update(given)
+        if len(mine) != record["words"] or len(given) > len(mine):
+            counts["logic_word_errors"] += 1
+            continue
+        keep = mine[0] > hold_end(clocks, releases, mine[0]) + CLOCK_PERIOD / 2
+        if bool(given) != keep:
+            counts["logic_word_errors"] += 1
+        if not given:
+            counts["words_dropped"] += 1
+            continue
+        counts["words_kept"] += 1
+        if sources is None or record["hit"] not in sources or "code" not in record:
+            raise WaveError(f"the kept word of the hit at {record['hit'] * 1e9:.3f} ns has no STOP edge to check")
+        edges, _, _ = sources[record["hit"]]
+        sample = given[0] + CLOCK_PERIOD / 2
+        stamp, fine, coarse = (bus_value(waves, name, width, sample, half) for name, width in BUSES)
+        count = edges % COUNT_PERIOD
+        expected = (PERIODS_PER_COARSE * count - record["code"]) % TIMESTAMP_WRAP
+        if (stamp, fine, coarse) != (expected, record["code"], count):
+            counts["timestamp_errors"] += 1
+        record["timestamp"] = stamp
+        offsets.append(stamp - record["hit"] / LSB)
+    counts["logic_word_errors"] += sum(1 for edge in outputs if edge not in claimed)
+    if offsets:
+        counts["timestamp_hit_spread_lsb"] = max(offsets) - min(offsets)
+    return counts
 
 
 def period_average(times, values, starts):
@@ -257,11 +337,13 @@ def main(argv):
         records = convert(waves, last_is_release=argv[1:] == ["cases"])
         if argv[1:] == ["cases"]:
             result = cases(records)
+            result |= logic_words(waves, records)
         else:
             hits = [record["hit"] for record in records]
             result = judge(records)
             result |= power(waves, hits[:REGULAR + 1])
             result |= stop_out_delays(waves, hits)
+            result |= logic_words(waves, records, stop_sources(waves, hits))
             result |= bias_excursions(waves, hits)
             result |= dead_time(waves, hits[:-1])
     except (WaveError, KeyError) as error:
@@ -270,7 +352,9 @@ def main(argv):
     for number, record in enumerate(records):
         interval = f"{record['interval'] * 1e12:.1f} ps" if "interval" in record else "none"
         code = record.get("code", "none")
-        print(f"hit {number}: at {record['hit'] * 1e9:.3f} ns, interval {interval}, words {record['words']}, code {code}")
+        stamp = record.get("timestamp", "none")
+        print(f"hit {number}: at {record['hit'] * 1e9:.3f} ns, interval {interval}, words {record['words']}, code {code}, "
+              f"timestamp {stamp}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

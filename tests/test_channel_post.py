@@ -282,3 +282,85 @@ def test_a_tail_at_re_arm_is_reported():
     result = channel_post.bias_excursions(waves, hit_times())
     assert result["bias_rearm_mv"] == pytest.approx(0.4, abs=0.02)
     assert result["bias_excursion_mv"] < 0.05
+
+
+def logic_waves(waves, codes, coarse_shift=0, fine_shift=0, ack_delay=4e-9, extra_output=None):
+    """Add the logic's pins to a channel: reset released at 5 ns, clk rising at 0.1 ns + 2n, ack a fixed
+    time after each word and ts_valid 6 ns after ack for a word read after the 64th clk edge of the hold."""
+    times = np.asarray(waves["time"])
+    hits = [record["hit"] for record in channel_post.convert(waves, last_is_release=False)]
+    sources = channel_post.stop_sources(waves, hits)
+    words = [hit + 7e-9 for hit in hit_times(len(codes))]
+    acks = [word + ack_delay for word in words]
+    hold_end = 0.1e-9 + 66 * 2e-9
+    kept = [ack for ack in acks if ack > hold_end + 1e-9]
+    outputs = [ack + 6e-9 for ack in kept] + ([extra_output] if extra_output else [])
+    waves["v(rst_n)"] = list(pulses(times, [5e-9], 1.0))
+    waves["v(clk_logic)"] = list(pulses(times, np.arange(0.1e-9, times[-1], 2e-9), 1e-9))
+    waves["v(ack)"] = list(pulses(times, acks, 6e-9))
+    waves["v(ts_valid)"] = list(pulses(times, outputs, 2e-9))
+    values = {name: np.zeros(len(times)) for name, width in channel_post.BUSES for name in
+              [f"{name}{bit}" for bit in range(width)]}
+    for hit, code, ack in zip(hits, codes, acks):
+        if ack not in kept:
+            continue
+        count = sources[hit][0] + coarse_shift
+        fine = code + fine_shift
+        stamp = (40 * count - fine) % 163840
+        window = (times >= ack + 6e-9) & (times < ack + 8e-9)
+        for name, value, width in (("timestamp", stamp, 18), ("fine", fine, 6), ("coarse", count, 12)):
+            for bit in range(width):
+                if value >> bit & 1:
+                    values[f"{name}{bit}"][window] = VDD
+    for name, level in values.items():
+        waves[f"v({name})"] = list(level)
+    return waves, sources
+
+
+def logic_figures(waves):
+    records = channel_post.convert(waves, last_is_release=False)
+    hits = [record["hit"] for record in records]
+    return channel_post.logic_words(waves, records, channel_post.stop_sources(waves, hits)), records
+
+
+def test_logic_keeps_words_after_the_hold_with_their_timestamps():
+    waves, codes = channel(INTERVALS)
+    waves, sources = logic_waves(waves, codes)
+    result, records = logic_figures(waves)
+    assert (result["words_dropped"], result["words_kept"]) == (2, 4)
+    assert result["logic_word_errors"] == 0 and result["timestamp_errors"] == 0
+    hit = records[3]["hit"]
+    assert records[3]["timestamp"] == 40 * sources[hit][0] - codes[3]
+    assert sources[hit][0] == round((sources[hit][1] - 0.32e-9) / 1e-9) + 1
+
+
+@pytest.mark.parametrize("coarse_shift, fine_shift", [(1, 0), (-1, 0), (0, 1), (0, -1)])
+def test_a_count_or_a_code_one_off_is_a_timestamp_error(coarse_shift, fine_shift):
+    waves, codes = channel(INTERVALS)
+    waves, _ = logic_waves(waves, codes, coarse_shift=coarse_shift, fine_shift=fine_shift)
+    result, _ = logic_figures(waves)
+    assert result["timestamp_errors"] == 4
+
+
+def test_a_word_kept_in_the_hold_or_an_extra_output_is_a_word_error():
+    waves, codes = channel(INTERVALS)
+    waves, _ = logic_waves(waves, codes, extra_output=128e-9)
+    result, _ = logic_figures(waves)
+    assert result["logic_word_errors"] == 1
+
+
+def test_a_word_read_after_the_hold_must_be_kept():
+    waves, codes = channel(INTERVALS)
+    waves, _ = logic_waves(waves, codes)
+    times = np.asarray(waves["time"])
+    waves["v(ts_valid)"] = list(np.where(times > 180e-9, waves["v(ts_valid)"], 0.0))
+    result, _ = logic_figures(waves)
+    assert result["logic_word_errors"] == 2 and result["words_kept"] == 2
+
+
+def test_missing_logic_signal_fails():
+    waves, codes = channel(INTERVALS)
+    waves, _ = logic_waves(waves, codes)
+    del waves["v(ts_valid)"]
+    with pytest.raises(KeyError):
+        logic_figures(waves)
