@@ -31,12 +31,17 @@ Operating conditions
 Channel
 -------
 
-The channel deck resets the channel, lets both loops lock and fires six hits from reference cycle 90, once
-both loops have locked at the slowest corner, 22 ns apart, beyond the slowest corner's dead time. Each hit
-leads a reference source edge by the synchroniser's decision boundary plus 30 to 970 ps, so that the six
-intervals span the window at every corner; the boundary is taken from the synchroniser bench and the clock
-buffer's delay for each supply. ref_clk, hit and rst_n come through source resistors with 40 ps edges, and
-a two-flop synchroniser of kit standard cells at 500 MHz returns ack. The code error is the largest residual
+The channel deck resets the channel, lets both loops lock and fires six hits from reference cycle 95, once
+both loops have locked at the slowest corner, 26 ns apart, beyond the dead time with the timestamp logic.
+Each hit leads a reference source edge by the synchroniser's decision boundary plus 30 to 970 ps, so that
+the six intervals span the window at every corner; the boundary is taken from the synchroniser bench and
+the clock buffer's delay for each supply. ref_clk, hit and rst_n come through source resistors with 40 ps
+edges. The timestamp logic itself (the RTL in Icarus through ngspice's d_cosim, with a Gray count of the
+reference that changes 0.3 ns after each rising edge) runs at 500 MHz, reads the word and returns ack
+through a 50 ps edge and 200 ohm. Every bridge between the two simulators switches at vdd/2 with a 10 ps
+delay, and every pin that the logic reads carries a kit inverter as its input load. The first hit's word
+falls in the logic's ready hold and is acked and dropped. Each kept word's timestamp, fine and coarse must
+equal 40 times the count of the reference edge that became STOP less the channel's own code. The code error is the largest residual
 of a straight-line fit of code against the interval at the array's inputs, mean LSB is the inverse slope of
 that fit, and a hit that gives no word or two words counts as a full-scale error (48). Power is the idle
 power over the 15 ns before the first hit plus 10 MHz times the mean energy of the first five hits, each

@@ -183,6 +183,15 @@ second adds the eight group counts and forms 40 x coarse as 32 x coarse + 8 x co
 subtracts and wraps. The deepest path is the eight-input adder of the second stage, and the split is
 chosen so that the design closes 500 MHz at the slow corner with a 5 % derate.
 
+In the channel decks
+--------------------
+
+Both channel decks run this RTL in Icarus through ngspice's d_cosim, so the transistor runs see the logic's
+own handshake timing. ``make cosim`` compiles it into ``build/cosim/`` together with two testbench modules:
+``channel_logic``, which brings the pins in ports of at most 32 bits (the Icarus interface passes no more
+a port), and ``gray_reference``, a count of the reference's rising edges in Gray code with 0.3 ns clock to
+output. Every bridge switches at vdd/2 with a 10 ps delay, and d_cosim's own output delay is 10 ps.
+
 Verification
 ------------
 
