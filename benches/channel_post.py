@@ -20,6 +20,7 @@ AVERAGE_STEP = 0.05e-9
 LSB = 25e-12
 HOLD_CYCLES = 64
 CLOCK_PERIOD = 2e-9
+LOGIC_LATENCY = 13e-9
 COUNT_PERIOD = 4096
 PERIODS_PER_COARSE = 40
 TIMESTAMP_WRAP = 163840
@@ -215,6 +216,8 @@ def logic_words(waves, records, sources=None):
     """The logic's handling of each word: acked once, dropped in the ready hold or kept, and its timestamp.
 
     A word read at the 64th clk edge after the reset release or earlier must be dropped, a later one kept.
+    A word that comes less than the logic's latency (three clk edges to the read, three to the output)
+    before the end of the run is counted as unjudged.
     A kept word's timestamp, fine and coarse must equal what the channel's own word and the count of the
     reference edge that became STOP give. Its timestamp less the hit time in LSBs, against the first kept
     word, is reported as a spread: the channel's LSB differs from 25 ps, so this spread is no exact check.
@@ -226,7 +229,7 @@ def logic_words(waves, records, sources=None):
     outputs = crossings(time, waves["v(ts_valid)"], half)
     clocks = crossings(time, waves["v(clk_logic)"], half)
     releases = crossings(time, waves["v(rst_n)"], half)
-    counts = {"words_kept": 0, "words_dropped": 0, "logic_word_errors": 0, "timestamp_errors": 0}
+    counts = {"words_kept": 0, "words_dropped": 0, "words_unjudged": 0, "logic_word_errors": 0, "timestamp_errors": 0}
     claimed, offsets = set(), []
     for index, record in enumerate(records):
         if record["words"] == 0:
@@ -236,6 +239,9 @@ def logic_words(waves, records, sources=None):
         mine = [edge for edge in acks if word < edge <= following]
         given = [edge for edge in outputs if word < edge <= following]
         claimed.update(given)
+        if time[-1] - word < LOGIC_LATENCY:
+            counts["words_unjudged"] += 1
+            continue
         if len(mine) != record["words"] or len(given) > len(mine):
             counts["logic_word_errors"] += 1
             continue

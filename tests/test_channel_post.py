@@ -364,3 +364,14 @@ def test_missing_logic_signal_fails():
     del waves["v(ts_valid)"]
     with pytest.raises(KeyError):
         logic_figures(waves)
+
+
+def test_a_word_at_the_end_of_the_run_is_unjudged():
+    waves, codes = channel(INTERVALS)
+    waves, _ = logic_waves(waves, codes)
+    records = channel_post.convert(waves, last_is_release=False)
+    end = records[-1]["hit"] + records[-1]["ready"] + 5e-9
+    keep = [k for k, when in enumerate(waves["time"]) if when <= end]
+    waves = {name: [values[k] for k in keep] for name, values in waves.items()}
+    result, _ = logic_figures(waves)
+    assert result["words_unjudged"] == 1 and result["words_kept"] == 3 and result["logic_word_errors"] == 0
