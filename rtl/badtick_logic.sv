@@ -17,7 +17,6 @@ module badtick_logic (
 );
 
   localparam int HOLD_CYCLES = 64;
-  localparam logic [18:0] WRAP = 19'd163840;
 
   // gray capture
   // The count is taken on STOP itself, not in the clk domain: word_valid arrives several ns after
@@ -81,78 +80,97 @@ module badtick_logic (
       end
     end
 
-  // encode, first stage
-  logic        count_valid, count_keep, count_full;
+  // encode
+  // The encode runs over five clk stages after the read, none with an adder wider than seven bits, so
+  // that every path fits a 2 ns cycle at the slow corner with a 5 % derate.
+  logic [4:0]  stage_valid, stage_keep, stage_full;
+  logic [11:0] stage_gray;
+  logic [11:0] stage_coarse[4];
   logic [2:0]  group_ones[8];
-  logic [11:0] count_binary;
+  logic [3:0]  pair_ones[4];
+  logic [4:0]  quad_ones[2];
+  logic [5:0]  sum_fine, stage_fine;
+  logic [7:0]  five_low, five_high;
+  logic [6:0]  five_lower;
+  logic [9:0]  low_difference;
+  logic [8:0]  high, high_less;
 
-  function automatic logic [2:0] ones6(input logic [5:0] bits);
-    logic [2:0] sum;
-    sum = '0;
-    for (int i = 0; i < 6; i++) sum = sum + 3'(bits[i]);
-    return sum;
+  function automatic logic [1:0] full_add(input logic a, input logic b, input logic c);
+    return {(a & b) | (c & (a ^ b)), a ^ b ^ c};
   endfunction
 
-  function automatic logic [11:0] gray_to_binary(input logic [11:0] code);
+  function automatic logic [2:0] ones6(input logic [5:0] bits);
+    logic [1:0] low, upper;
+    logic       carry;
+    low = full_add(bits[0], bits[1], bits[2]);
+    upper = full_add(bits[3], bits[4], bits[5]);
+    carry = low[0] & upper[0];
+    return {(low[1] & upper[1]) | (carry & (low[1] ^ upper[1])), low[1] ^ upper[1] ^ carry, low[0] ^ upper[0]};
+  endfunction
+
+  // Each binary bit is the XOR of the Gray bits from the top down to it, built as a prefix tree:
+  // spans 1 and 2 in one stage, spans 4 and 8 in the next.
+  function automatic logic [11:0] gray_prefix(input logic [11:0] code, input int first_span);
     logic [11:0] value;
-    value[11] = code[11];
-    for (int i = 10; i >= 0; i--) value[i] = value[i+1] ^ code[i];
+    value = code;
+    for (int span = first_span; span < 4 * first_span && span < 12; span *= 2)
+      for (int i = 0; i < 12 - span; i++) value[i] = value[i] ^ value[i+span];
     return value;
   endfunction
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      count_valid <= 1'b0;
-      count_keep <= 1'b0;
-      count_full <= 1'b0;
-      count_binary <= '0;
+      stage_valid <= '0;
+      stage_keep <= '0;
+      stage_full <= '0;
+      stage_gray <= '0;
+      for (int k = 0; k < 4; k++) stage_coarse[k] <= '0;
       for (int g = 0; g < 8; g++) group_ones[g] <= '0;
-    end else begin
-      count_valid <= read_valid;
-      if (read_valid) begin
-        count_keep <= read_keep;
-        count_full <= &therm_read;
-        count_binary <= gray_to_binary(gray_read);
-        for (int g = 0; g < 8; g++) group_ones[g] <= ones6(therm_read[6*g+:6]);
-      end
-    end
-
-  // encode, second stage
-  logic        sum_valid, sum_keep, sum_full;
-  logic [5:0]  sum_fine;
-  logic [11:0] sum_coarse;
-  logic [17:0] sum_scaled;
-  logic [5:0]  ones_total;
-
-  always_comb begin
-    ones_total = '0;
-    for (int g = 0; g < 8; g++) ones_total = ones_total + 6'(group_ones[g]);
-  end
-
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      sum_valid <= 1'b0;
-      sum_keep <= 1'b0;
-      sum_full <= 1'b0;
+      for (int k = 0; k < 4; k++) pair_ones[k] <= '0;
+      for (int k = 0; k < 2; k++) quad_ones[k] <= '0;
       sum_fine <= '0;
-      sum_coarse <= '0;
-      sum_scaled <= '0;
+      stage_fine <= '0;
+      five_low <= '0;
+      five_high <= '0;
+      five_lower <= '0;
+      low_difference <= '0;
+      high <= '0;
+      high_less <= '0;
     end else begin
-      sum_valid <= count_valid;
-      if (count_valid) begin
-        sum_keep <= count_keep;
-        sum_full <= count_full;
-        sum_fine <= ones_total;
-        sum_coarse <= count_binary;
-        sum_scaled <= {1'b0, count_binary, 5'b0} + {3'b0, count_binary, 3'b0};
-      end
+      stage_valid <= {stage_valid[3:0], read_valid};
+      stage_keep <= {stage_keep[3:0], read_keep};
+      stage_full <= {stage_full[3:0], &therm_read};
+
+      // group counts, prefix spans 1 and 2
+      stage_gray <= gray_prefix(gray_read, 1);
+      for (int g = 0; g < 8; g++) group_ones[g] <= ones6(therm_read[6*g+:6]);
+
+      // pair sums, prefix spans 4 and 8
+      stage_coarse[0] <= gray_prefix(stage_gray, 4);
+      for (int k = 0; k < 4; k++) pair_ones[k] <= 4'(group_ones[2*k]) + 4'(group_ones[2*k+1]);
+
+      // quad sums, lower half of 5 x coarse
+      stage_coarse[1] <= stage_coarse[0];
+      for (int k = 0; k < 2; k++) quad_ones[k] <= 5'(pair_ones[2*k]) + 5'(pair_ones[2*k+1]);
+      five_low <= {1'b0, stage_coarse[0][6:0]} + {1'b0, stage_coarse[0][4:0], 2'b00};
+
+      // fine code, upper half of 5 x coarse
+      stage_coarse[2] <= stage_coarse[1];
+      sum_fine <= 6'(quad_ones[0]) + 6'(quad_ones[1]);
+      five_high <= 8'(stage_coarse[1][11:7]) + 8'(stage_coarse[1][11:5]) + 8'(five_low[7]);
+      five_lower <= five_low[6:0];
+
+      // 40 x coarse - fine: the lower nine bits, and the upper nine for either borrow
+      stage_coarse[3] <= stage_coarse[2];
+      stage_fine <= sum_fine;
+      low_difference <= {1'b0, five_lower[5:0], 3'b000} - {4'b0, sum_fine};
+      high <= {five_high, five_lower[6]};
+      high_less <= {five_high, five_lower[6]} - 9'd1;
     end
 
   // timestamp
-  logic [18:0] difference;
-
-  assign difference = {1'b0, sum_scaled} - {13'b0, sum_fine};
-
+  // A negative difference d lies between -48 and -1, and d + 163840 is bit 17 over the low 15 bits of
+  // d, which are all ones above bit 8.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       ts_valid <= 1'b0;
@@ -161,12 +179,14 @@ module badtick_logic (
       fine <= '0;
       coarse <= '0;
     end else begin
-      ts_valid <= sum_valid && sum_keep;
-      if (sum_valid && sum_keep) begin
-        timestamp <= difference[18] ? 18'(difference + WRAP) : difference[17:0];
-        overflow <= sum_full;
-        fine <= sum_fine;
-        coarse <= sum_coarse;
+      ts_valid <= stage_valid[4] && stage_keep[4];
+      if (stage_valid[4] && stage_keep[4]) begin
+        if (low_difference[9] && high == '0) timestamp <= {3'b100, 6'b111111, low_difference[8:0]};
+        else if (low_difference[9]) timestamp <= {high_less, low_difference[8:0]};
+        else timestamp <= {high, low_difference[8:0]};
+        overflow <= stage_full[4];
+        fine <= stage_fine;
+        coarse <= stage_coarse[3];
       end
     end
 

@@ -13,7 +13,8 @@ COUNT_BITS = 12
 PERIODS_PER_COARSE = 40
 WRAP = 163840
 HOLD_CYCLES = 64
-PIPELINE = 3
+PIPELINE = 6
+ACK_FALL_EDGES = 3
 SEED = 20261
 
 # channel and clock timing of the testbench, in ps
@@ -435,13 +436,16 @@ def reset_cases():
     kept_from = plan.resets[-1][1] + (HOLD_CYCLES + 2) * TIMING["clk_period"]
 
     # reset in each handshake state: converting, word_valid before the read, ack with word_valid,
-    # ack after word_valid has fallen (the encode in flight), and the re-arm after ack has fallen
+    # ack after word_valid has fallen, the re-arm after ack has fallen (the encode still in flight),
+    # and just after the output
+    ack_fall = ACK_FALL_EDGES * TIMING["clk_period"]
     offsets = {
         "converting": lambda w: w.stop + 2000,
         "synchronising": lambda w: w.valid + 1500,
         "ack_and_valid": lambda w: w.read_at + 150,
-        "encoding": lambda w: w.read_at + 2400,
-        "rearming": lambda w: w.read_at + PIPELINE * TIMING["clk_period"] + 250,
+        "ack_after_valid": lambda w: w.read_at + 2400,
+        "rearming": lambda w: w.read_at + ack_fall + 250,
+        "after_output": lambda w: w.read_at + PIPELINE * TIMING["clk_period"] + 250,
     }
     for name, moment in offsets.items():
         word = plan.add(random_word(generator), after=max(0, kept_from - plan.rearmed()))
