@@ -3,7 +3,7 @@ Timestamp logic
 
 The timestamp logic (``badtick_logic``) reads the channel's thermometer word and the chip's 12-bit Gray
 count and forms a timestamp in 25 ps units. It runs on a 500 MHz clock (clk). The Gray count is captured
-by STOP itself, word_valid is synchronised into the clk domain, and the word is encoded over two pipeline
+by STOP itself, word_valid is synchronised into the clk domain, and the word is encoded over five pipeline
 stages before the timestamp register.
 
 Ports
@@ -90,12 +90,21 @@ Registers
    * - therm_read, gray_read, ack
      - clk
      - read stage and handshake
-   * - group_ones, count_binary, count_full
+   * - group_ones, pair_ones, quad_ones, sum_fine
      - clk
-     - first encode stage
-   * - sum_fine, sum_coarse, sum_scaled
+     - ones count, stages 1 to 4
+   * - stage_gray, stage_coarse
      - clk
-     - second encode stage
+     - Gray to binary, stages 1 and 2, then carried along
+   * - five_low, five_high, five_lower
+     - clk
+     - 5 x coarse in two halves, stages 3 and 4
+   * - low_difference, high, high_less
+     - clk
+     - 40 x coarse - fine, stage 5
+   * - stage_valid, stage_keep, stage_full, stage_fine
+     - clk
+     - word valid, kept and all ones, and the fine code, carried along
    * - timestamp, fine, coarse, overflow, ts_valid
      - clk
      - outputs
@@ -132,7 +141,7 @@ low. The channel re-arms after ack has fallen and the hit is low.
    * - word read, ack rises
      - 3
    * - ts_valid and timestamp
-     - 6
+     - 9
    * - ack falls
      - 3 after word_valid falls
 
@@ -178,10 +187,36 @@ and 163840 is added whenever that difference is negative, not only at coarse 0.
      - 0
      - 163800
 
-The first encode stage counts the ones in eight groups of six bits and converts the count to binary. The
-second adds the eight group counts and forms 40 x coarse as 32 x coarse + 8 x coarse. The output stage
-subtracts and wraps. The deepest path is the eight-input adder of the second stage, and the split is
-chosen so that the design closes 500 MHz at the slow corner with a 5 % derate.
+The encode is split so that no clk stage holds an adder wider than nine bits, because a wider one does
+not fit the 2 ns cycle at the slow corner (1.08 V, 125 C) with a 5 % derate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Ones count
+     - Coarse and timestamp
+   * - 1
+     - eight groups of six bits
+     - Gray prefix XOR over spans 1 and 2
+   * - 2
+     - four pair sums
+     - prefix over spans 4 and 8, coarse in binary
+   * - 3
+     - two quad sums
+     - lower seven bits of 5 x coarse (coarse + 4 x coarse) with their carry
+   * - 4
+     - fine
+     - upper eight bits of 5 x coarse
+   * - 5
+     -
+     - lower nine bits of 8 x (5 x coarse) - fine, and the upper nine bits as they are and less one
+   * - output
+     -
+     - upper half chosen by the borrow, or the wrap
+
+A negative difference d lies between -48 and -1, so its wrap d + 163840 is bit 17 over the low 15 bits
+of d, and those are all ones above bit 8.
 
 In the channel decks
 --------------------

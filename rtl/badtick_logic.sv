@@ -81,7 +81,7 @@ module badtick_logic (
     end
 
   // encode
-  // The encode runs over five clk stages after the read, none with an adder wider than seven bits, so
+  // The encode runs over five clk stages after the read, none with an adder wider than nine bits, so
   // that every path fits a 2 ns cycle at the slow corner with a 5 % derate.
   logic [4:0]  stage_valid, stage_keep, stage_full;
   logic [11:0] stage_gray;
