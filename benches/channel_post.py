@@ -20,7 +20,7 @@ AVERAGE_STEP = 0.05e-9
 LSB = 25e-12
 HOLD_CYCLES = 64
 CLOCK_PERIOD = 2e-9
-LOGIC_LATENCY = 13e-9
+LOGIC_LATENCY = 19e-9
 COUNT_PERIOD = 4096
 PERIODS_PER_COARSE = 40
 TIMESTAMP_WRAP = 163840
@@ -216,7 +216,7 @@ def logic_words(waves, records, sources=None):
     """The logic's handling of each word: acked once, dropped in the ready hold or kept, and its timestamp.
 
     A word read at the 64th clk edge after the reset release or earlier must be dropped, a later one kept.
-    A word that comes less than the logic's latency (three clk edges to the read, three to the output)
+    A word that comes less than the logic's latency (three clk edges to the read, six to the output)
     before the end of the run is counted as unjudged.
     A kept word's timestamp, fine and coarse must equal what the channel's own word and the count of the
     reference edge that became STOP give. Its timestamp less the hit time in LSBs, against the first kept
