@@ -95,6 +95,15 @@ the switches of their first sizing. The array is 115.78 x 967.82 um (112,059 um2
 of the limits file, with the replica bias and the array's tap loads (`tables/delay_cell.csv`). Both are
 generated files, rebuilt with `make tables`.
 
+## Logic
+
+`rtl/badtick_logic.sv` captures the chip's Gray count on stop_out, synchronises word_valid, returns ack,
+counts the ones of the word for the fine code and forms timestamp = (40 x coarse - fine) mod 163840 in
+25 ps units at 500 MHz, with a ready hold of 64 clk cycles after reset (doc/logic.rst).
+`tools/logic_model.py` is its reference model and writes the vector files in `tests/cases/`, and `make
+logic` runs the self-checking testbench and the reset test in Icarus. Both channel decks run the same RTL
+through ngspice's d_cosim (`make cosim`).
+
 ## Results
 
 The figures come from the sign-off run of this landing (`signoff run` on both configurations in `signoff/`,
@@ -185,6 +194,7 @@ install the Python packages that the project imports.
 |---|---|
 | `make channel` | the channel deck at typical: reset, lock, then every hit with its interval and code, and the channel's figures |
 | `make test` | the unit tests, then `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make logic` | the logic's self-checking testbench and reset test in Icarus |
 
 `.ci/run` installs what is missing and calls `make test`. Other targets: `make layout` draws, extracts and
 merges the array, `make power` measures each block's idle current at typical, `make crossings` runs each
@@ -192,7 +202,7 @@ block's bench at the crossings (doc/crossings.rst), `make tables` rebuilds the g
 `make netlists` rewrites the generated array netlists, and `make plots` redraws the datasheet's plots from a
 finished sign-off run.
 
-The project needs ngspice 45, the ihp-sg13g2 kit under `$PDK_ROOT` and `signoff`, the machine's tested
+The project needs ngspice 45 with its Icarus Verilog interface (ivlng), Icarus Verilog 13, the ihp-sg13g2 kit under `$PDK_ROOT` and `signoff`, the machine's tested
 sign-off command. signoff runs every bench at the corners of `signoff/badtick.limits.toml`, draws the
 mismatch samples, plants the faults and holds each figure to the specification. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
@@ -206,6 +216,7 @@ pending list, `signoff/pending`, which `make test` prints.
 | `doc/design_review.rst` | the review's failing cases, their fixes and the runs that cover them |
 | `doc/failures.rst` | design failures met so far, with their causes and fixes |
 | `doc/crossings.rst` | each block's bench at the crossings of supply, temperature, process and passives |
+| `doc/logic.rst` | the timestamp logic: ports, handshake, ready hold, encoder and timestamp |
 | `signoff/pending` | every row, part and fault that is not met or not built yet, with its reason |
 
 The reference for the technique is Timing Circuits for HEP experiments (B. Markovic, HEPIC Summer Week
