@@ -19,8 +19,8 @@ module badtick_logic (
   localparam int HOLD_CYCLES = 64;
 
   // gray capture
-  // The count is taken on STOP itself, not in the clk domain: word_valid arrives several ns after
-  // STOP and passes the synchroniser, so the captured count has long settled when it is read.
+  // The count is taken on STOP itself. word_valid comes several ns after STOP and passes the
+  // synchroniser, so the captured count has long settled when the clk domain reads it.
   logic [11:0] gray_stop;
 
   always_ff @(posedge stop_out or negedge rst_n)
@@ -52,8 +52,8 @@ module badtick_logic (
     end
 
   // read and handshake
-  // ack rises on the read edge, since the word is registered by then; the channel can re-arm while
-  // the encode runs, and the next word cannot reach the read register before the encode is done.
+  // ack rises on the read edge, since the word is registered by then. The encode stages carry each word
+  // with its own valid bit, so the channel may re-arm while they run.
   logic        read;
   logic        read_valid, read_keep;
   logic [47:0] therm_read;
