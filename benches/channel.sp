@@ -21,8 +21,8 @@ rrst rst_src rst_n 200
 * slowest lock with the first cell (cycle 70 at ff_cold) but comes before the 95.6 cycles of the dll benches
 * at ff_cold with the resized cell
 * the hits come 26 ns apart: the dead time was 19 ns at ss_cold with a two-flop stand-in for the logic, and
-* the logic's ack register adds a clk cycle on each side of the handshake; the first word falls in the
-* logic's ready hold, which ends 128 ns after the reset release, and the logic drops it
+* the logic's ack register adds a clk cycle on each side of the handshake (21.1 ns at tt with the logic);
+* the first word falls in the logic's ready hold, which ends 128 ns after the reset release, and is dropped
 .param boundary = {vdd < 1.14 ? 316p : vdd < 1.26 ? 204p : 150p}
 .param first = 95.3n
 .param spacing = 26n
