@@ -104,6 +104,12 @@ counts the ones of the word for the fine code and forms timestamp = (40 x coarse
 logic` runs the self-checking testbench and the reset test in Icarus. Both channel decks run the same RTL
 through ngspice's d_cosim (`make cosim`).
 
+`tools/flow.py` (`make flow`) runs the kit's stock OpenROAD flow scripts on the logic into `build/flow/`,
+with the constraints, corner settings and hooks in `flow/`: a 2 ns clock, the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty corners, and a 5 % early and late derate on cell and net delays. After routing it
+times the design once at each corner, with one Liberty file loaded, and prints the period, the derate, the
+routing violations, the setup and hold slack at both corners, and the logic's power and cell area.
+
 ## Results
 
 The figures come from the sign-off run of this landing (`signoff run` on both configurations in `signoff/`,
@@ -195,6 +201,7 @@ install the Python packages that the project imports.
 | `make channel` | the channel deck at typical: reset, lock, then every hit with its interval and code, and the channel's figures |
 | `make test` | the unit tests, then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make logic` | the logic's self-checking testbench and reset test in Icarus |
+| `make flow` | the logic's OpenROAD flow and its timing, routing, power and area figures |
 
 `.ci/run` installs what is missing and calls `make test`. Other targets: `make layout` draws, extracts and
 merges the array, `make power` measures each block's idle current at typical, `make crossings` runs each
@@ -202,8 +209,9 @@ block's bench at the crossings (doc/crossings.rst), `make tables` rebuilds the g
 `make netlists` rewrites the generated array netlists, and `make plots` redraws the datasheet's plots from a
 finished sign-off run.
 
-The project needs ngspice 45 with its Icarus Verilog interface (ivlng), Icarus Verilog 13, the ihp-sg13g2 kit under `$PDK_ROOT` and `signoff`, the machine's tested
-sign-off command. signoff runs every bench at the corners of `signoff/badtick.limits.toml`, draws the
+The project needs ngspice 45 with its Icarus Verilog interface (ivlng), Icarus Verilog 13, Yosys, OpenROAD
+with the OpenROAD flow scripts under `$FLOW_HOME`, the ihp-sg13g2 kit under `$PDK_ROOT` and `signoff`, the
+machine's tested sign-off command. signoff runs every bench at the corners of `signoff/badtick.limits.toml`, draws the
 mismatch samples, plants the faults and holds each figure to the specification. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
 pending list, `signoff/pending`, which `make test` prints.
