@@ -816,3 +816,35 @@ Encode stages too deep for 500 MHz
    corner by up to 0.99 ns (1.08 V, 125 C, 5 % derate), and repair after global routing then added a chain
    of 14 small buffers on one of them. At that corner a 2 ns cycle holds about five gates after clock to
    output, setup and uncertainty. The encode was split into shorter stages (doc/logic.rst).
+
+Logic and its testbenches
+-------------------------
+
+Word bits above 32 lost in d_cosim
+   Icarus passes one 32-bit value per port to ngspice, so every bit above 32 of a 48-bit input port
+   arrived as X, Z or garbage. The word now enters the cosimulated wrapper in two 24-bit ports.
+
+Reset from time zero never reached the registers
+   Under d_cosim the inputs are set before the Verilog processes start, so a reset held low from t = 0
+   gave no edge, every register stayed X and ready never rose. The wrapper hands each pin's level to the
+   logic 1 ps after the start.
+
+Unknown outputs after reset in the testbench
+   rst_n initialised to 0 in its declaration gave no falling edge, and 21 outputs read unknown after reset.
+   It is now left undriven and set to 0 at t = 0.
+
+Testbench clock never toggled
+   A negative start delay kept clk still. The clock now starts at its first edge.
+
+Word missed by the output check
+   Sampling ts_valid at the next clk edge missed a word that was output 250 ps before a reset. The check
+   samples 10 ps after the output edge.
+
+XSPICE tightened the step control of the whole deck
+   ngspice sets the truncation-error tolerance of the whole circuit to 1 when any XSPICE device is present,
+   which slowed the transistors of the channel decks. Both decks set xtrtol=7, ngspice's default.
+
+Dead time with the logic
+   The logic's ack register adds one clk cycle on each side of the handshake, so hit to ready again took
+   21.1 ns at tt (channel deck run at tt with the logic), past the deck's 22 ns spacing. The hits are now
+   26 ns apart (design review L5).
