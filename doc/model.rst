@@ -147,13 +147,44 @@ thermal noise in .noise. At tt it gave 44.03 nV/rtHz for rppd (w = 0.5 um, l = 2
 Results
 -------
 
-Figures of the ``model`` bench from ``signoff sim`` runs on the extracted array (model, taking its inputs
-from extracted-array and schematic block decks):
+Figures of the ``model`` bench at tt from ``signoff sim signoff/badtick.toml model --corner tt`` (model,
+from decks on the extracted array, with the schematic dll controls and synchroniser). The other corners
+have not been run yet.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
-   * - agreement_lsb
-     - RESULT_AGREEMENT
+   * - agreement_lsb (six hits, transistor codes 7, 15, 21, 29, 36, 43)
+     - 1
+   * - precision_ps (worst at code 2, where w_2 is 36 ps)
+     - 10.91
+   * - sigma_q_ps, sigma_j_ps
+     - 7.50, 3.86
+   * - cell jitter, slow and fast (ps)
+     - 0.36, 0.29
+   * - sigma_path_ps, sigma_ripple_ps
+     - 2.07, 0.50
+   * - inl_lsb
+     - 0.46
+   * - mean_lsb_ps, lsb_error_fit_ps
+     - 25.61, 0.27
+   * - lsb_error_ps
+     - 0.35
+   * - boundary_step_ps (Db = 100.7 ps)
+     - 15.5
+   * - range_end_ps
+     - 1123.1
+   * - arbiter offset a0, a1, gap
+     - -106.1 ps, 0, 18.4 ps
+   * - locked vctrl, slow and fast (V)
+     - 0.5435, 0.5596
+   * - static phase error, slow and fast (ps)
+     - +3.54, +0.91
+
+The first slow stages alternate between about 140 and 118 ps and settle after some 15 stages, so the
+widest bins lie at the bottom of the range and set the precision there. The same stages depend on how
+long the line has rested since its reset: with 0.6 ns of rest instead of 2 ns the first 16 slow stages
+took 85 ps longer, which put the model's codes 2 to 3 below the transistor codes. The run took 24.7 CPU
+minutes, against 15 budgeted.
