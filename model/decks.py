@@ -92,8 +92,9 @@ def dll_deck(line, cycles, folder, reltol="1e-3", step="20p"):
 
 # array deck
 
-def array_deck(vctrl_s, vctrl_f, intervals, first=3e-9, slot=10e-9, reset_after=6.5e-9, reset_width=1.5e-9):
-    """Conversions of the given intervals (STOP after START at the drivers), one every slot.
+def array_deck(vctrl_s, vctrl_f, intervals, tail, first=3e-9, slot=10e-9, reset_after=6.5e-9, reset_width=1.5e-9):
+    """Conversions of the given intervals (STOP after START at the drivers), one every slot, the run
+    ending tail after the last START.
 
     The first edge after rest depends on how long the line has rested since its reset, by over 80 ps
     on the first 16 slow stages between 0.6 and 1 ns of rest at tt, so each START follows the end
@@ -113,9 +114,8 @@ def array_deck(vctrl_s, vctrl_f, intervals, first=3e-9, slot=10e-9, reset_after=
     taps = [f"v(xarray.{rail}{k}_p)" for rail in "sf" for k in range(STAGES + 1)]
     replicas = [f"v(xarray.xrep_s_c{k}_p)" for k in range(9)] + [f"v(xarray.xrep_f_c{k}_p)" for k in range(11)]
     saves = taps + replicas + [f"v(therm{k})" for k in range(STAGES)]
-    saves += ["v(vdd)", "v(rst)", "v(rep_s_ref)", "v(rep_s_dly)", "v(rep_f_ref)", "v(rep_f_dly)",
-              "v(vctrl_s)", "v(vctrl_f)", "v(vbn_s)", "v(vbp_s)", "v(vbn_f)", "v(vbp_f)"]
-    stop = starts[-1] + slot
+    saves += ["v(vdd)", "v(rep_s_ref)", "v(rep_s_dly)", "v(rep_f_ref)", "v(rep_f_dly)"]
+    stop = starts[-1] + tail
     text = fill("array.sp", vctrl_s=f"{vctrl_s:.5f}", vctrl_f=f"{vctrl_f:.5f}",
                 start_wave=pwl(start_wave), startb_wave=pwl(inverse(start_wave)),
                 stop_wave=pwl(stop_wave), stopb_wave=pwl(inverse(stop_wave)), reset_wave=pwl(reset_wave),

@@ -47,6 +47,27 @@ def lsb_error(slow_error, fast_error, slow_cells=8, fast_cells=10):
     return finite(slow_error, "slow phase error") / slow_cells - finite(fast_error, "fast phase error") / fast_cells
 
 
+# dll settling
+
+def settle_index(errors, window, band):
+    """Index of the first error after which every error stays within band of the last window's mean.
+
+    The band is taken about the loop's own settled error rather than about zero, so that a sample whose
+    static phase error lies outside the lock tolerance still gives its figure. Fewer than window
+    settled errors at the end of the run is a ModelError.
+    """
+    if errors is None or len(errors) < window:
+        raise ModelError(f"{0 if errors is None else len(errors)} phase errors for a settled window of {window}")
+    errors = checked(errors, len(errors), "phase errors")
+    final = sum(errors[-window:]) / window
+    outside = [k for k, error in enumerate(errors) if abs(error - final) > band]
+    first = outside[-1] + 1 if outside else 0
+    if len(errors) - first < window:
+        raise ModelError(f"the phase error has not stayed within {band} ps of {final:.2f} ps for the last "
+                         f"{window} of {len(errors)} cycles")
+    return first
+
+
 # transfer
 
 def offsets(offset, stages):

@@ -92,6 +92,8 @@ def common(array, dll_slow, dll_fast, boundary_interval):
         "offset_slope_ps": slope,
         "offset_gap_ps": gap,
         "offset_violations": violations,
+        "settle_slow_cycles": dll_slow["settle_cycles"],
+        "settle_fast_cycles": dll_fast["settle_cycles"],
         "phase_error_slow_ps": dll_slow["phase_error_ps"],
         "phase_error_fast_ps": dll_fast["phase_error_ps"],
         "vctrl_slow_v": dll_slow["vctrl"],

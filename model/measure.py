@@ -7,11 +7,14 @@ from pathlib import Path
 
 import decks  # noqa: F401  (puts benches/ on the path)
 import dll_post
-from equations import ModelError
+from equations import ModelError, settle_index
 from waves import WaveError, crossings, first_after, read, read_raw, value_at
 
 STAGES = decks.STAGES
 CHAINS = {"slow": ("rep_s", 8), "fast": ("rep_f", 10)}
+
+# the settled window is the dll benches' last 20 cycles, which must all lie this close to their mean
+SETTLE_BAND_PS = 1.0
 
 
 def vector(waves, name):
@@ -30,9 +33,14 @@ def dll(folder, line):
     try:
         waves = read(Path(folder) / "dll.txt", ["rst_n", "ref", "dly", "vctrl", *taps])
         result = dll_post.figures(waves, taps)
-        errors = phase_errors(waves, taps)
+        errors, release, period = phase_errors(waves, taps)
     except WaveError as error:
         raise ModelError(f"{line} dll deck: {error}") from None
+    try:
+        first = settle_index([error * 1e12 for _, error in errors], dll_post.SETTLED, SETTLE_BAND_PS)
+    except ModelError as error:
+        raise ModelError(f"{line} dll deck: {error}") from None
+    settle_cycles = (errors[first][0] - release) / period
     vctrl_t, vctrl_v = waves["vctrl"]
     settled = errors[-dll_post.SETTLED:]
     start, stop = settled[0][0], settled[-1][0]
@@ -44,6 +52,7 @@ def dll(folder, line):
         "vctrl": result["vctrl_locked_v"],
         "phase_error_ps": result["phase_error_ps"],
         "lock_cycles": result["lock_cycles"],
+        "settle_cycles": settle_cycles,
         "wander_mv": wander * 1e3,
         "ripple_mv": ripple * 1e3,
     }
@@ -71,7 +80,7 @@ def phase_errors(waves, taps):
     dly = crossings(*waves["dly"], high / 2)
     tap_edges = [crossings(*waves[name], high / 2) for name in taps]
     period = statistics.median(b - a for a, b in zip(ref, ref[1:]))
-    return dll_post.phase_errors(ref, tap_edges, dly, release, period)
+    return dll_post.phase_errors(ref, tap_edges, dly, release, period), release, period
 
 
 # array deck

@@ -12,21 +12,23 @@ import equations as eq  # noqa: E402
 import figures  # noqa: E402
 import measure  # noqa: E402
 
-# a sample that locks near cycle 100 still leaves the dll figures' settled window of 20 cycles
-DLL_CYCLES = 125
+# the drawn replicas settle within 1 ps by cycle 65 at tt, which leaves the 20-cycle window with room for
+# a slower sample; one that has not settled fails the run
+DLL_CYCLES = 100
 
 # the bottom of the architecture's interval window, where a hit at the decision boundary lands
 BOUNDARY_INTERVAL_PS = 40.0
 RANGE_TOP_PS = 1090.0
 
-# two conversions give every stage delay twice and bracket the offset at two stages
-ARRAY_INTERVALS = [180e-12, 720e-12]
+# One conversion runs both edges through all 48 stages. A linear offset moves no INL, so one bracket of
+# the offset is enough, and the START still rests 2 ns after the line reset as in the corner model.
+ARRAY_INTERVALS = [180e-12]
 
 
 def main():
     _, _, folder = decks.signoff_files()
     dll_slow, dll_fast = bench.run_dlls(folder, DLL_CYCLES)
-    text, starts = decks.array_deck(dll_slow["vctrl"], dll_fast["vctrl"], ARRAY_INTERVALS)
+    text, starts = decks.array_deck(dll_slow["vctrl"], dll_fast["vctrl"], ARRAY_INTERVALS, bench.ARRAY_TAIL)
     decks.run(text, folder / "array", "array", 30)
     array = measure.array(folder / "array", starts, bench.SAMPLE_AFTER)
     _, _, _, result = figures.common(array, dll_slow, dll_fast, BOUNDARY_INTERVAL_PS)

@@ -320,3 +320,34 @@ def test_replica_cut_refuses_a_device_that_leaves_the_chain():
         carve.replica(NETLIST.replace("X1 xrep_s_c0_p vbp_s", "X1 xrep_s_c0_p s1_p"), "slow")
     with pytest.raises(eq.ModelError):
         carve.replica(NETLIST, "fast")
+
+
+# dll settling
+
+def ringing(final, cycles=100, start=12.0, decay=0.9):
+    return [final + start * decay ** k * (-1) ** k for k in range(cycles)]
+
+
+def test_settle_index_known_answer():
+    errors = ringing(3.0)
+    # 12 * 0.9^k first stays within 1 ps from k = 24
+    assert eq.settle_index(errors, 20, 1.0) == 24
+
+
+def test_settle_index_is_taken_about_the_settled_error():
+    # a loop settled at -9 ps never enters the 5 ps lock band, but still settles
+    assert eq.settle_index(ringing(-9.0), 20, 1.0) == 24
+    assert eq.settle_index([-value for value in ringing(9.0)], 20, 1.0) == 24
+
+
+def test_settle_index_fails_without_a_settled_window():
+    with pytest.raises(eq.ModelError):
+        eq.settle_index(ringing(3.0, cycles=40), 20, 1.0)
+    with pytest.raises(eq.ModelError):
+        eq.settle_index([0.0, 5.0] * 30, 20, 1.0)
+
+
+@pytest.mark.parametrize("errors", [None, [], [1.0] * 10, [1.0] * 19 + [math.nan]])
+def test_settle_index_needs_its_errors(errors):
+    with pytest.raises(eq.ModelError):
+        eq.settle_index(errors, 20, 1.0)
