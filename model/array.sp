@@ -22,6 +22,7 @@ xpump_f idle_up idle_dn vctrl_f ibias_f vdd vdd 0 charge_pump
 rup idle_up 0 1k
 rdn idle_dn 0 1k
 .ic v(vctrl_s)=$vctrl_s v(vctrl_f)=$vctrl_f
+$therm_ic
 
 * start, stop and the line reset through a driver's resistance with 40 ps edges
 vstart start_src 0 pwl($start_wave)

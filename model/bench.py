@@ -19,9 +19,11 @@ REFERENCE_PHASE = 0.3e-9
 # array deck: intervals at the drivers, staggered against the LSB so that the decisions bracket the offset
 # at fractions of a stage
 ARRAY_INTERVALS = [130e-12, 490e-12, 845e-12]
-SAMPLE_AFTER = 6.4e-9
-# the last conversion needs no reset, so its run ends just past the sample
-ARRAY_TAIL = SAMPLE_AFTER + 0.1e-9
+# The slow line reaches stage 48 about 6.1 ns after START when locked. The sample waits 1.4 ns more, so a
+# line up to a fifth slower than its replica still gives its figures rather than a failed conversion.
+SAMPLE_AFTER = 7.5e-9
+# the line reset follows the sample, and the last conversion's run ends there
+ARRAY_RESET = SAMPLE_AFTER + 0.1e-9
 
 # six-hit run: leads past the synchroniser's decision boundary (source edge against the sampler, less the
 # clock buffer) that spread the intervals over the window
@@ -56,7 +58,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     dll_slow, dll_fast = run_dlls(folder, DLL_CYCLES)
 
-    array_text, array_starts = decks.array_deck(dll_slow["vctrl"], dll_fast["vctrl"], ARRAY_INTERVALS, ARRAY_TAIL)
+    array_text, array_starts = decks.array_deck(dll_slow["vctrl"], dll_fast["vctrl"], ARRAY_INTERVALS, ARRAY_RESET)
     gap = spacing(vdd)
     leads = [boundary(vdd) + lead for lead in HIT_LEADS]
     edges = [REFERENCE_PHASE + FIRST_HIT_EDGE * 1e-9 + n * gap for n in range(len(leads))]

@@ -92,14 +92,19 @@ def dll_deck(line, cycles, folder, reltol="1e-3", step="20p"):
 
 # array deck
 
-def array_deck(vctrl_s, vctrl_f, intervals, tail, first=3e-9, slot=10e-9, reset_after=6.5e-9, reset_width=1.5e-9):
-    """Conversions of the given intervals (STOP after START at the drivers), one every slot, the run
-    ending tail after the last START.
+def array_deck(vctrl_s, vctrl_f, intervals, reset_after, first=3e-9, reset_width=1.5e-9, rest=2e-9):
+    """Conversions of the given intervals (STOP after START at the drivers), each line reset reset_after
+    its START, the run ending at the last reset.
 
     The first edge after rest depends on how long the line has rested since its reset, by over 80 ps
     on the first 16 slow stages between 0.6 and 1 ns of rest at tt, so each START follows the end
     of the line reset by 2 ns, as in the channel when hits come at its dead time.
     """
+    if not intervals:
+        raise DeckError("the array deck needs an interval to convert")
+    if first < rest + 0.5e-9:
+        raise DeckError("the first START leaves the lines too short a reset")
+    slot = reset_after + reset_width + rest
     starts = [first + k * slot for k in range(len(intervals))]
     start_times, stop_times, reset_times = [], [], []
     for start, interval in zip(starts, intervals):
@@ -108,18 +113,21 @@ def array_deck(vctrl_s, vctrl_f, intervals, tail, first=3e-9, slot=10e-9, reset_
         reset_times += [start + reset_after, start + reset_after + reset_width]
     start_wave, stop_wave = edges(start_times), edges(stop_times)
     # the lines sit in reset before the first conversion and between conversions
-    reset_wave = inverse(edges([first - 2e-9] + reset_times))
+    reset_wave = inverse(edges([first - rest] + reset_times))
     therm = " ".join(f"therm{k}" for k in range(STAGES))
     loads = "\n".join(f"ctherm{k} therm{k} 0 3f" for k in range(STAGES))
     taps = [f"v(xarray.{rail}{k}_p)" for rail in "sf" for k in range(STAGES + 1)]
     replicas = [f"v(xarray.xrep_s_c{k}_p)" for k in range(9)] + [f"v(xarray.xrep_f_c{k}_p)" for k in range(11)]
     saves = taps + replicas + [f"v(therm{k})" for k in range(STAGES)]
     saves += ["v(vdd)", "v(rep_s_ref)", "v(rep_s_dly)", "v(rep_f_ref)", "v(rep_f_dly)"]
-    stop = starts[-1] + tail
+    # the arbiters have no reset, and a hard operating point leaves some of them set or at mid-rail
+    therm_ic = ".ic " + " ".join(f"v(therm{k})=0" for k in range(STAGES))
+    stop = starts[-1] + reset_after
     text = fill("array.sp", vctrl_s=f"{vctrl_s:.5f}", vctrl_f=f"{vctrl_f:.5f}",
                 start_wave=pwl(start_wave), startb_wave=pwl(inverse(start_wave)),
                 stop_wave=pwl(stop_wave), stopb_wave=pwl(inverse(stop_wave)), reset_wave=pwl(reset_wave),
-                therm=therm, therm_loads=loads, saves=" ".join(saves), stop=f"{stop * 1e9:.2f}n")
+                therm=therm, therm_loads=loads, therm_ic=therm_ic, saves=" ".join(saves),
+                stop=f"{stop * 1e9:.2f}n")
     return text, starts
 
 

@@ -28,7 +28,7 @@ ARRAY_INTERVALS = [180e-12]
 def main():
     _, _, folder = decks.signoff_files()
     dll_slow, dll_fast = bench.run_dlls(folder, DLL_CYCLES)
-    text, starts = decks.array_deck(dll_slow["vctrl"], dll_fast["vctrl"], ARRAY_INTERVALS, bench.ARRAY_TAIL)
+    text, starts = decks.array_deck(dll_slow["vctrl"], dll_fast["vctrl"], ARRAY_INTERVALS, bench.ARRAY_RESET)
     decks.run(text, folder / "array", "array", 30)
     array = measure.array(folder / "array", starts, bench.SAMPLE_AFTER)
     _, _, _, result = figures.common(array, dll_slow, dll_fast, BOUNDARY_INTERVAL_PS)

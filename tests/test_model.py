@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 import carve  # noqa: E402
+import decks  # noqa: E402
 import equations as eq  # noqa: E402
 import figures  # noqa: E402
 import measure  # noqa: E402
@@ -351,3 +352,41 @@ def test_settle_index_fails_without_a_settled_window():
 def test_settle_index_needs_its_errors(errors):
     with pytest.raises(eq.ModelError):
         eq.settle_index(errors, 20, 1.0)
+
+
+# array deck
+
+@pytest.fixture
+def signoff_files(tmp_path, monkeypatch):
+    for key, name in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice")):
+        (tmp_path / name).write_text("* empty\n")
+        monkeypatch.setenv(key, str(tmp_path / name))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+
+def wave(text, source):
+    line = next(entry for entry in text.splitlines() if entry.startswith(source + " "))
+    words = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    return [(float(time[:-1]) * 1e-12, level) for time, level in zip(words[::2], words[1::2])]
+
+
+def test_array_deck_rests_the_lines_before_every_start(signoff_files):
+    text, starts = decks.array_deck(0.54, 0.56, [130e-12, 490e-12, 845e-12], 7.6e-9)
+    assert starts == pytest.approx([3e-9, 14.1e-9, 25.2e-9])
+    assert ".tran 20p 32.80n" in text
+    # the reset's falling edge begins 2 ns before each start and ends 40 ps later
+    falls = [time for (time, level), (_, before) in zip(wave(text, "vrst")[1:], wave(text, "vrst")) if level == "0"
+             and before == "{vdd}"]
+    assert [start - fall for start, fall in zip(starts, falls)] == pytest.approx([1.96e-9] * 3)
+
+
+def test_array_deck_clears_every_arbiter(signoff_files):
+    text, _ = decks.array_deck(0.54, 0.56, [180e-12], 7.6e-9)
+    line = next(entry for entry in text.splitlines() if entry.startswith(".ic v(therm0)"))
+    assert line.split()[1:] == [f"v(therm{k})=0" for k in range(48)]
+    assert ".tran 20p 10.60n" in text
+
+
+def test_array_deck_needs_an_interval(signoff_files):
+    with pytest.raises(decks.DeckError):
+        decks.array_deck(0.54, 0.56, [], 7.6e-9)
