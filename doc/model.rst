@@ -20,13 +20,15 @@ Decks
    * - ``dll.sp``, slow and fast
      - the drawn replica chain, cut from the extracted array with its wiring capacitors (those to other
        nets go to ground), its dll_control from reset, the line's starving gates, 125 reference cycles
+       (100 in ``model_mismatch``)
      - locked vctrl, static phase error e (chain delay less one period, as the dll benches define it),
-       control wander and ripple in the last 20 cycles
+       control wander and ripple in the last 20 cycles, settling cycle
    * - ``array.sp``
      - the extracted array, both replica biases with their vctrl on the loop filter's cap_cmim at the
        locked values and an idle charge pump on each ibias, both replica chains running at 1 GHz from the
-       clock buffer, START and STOP through 200 ohm with 40 ps edges, three conversions (two in
-       ``model_mismatch``) 10 ns apart, each START 2 ns after the line reset ends
+       clock buffer, START and STOP through 200 ohm with 40 ps edges, three conversions (one in
+       ``model_mismatch``) 11.1 ns apart, each START 2 ns after the line reset ends, the decisions sampled
+       7.5 ns after START and the run ending at the last line reset
      - tap times of both lines, the replica chain delays, the arbiters' decisions
    * - ``noise.sp``
      - each replica bias at its locked vctrl, one starving NMOS and PMOS of each line on noiseless copies of
@@ -42,6 +44,18 @@ where the extracted line cells run about 60 % slow, because each drawn cell outp
 wiring. The six-hit run starts from the operating point with rst_n low, so every latch is cleared, and
 releases it at once. The reset still pumps both controls up by about 12 mV at tt, so the first hit comes
 at reference cycle 14.
+
+A loop has settled once every phase error up to the end of the run lies within 1 ps of the mean of the
+last 20 cycles, and the settling cycle is printed for each loop. The band is taken about the loop's own
+error and not about zero, so a mismatch sample whose static phase error lies outside the lock tolerance
+of the dll benches still gives its figures. A loop whose last 20 cycles are not all inside the band fails
+the bench.
+
+The locked slow line reaches stage 48 about 6.1 ns after START, so the sample at 7.5 ns still gives figures
+for a line up to a fifth slower than its replica. The arbiters have no reset, and at ss_cold the operating
+point leaves some of them set or at mid-rail. The array deck therefore starts every thermometer output at
+0 V with ``.ic``, as a conversion with STOP first would leave it. The six-hit run keeps the channel's own
+start, so its words show what the channel does after power-up.
 
 Tap 0 is the output of the head tile's shaping cells, and the interval D0 = t_STOP - t_START is measured
 there in both the array deck and the six-hit run.
@@ -101,9 +115,8 @@ and the decision, and a_k = a0 + a1 k is fitted so that it separates the ones fr
 smallest slope a1 that violates the fewest decisions is kept, and a0 is the middle of the widest gap that
 it leaves, so a1 is zero unless the decisions need a stage-dependent offset. The bench prints a0, a1, the
 gap and the count of decisions left wrong. Because a_k is linear in k, it moves no INL. The mismatch model
-takes the offset from its own sample's array deck, which holds the offset mismatch of the 48 drawn
-arbiters only through the two conversions' brackets, so the offset spread from stage to stage is not in
-its INL.
+takes the offset from its own sample's single conversion, which brackets it at one stage, so the offset
+spread from stage to stage is not in its INL.
 
 Noise
 -----
@@ -147,44 +160,128 @@ thermal noise in .noise. At tt it gave 44.03 nV/rtHz for rppd (w = 0.5 um, l = 2
 Results
 -------
 
-Figures of the ``model`` bench at tt from ``signoff sim signoff/badtick.toml model --corner tt`` (model,
-from decks on the extracted array, with the schematic dll controls and synchroniser). The other corners
-have not been run yet.
+Figures of the ``model`` bench from ``signoff sim signoff/badtick.toml model --corner CORNER`` (model,
+from decks on the extracted array, with the schematic dll controls and synchroniser). The ss_hot and ff_cold
+corners have not been run yet.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
-   * - agreement_lsb (six hits, transistor codes 7, 15, 21, 29, 36, 43)
+     - ss_cold
+   * - agreement_lsb
      - 1
-   * - precision_ps (worst at code 2, where w_2 is 36 ps)
-     - 10.91
+     - 5
+   * - transistor codes of the six hits
+     - 7, 15, 21, 29, 36, 43
+     - 24, 25, 32, 38, 45, 48
+   * - model codes of the six hits
+     - 7, 14, 22, 29, 36, 43
+     - 19, 25, 30, 36, 42, 47
+   * - precision_ps (worst code)
+     - 10.29 (code 2)
+     - 12.01 (code 2)
    * - sigma_q_ps, sigma_j_ps
-     - 7.50, 3.86
+     - 7.41, 3.86
+     - 9.36, 3.09
    * - cell jitter, slow and fast (ps)
      - 0.36, 0.29
-   * - sigma_path_ps, sigma_ripple_ps
-     - 2.07, 0.50
+     - 0.26, 0.19
    * - inl_lsb
-     - 0.46
+     - 0.39
+     - 0.31
    * - mean_lsb_ps, lsb_error_fit_ps
-     - 25.61, 0.27
+     - 25.50, 0.16
+     - 24.64, 6.90
    * - lsb_error_ps
      - 0.35
-   * - boundary_step_ps (Db = 100.7 ps)
-     - 15.5
+     - -0.25
+   * - boundary_step_ps (Db)
+     - 9.6 (100.7 ps)
+     - 220.4 (92.0 ps)
    * - range_end_ps
-     - 1123.1
+     - 1127.6
+     - 1018.0
    * - arbiter offset a0, a1, gap
-     - -106.1 ps, 0, 18.4 ps
+     - -96.3 ps, 0, 8.2 ps
+     - -524.9 ps, 7.5 ps, 1.8 ps (2 decisions wrong)
    * - locked vctrl, slow and fast (V)
      - 0.5435, 0.5596
+     - 0.6857, 0.7323
    * - static phase error, slow and fast (ps)
      - +3.54, +0.91
+     - +0.56, +3.19
+   * - settling cycle, slow and fast
+     - 57.7, 64.7
+     - 60.8, 71.8
+   * - ngspice CPU (minutes)
+     - 27.7
+     - 25.1
 
-The first slow stages alternate between about 140 and 118 ps and settle after some 15 stages, so the
+The first slow stages alternate between about 140 and 118 ps at tt and settle after some 15 stages, so the
 widest bins lie at the bottom of the range and set the precision there. The same stages depend on how
 long the line has rested since its reset: with 0.6 ns of rest instead of 2 ns the first 16 slow stages
-took 85 ps longer, which put the model's codes 2 to 3 below the transistor codes. The run took 24.7 CPU
-minutes, against 15 budgeted.
+took 85 ps longer, which put the model's codes 2 to 3 below the transistor codes.
+
+At ss_cold the arbiters read START first far past the crossing (design review G6), and their decisions
+still change after 6.4 ns. The array deck's conversions of 121, 481 and 836 ps read codes 19, 28 and 38
+when sampled 6.4 ns after START, and 21, 29 and 41 when sampled at 7.5 ns. The fitted offset leaves two
+decisions wrong and puts the model's codes for the deck's own conversions up to 2 from the transistor
+codes, so a linear offset does not describe these arbiters. In the six-hit run the arbiters of stages 46
+to 48 keep the high level that the operating point left in them through all six words, and those of
+stages 42 and 43 through the first, so each transistor code but the last carries three to five ones
+that no decision wrote. Without them the transistor codes would be 19, 22, 29, 35, 42 and 48. The
+lsb_error_fit_ps of 6.90 ps at ss_cold is the offset's slope, which the channel shows as a longer LSB.
+
+The CPU figures were taken with three benches running side by side on one machine, against 15 minutes
+budgeted for ``model`` and 6 for ``model_mismatch``.
+
+Mismatch
+--------
+
+Figures of ``model_mismatch`` from ``signoff sim signoff/badtick.toml model_mismatch --samples 2`` (model,
+extracted array, fixed seeds at tt). Samples 3 to 8 have not been run yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sample 1
+     - sample 2
+   * - inl_lsb
+     - 1.03
+     - 0.51
+   * - mean_lsb_ps, lsb_error_fit_ps
+     - 27.87, 2.54
+     - 24.25, -1.06
+   * - lsb_error_ps
+     - 0.08
+     - -0.45
+   * - boundary_step_ps (Db = 40 ps)
+     - 103.2
+     - -49.1
+   * - range_end_ps, range_margin_ps
+     - 1228.9, 138.9
+     - 1059.0, -31.0
+   * - static phase error, slow and fast (ps)
+     - +4.94, +5.43
+     - -9.20, -7.02
+   * - settling cycle, slow and fast
+     - 60.7, 80.7
+     - 57.7, 51.7
+   * - ngspice CPU (minutes)
+     - 6.4
+     - 6.7
+
+An earlier run of sample 2, whose stage delays were the mean of two conversions, gave 0.69 LSB of INL
+against 0.51 LSB from the single conversion.
+
+Replica fault
+-------------
+
+The planted fault ``replica_slow_taps`` taps the slow replica on its p rail only. Its lighter cells lock at
+a control 24.5 mV lower than the clean chain at tt, and the line cells run slow. From
+``signoff sim signoff/badtick.toml model --corner tt`` on the patched tree, lsb_error_fit_ps is +13.01 ps
+(mean_lsb_ps 38.45, agreement 5 LSB), against +0.16 ps on the clean tree, so the model_lsb_fit row of
+±3 ps catches it.
