@@ -848,3 +848,52 @@ Dead time with the logic
    The logic's ack register adds one clk cycle on each side of the handshake, so hit to ready again took
    21.1 ns at tt (channel deck run at tt with the logic), past the deck's 22 ns spacing. The hits are now
    26 ns apart (design review L5).
+
+Error and noise model
+---------------------
+
+DLL decks on the schematic replica
+   The model's first DLL decks locked the schematic replica chain, near 0.48 V at tt, where the drawn line
+   cells run about 60 % slow (around 200 ps), because each drawn cell output carries 7 to 10 fF of wiring.
+   The decks now lock the drawn replica chain, cut from the extracted array with its wiring capacitors.
+
+Model codes 2 to 3 below the transistor codes
+   The array deck started each conversion 0.6 ns after the line reset. The first slow stages depend on how
+   long the line has rested, and the first 16 took 85 ps longer after 0.6 ns than after 1 ns. The deck
+   resets the lines for 1.5 ns and rests them 2 ns before each START, close to the channel's rest at its
+   dead time. Agreement at tt went from 3 to 1 LSB.
+
+Start-up reset kicked both control voltages
+   The six-hit run starts from its operating point with rst_n low, and that reset pumps both controls up by
+   about 12 mV at tt. The first hit comes at reference cycle 14; later hits still see 1 to 5 mV of
+   control offset.
+
+Offset fit picked a tilted line
+   Choosing the offset line's slope by the widest gap always favoured a positive slope. The fit keeps the
+   smallest slope that leaves the fewest decisions wrong.
+
+.noise deck aborted
+   Its input source had no AC value, and a batch deck whose only analysis is in a control block reports an
+   error. The source has `ac 1` and the deck an `.op` line.
+
+Reduced accuracy in the model's DLL decks
+   To save CPU the model's DLL decks run at reltol 1e-3 with a 20 ps step, which moved the static phase
+   error by up to 1.7 ps against the DLL benches (reltol 1e-4, 10 ps) on the schematic replica.
+
+Faulted line did not reach stage 48 in time
+   With the planted replica fault the slow line had not reached stage 48 when the array deck sampled the
+   taps 6.4 ns after START, and the bench stopped. The deck samples 7.5 ns after START, with its slot
+   grown to 11.1 ns so that the rest stays 2 ns.
+
+Arbiter states from the operating point
+   The arbiters have no reset, and the operating point leaves some of them high or at mid-rail. In the
+   array deck this gave 12 wrong decisions at ss_cold, so the deck sets every thermometer output to 0
+   at the operating point. The six-hit run is left as the channel is: at ss_cold stages 46 to 48 stay
+   high through all six words, and stages 42 and 43 through the first, so its codes carry ones that no
+   decision wrote. This is a fault of the channel and is not mended.
+
+Decisions still moving at ss_cold
+   At ss_cold the array deck's three conversions read codes 19, 28 and 38 at 6.4 ns after START and 21,
+   29 and 41 at 7.5 ns, because the arbiter core regenerates slowly with its drawn wiring (design review
+   G6). The model's straight-line offset leaves two decisions wrong, and agreement at ss_cold is 5 LSB
+   against 1. Not mended.
