@@ -41,10 +41,13 @@ power: setup
 flow:
 	$(PYTHON) tools/flow.py
 
-# the logic for the channel decks' d_cosim, with the reference's Gray count
+# the logic for the channel decks' d_cosim, with the reference's Gray count and the kit's cell models
+CELL_MODELS = $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_udp.v sg13g2_stdcell.v)
+
 cosim:
 	@mkdir -p build/cosim
-	iverilog -g2012 -s channel_logic -o build/cosim/channel_logic.vvp rtl/badtick_logic.sv benches/gray_reference.sv benches/channel_logic.sv
+	iverilog -g2012 -s channel_logic -o build/cosim/channel_logic.vvp rtl/badtick_logic.sv benches/gray_reference.sv benches/channel_logic.sv \
+		$(CELL_MODELS)
 
 logic:
 	$(PYTHON) tools/logic_bench.py

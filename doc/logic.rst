@@ -72,45 +72,69 @@ Ports
 Registers
 ---------
 
+Words come at most once in 50 clk cycles, so every bank that loads only with a word or during the hold is
+clocked through a kit clock gate (sg13g2_lgcp_1) whose enable is high exactly in the cycles in which the
+bank loads. The synchroniser, the handshake and the valid bits see every clk edge.
+
 .. list-table::
    :header-rows: 1
 
    * - Register
      - Clock
+     - Enable
      - Contents
    * - gray_stop
      - rising stop_out
+     -
      - Gray count at STOP
    * - valid_meta, valid_sync
      - clk
+     -
      - word_valid synchroniser
+   * - ack, read_valid
+     - clk
+     -
+     - handshake, and a word read while ready is high
+   * - stage_valid, ts_valid
+     - clk
+     -
+     - valid bits of the encode stages and of the outputs
    * - hold_count, ready
-     - clk
+     - hold_gate
+     - ready low
      - ready hold
-   * - therm_read, gray_read, ack
-     - clk
-     - read stage and handshake
-   * - group_ones, pair_ones, quad_ones, sum_fine
-     - clk
-     - ones count, stages 1 to 4
-   * - stage_gray, stage_coarse
-     - clk
-     - Gray to binary, stages 1 and 2, then carried along
-   * - five_low, five_high, five_lower
-     - clk
-     - 5 x coarse in two halves, stages 3 and 4
-   * - low_difference, high, high_less
-     - clk
-     - 40 x coarse - fine, stage 5
-   * - stage_valid, stage_keep, stage_full, stage_fine
-     - clk
-     - word valid, kept and all ones, and the fine code, carried along
-   * - timestamp, fine, coarse, overflow, ts_valid
-     - clk
+   * - therm_read, gray_read
+     - read_gate
+     - valid_sync high and ack low
+     - read stage
+   * - group_ones, stage_gray
+     - stage1_gate
+     - read_valid
+     - stage 1
+   * - pair_ones, stage_coarse[0]
+     - stage2_gate
+     - stage_valid[0]
+     - stage 2
+   * - quad_ones, five_low, stage_coarse[1]
+     - stage3_gate
+     - stage_valid[1]
+     - stage 3
+   * - sum_fine, five_high, five_lower, stage_coarse[2]
+     - stage4_gate
+     - stage_valid[2]
+     - stage 4
+   * - low_difference, high, high_less, stage_fine, stage_coarse[3]
+     - stage5_gate
+     - stage_valid[3]
+     - stage 5
+   * - timestamp, fine, coarse, overflow
+     - output_gate
+     - stage_valid[4]
      - outputs
 
-Every register, the Gray capture register included, is cleared by rst_n asynchronously, so no output is
-unknown after a reset.
+A gated bank keeps its last word while its enable is low, and the next bank reads it only together with
+its valid bit, so the ports behave as with every bank clocked by clk. Every register, the Gray capture
+register included, is cleared by rst_n asynchronously, so no output is unknown after a reset.
 
 Gray capture
 ------------
@@ -154,7 +178,8 @@ Ready hold
 
 ready is low after rst_n rises and goes high at the 64th clk edge after the release (128 reference
 cycles), once both delay-locked loops have locked. A word read while ready is low is acknowledged as
-usual, so the channel never stalls, but no ts_valid is given for it. The hold is judged at the read edge.
+usual, so the channel never stalls, but it does not enter the encode and no ts_valid is given for it. The
+hold is judged at the read edge.
 A reset at any time clears the words in flight and restarts the hold.
 
 Encoder and timestamp
@@ -162,8 +187,8 @@ Encoder and timestamp
 
 fine is the number of ones in the word. The drawn array's words carry up to two bubbles next to the
 transition, and a count of ones gives the exact code for such a word, while a vote over three neighbours
-does not. An all-zeros word is code 0. Only an all-ones word (48 ones) sets overflow, and it still gives
-a timestamp.
+does not. An all-zeros word is code 0. Only an all-ones word (48 ones) sets overflow, which is therefore
+taken from fine, and it still gives a timestamp.
 
 coarse is the captured count converted from Gray code to binary. The timestamp is 40 x coarse - fine,
 and 163840 is added whenever that difference is negative, not only at coarse 0.
@@ -222,7 +247,8 @@ In the channel decks
 --------------------
 
 Both channel decks run this RTL in Icarus through ngspice's d_cosim, so the transistor runs see the logic's
-own handshake timing. ``make cosim`` compiles it into ``build/cosim/`` together with two testbench modules:
+own handshake timing. ``make cosim`` compiles it into ``build/cosim/`` with the kit's Verilog models of the standard cells
+and two testbench modules:
 ``channel_logic``, which brings the pins in ports of at most 32 bits (the Icarus interface passes no more
 a port), and ``gray_reference``, a count of the reference's rising edges in Gray code with 0.3 ns clock to
 output. Every bridge switches at vdd/2 with a 10 ps delay, and d_cosim's own output delay is 10 ps.
@@ -236,8 +262,9 @@ read, or lost to a reset before the read). ``benches/logic_tb.sv`` drives the lo
 channel with its delays, a Gray count on a 1 GHz reference with 0.2 to 0.4 ns clock to output, and
 stop_out 0.5 to 1.1 ns after the edge. It compares every ts_valid word with the expected list, checks
 that every dropped word was acknowledged and that ready rises exactly at the end of the hold, and checks
-every output for X or Z around each reset. ``python3 tools/logic_bench.py`` compiles and runs it with
-both vector files and prints ``failures`` and ``unknown_outputs``.
+every output for X or Z around each reset. ``python3 tools/logic_bench.py`` compiles it with the kit's
+Verilog models of the standard cells (under ``$PDK_ROOT``), runs it with both vector files and prints
+``failures`` and ``unknown_outputs``.
 
 .. list-table::
    :header-rows: 1

@@ -39,23 +39,43 @@ module badtick_logic (
       valid_sync <= valid_meta;
     end
 
+  // clock gates
+  // Every bank that changes only with a word, or during the hold, runs on a clock of its own behind an
+  // integrated gate, so it is clocked only in the cycles in which it loads. The enables are registered
+  // on clk or formed from such registers.
+  logic       read, holding;
+  logic       read_valid;
+  logic [4:0] stage_valid;
+  logic       hold_clk, read_clk, output_clk;
+  logic [4:0] stage_clk;
+
+  sg13g2_lgcp_1 hold_gate (.GCLK(hold_clk), .CLK(clk), .GATE(holding));
+  sg13g2_lgcp_1 read_gate (.GCLK(read_clk), .CLK(clk), .GATE(read));
+  sg13g2_lgcp_1 stage1_gate (.GCLK(stage_clk[0]), .CLK(clk), .GATE(read_valid));
+  sg13g2_lgcp_1 stage2_gate (.GCLK(stage_clk[1]), .CLK(clk), .GATE(stage_valid[0]));
+  sg13g2_lgcp_1 stage3_gate (.GCLK(stage_clk[2]), .CLK(clk), .GATE(stage_valid[1]));
+  sg13g2_lgcp_1 stage4_gate (.GCLK(stage_clk[3]), .CLK(clk), .GATE(stage_valid[2]));
+  sg13g2_lgcp_1 stage5_gate (.GCLK(stage_clk[4]), .CLK(clk), .GATE(stage_valid[3]));
+  sg13g2_lgcp_1 output_gate (.GCLK(output_clk), .CLK(clk), .GATE(stage_valid[4]));
+
   // ready hold
   logic [6:0] hold_count;
 
-  always_ff @(posedge clk or negedge rst_n)
+  assign holding = !ready;
+
+  always_ff @(posedge hold_clk or negedge rst_n)
     if (!rst_n) begin
       hold_count <= '0;
       ready <= 1'b0;
-    end else if (!ready) begin
+    end else begin
       hold_count <= hold_count + 7'd1;
       if (hold_count == 7'(HOLD_CYCLES - 1)) ready <= 1'b1;
     end
 
   // read and handshake
-  // ack rises on the read edge, since the word is registered by then. The encode stages carry each word
-  // with its own valid bit, so the channel may re-arm while they run.
-  logic        read;
-  logic        read_valid, read_keep;
+  // ack rises on the read edge, since the word is registered by then. A word read in the hold is
+  // acknowledged but never enters the encode, and every word in the encode carries its own valid bit,
+  // so the channel may re-arm while the stages run.
   logic [47:0] therm_read;
   logic [11:0] gray_read;
 
@@ -65,25 +85,24 @@ module badtick_logic (
     if (!rst_n) begin
       ack <= 1'b0;
       read_valid <= 1'b0;
-      read_keep <= 1'b0;
+    end else begin
+      read_valid <= read && ready;
+      if (read) ack <= 1'b1;
+      else if (ack && !valid_sync) ack <= 1'b0;
+    end
+
+  always_ff @(posedge read_clk or negedge rst_n)
+    if (!rst_n) begin
       therm_read <= '0;
       gray_read <= '0;
     end else begin
-      read_valid <= read;
-      if (read) begin
-        ack <= 1'b1;
-        read_keep <= ready;
-        therm_read <= therm;
-        gray_read <= gray_stop;
-      end else if (ack && !valid_sync) begin
-        ack <= 1'b0;
-      end
+      therm_read <= therm;
+      gray_read <= gray_stop;
     end
 
   // encode
   // The encode runs over five clk stages after the read, none with an adder wider than nine bits, so
   // that every path fits a 2 ns cycle at the slow corner with a 5 % derate.
-  logic [4:0]  stage_valid, stage_keep, stage_full;
   logic [11:0] stage_gray;
   logic [11:0] stage_coarse[4];
   logic [2:0]  group_ones[8];
@@ -119,48 +138,64 @@ module badtick_logic (
   endfunction
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      stage_valid <= '0;
-      stage_keep <= '0;
-      stage_full <= '0;
-      stage_gray <= '0;
-      for (int k = 0; k < 4; k++) stage_coarse[k] <= '0;
-      for (int g = 0; g < 8; g++) group_ones[g] <= '0;
-      for (int k = 0; k < 4; k++) pair_ones[k] <= '0;
-      for (int k = 0; k < 2; k++) quad_ones[k] <= '0;
-      sum_fine <= '0;
-      stage_fine <= '0;
-      five_low <= '0;
-      five_high <= '0;
-      five_lower <= '0;
-      low_difference <= '0;
-      high <= '0;
-      high_less <= '0;
-    end else begin
-      stage_valid <= {stage_valid[3:0], read_valid};
-      stage_keep <= {stage_keep[3:0], read_keep};
-      stage_full <= {stage_full[3:0], &therm_read};
+    if (!rst_n) stage_valid <= '0;
+    else stage_valid <= {stage_valid[3:0], read_valid};
 
-      // group counts, prefix spans 1 and 2
+  // group counts, prefix spans 1 and 2
+  always_ff @(posedge stage_clk[0] or negedge rst_n)
+    if (!rst_n) begin
+      stage_gray <= '0;
+      for (int g = 0; g < 8; g++) group_ones[g] <= '0;
+    end else begin
       stage_gray <= gray_prefix(gray_read, 1);
       for (int g = 0; g < 8; g++) group_ones[g] <= ones6(therm_read[6*g+:6]);
+    end
 
-      // pair sums, prefix spans 4 and 8
+  // pair sums, prefix spans 4 and 8
+  always_ff @(posedge stage_clk[1] or negedge rst_n)
+    if (!rst_n) begin
+      stage_coarse[0] <= '0;
+      for (int k = 0; k < 4; k++) pair_ones[k] <= '0;
+    end else begin
       stage_coarse[0] <= gray_prefix(stage_gray, 4);
       for (int k = 0; k < 4; k++) pair_ones[k] <= 4'(group_ones[2*k]) + 4'(group_ones[2*k+1]);
+    end
 
-      // quad sums, lower half of 5 x coarse
+  // quad sums, lower half of 5 x coarse
+  always_ff @(posedge stage_clk[2] or negedge rst_n)
+    if (!rst_n) begin
+      stage_coarse[1] <= '0;
+      for (int k = 0; k < 2; k++) quad_ones[k] <= '0;
+      five_low <= '0;
+    end else begin
       stage_coarse[1] <= stage_coarse[0];
       for (int k = 0; k < 2; k++) quad_ones[k] <= 5'(pair_ones[2*k]) + 5'(pair_ones[2*k+1]);
       five_low <= {1'b0, stage_coarse[0][6:0]} + {1'b0, stage_coarse[0][4:0], 2'b00};
+    end
 
-      // fine code, upper half of 5 x coarse
+  // fine code, upper half of 5 x coarse
+  always_ff @(posedge stage_clk[3] or negedge rst_n)
+    if (!rst_n) begin
+      stage_coarse[2] <= '0;
+      sum_fine <= '0;
+      five_high <= '0;
+      five_lower <= '0;
+    end else begin
       stage_coarse[2] <= stage_coarse[1];
       sum_fine <= 6'(quad_ones[0]) + 6'(quad_ones[1]);
       five_high <= 8'(stage_coarse[1][11:7]) + 8'(stage_coarse[1][11:5]) + 8'(five_low[7]);
       five_lower <= five_low[6:0];
+    end
 
-      // 40 x coarse - fine: the lower nine bits, and the upper nine for either borrow
+  // 40 x coarse - fine: the lower nine bits, and the upper nine for either borrow
+  always_ff @(posedge stage_clk[4] or negedge rst_n)
+    if (!rst_n) begin
+      stage_coarse[3] <= '0;
+      stage_fine <= '0;
+      low_difference <= '0;
+      high <= '0;
+      high_less <= '0;
+    end else begin
       stage_coarse[3] <= stage_coarse[2];
       stage_fine <= sum_fine;
       low_difference <= {1'b0, five_lower[5:0], 3'b000} - {4'b0, sum_fine};
@@ -170,24 +205,24 @@ module badtick_logic (
 
   // timestamp
   // A negative difference d lies between -48 and -1, and d + 163840 is bit 17 over the low 15 bits of
-  // d, which are all ones above bit 8.
+  // d, which are all ones above bit 8. The word was all ones exactly when it counts 48 ones.
   always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) ts_valid <= 1'b0;
+    else ts_valid <= stage_valid[4];
+
+  always_ff @(posedge output_clk or negedge rst_n)
     if (!rst_n) begin
-      ts_valid <= 1'b0;
       timestamp <= '0;
       overflow <= 1'b0;
       fine <= '0;
       coarse <= '0;
     end else begin
-      ts_valid <= stage_valid[4] && stage_keep[4];
-      if (stage_valid[4] && stage_keep[4]) begin
-        if (low_difference[9] && high == '0) timestamp <= {3'b100, 6'b111111, low_difference[8:0]};
-        else if (low_difference[9]) timestamp <= {high_less, low_difference[8:0]};
-        else timestamp <= {high, low_difference[8:0]};
-        overflow <= stage_full[4];
-        fine <= stage_fine;
-        coarse <= stage_coarse[3];
-      end
+      if (low_difference[9] && high == '0) timestamp <= {3'b100, 6'b111111, low_difference[8:0]};
+      else if (low_difference[9]) timestamp <= {high_less, low_difference[8:0]};
+      else timestamp <= {high, low_difference[8:0]};
+      overflow <= stage_fine == 6'd48;
+      fine <= stage_fine;
+      coarse <= stage_coarse[3];
     end
 
 endmodule

@@ -8,6 +8,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "badtick_logic.sv", ROOT / "benches" / "logic_tb.sv"]
+# the clock gates are kit cells, simulated with the kit's own models
+CELL_MODELS = ("sg13g2_udp.v", "sg13g2_stdcell.v")
 RUNS = {
     "words": ROOT / "tests" / "cases" / "logic_words.txt",
     "resets": ROOT / "tests" / "cases" / "logic_resets.txt",
@@ -59,6 +61,17 @@ def run_tool(command, folder):
     return result.stdout
 
 
+def cell_models():
+    if not os.environ.get("PDK_ROOT"):
+        raise BenchError("PDK_ROOT is not set")
+    folder = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    models = [folder / name for name in CELL_MODELS]
+    for path in models:
+        if not path.is_file():
+            raise BenchError(f"missing {path}")
+    return models
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     folder.mkdir(parents=True, exist_ok=True)
@@ -67,7 +80,8 @@ def main():
             raise BenchError(f"missing {path.relative_to(ROOT)}")
 
     image = folder / "logic_tb.vvp"
-    run_tool(["iverilog", "-g2012", "-o", str(image)] + [str(path) for path in SOURCES], folder)
+    sources = [str(path) for path in SOURCES + cell_models()]
+    run_tool(["iverilog", "-g2012", "-s", "logic_tb", "-o", str(image)] + sources, folder)
 
     failures = unknown = 0
     for run, vectors in RUNS.items():
