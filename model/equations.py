@@ -90,6 +90,17 @@ def transitions(slow, fast, offset):
     return points
 
 
+def ordered(points):
+    """The code's own transition points: the logic counts the ones, so the code steps at the T_k in rising
+    order whatever their stage order, and a stage whose T_k falls below its neighbour's leaves a bubble."""
+    return sorted(points)
+
+
+def disorders(points):
+    """Stages whose transition point lies below the one before it."""
+    return sum(1 for earlier, later in zip(points, points[1:]) if later < earlier)
+
+
 def code(interval, points):
     """Arbiter k reads START first when the interval exceeds T_k; the code counts the ones."""
     interval = finite(interval, "interval")

@@ -22,14 +22,17 @@ def stage_delays(array, dll_slow, dll_fast):
 
 
 def arbiter_offset(array):
+    # one conversion brackets the offset at one stage only, so it cannot give a slope
     pairs = [(record["lags"], record["bits"]) for record in array["conversions"]]
-    return eq.offset_fit(pairs)
+    return eq.offset_fit(pairs, slopes=[0.0] if len(pairs) < 2 else None)
 
 
 def linearity(slow, fast, offset):
-    points = eq.transitions(slow, fast, offset)
+    stage_points = eq.transitions(slow, fast, offset)
+    points = eq.ordered(stage_points)
     lsb = [s - f for s, f in zip(slow, fast)]
     return points, {
+        "transitions_out_of_order": eq.disorders(stage_points),
         "inl_lsb": max(abs(value) for value in eq.inl(points)),
         "mean_lsb_ps": statistics.mean(lsb),
         "lsb_error_fit_ps": eq.fitted_lsb(points) - eq.LSB_PS,

@@ -390,3 +390,28 @@ def test_array_deck_clears_every_arbiter(signoff_files):
 def test_array_deck_needs_an_interval(signoff_files):
     with pytest.raises(decks.DeckError):
         decks.array_deck(0.54, 0.56, [], 7.6e-9)
+
+
+def test_transitions_out_of_order_follow_the_ones_count():
+    slow = [125.0] * 48
+    fast = [100.0] * 48
+    slow[10], fast[10] = 110.0, 112.0
+    stage_points = eq.transitions(slow, fast, 0.0)
+    assert eq.disorders(stage_points) == 1
+    points = eq.ordered(stage_points)
+    for interval in (240.0, 249.0, 251.0, 260.0, 300.0):
+        assert eq.code(interval, points) == eq.code(interval, stage_points)
+    assert all(width > 0 for width in eq.bins(points))
+    assert eq.position(250.0, points, 25.0) == pytest.approx(11.0)
+    assert eq.disorders(list(reversed(points))) == 47
+
+
+def test_one_conversion_gives_no_offset_slope():
+    lags = [200.0 - 25.0 * k for k in range(1, 49)]
+    bits = [1 if lag > -10.0 else 0 for lag in lags]
+    bits[3] = 0
+    one = {"conversions": [{"lags": lags, "bits": bits}]}
+    base, slope, _, violations = figures.arbiter_offset(one)
+    assert slope == 0.0
+    assert violations == 1
+    assert -25.0 < base < 0.0
