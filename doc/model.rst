@@ -70,8 +70,11 @@ difference between replica and line cells stays.
 
 With L_k = d_s,k - d_f,k, the lag of STOP behind START at stage k is D_k = D0 - (L_1 + ... + L_k).
 Arbiter k reads 1 (START first) when D_k > a_k, and the code is the number of ones. Equivalently the
-transition points are T_k = a_k + L_1 + ... + L_k and the code counts the T_k below D0. The bins are
-w_k = T_k+1 - T_k. The continuous code is x(D) = k + (D - T_k)/w_k between transitions,
+transition points are T_k = a_k + L_1 + ... + L_k and the code counts the T_k below D0. Because the logic
+counts the ones, the code steps at the T_k in rising order whatever their stage order, so the model sorts
+them before it takes bins, INL or the continuous code, and prints how many stages lie below the one
+before them (transitions_out_of_order, each a bubble in the word). The bins are w_k = T_k+1 - T_k of the
+sorted points. The continuous code is x(D) = k + (D - T_k)/w_k between transitions,
 x(D) = 1 + (D - T_1)/L_1 below T_1, and continues with the last bin's width above T_48.
 
 The INL is taken after an endpoint fit through (1, T_1) and (48, T_48), with Lfit = (T_48 - T_1)/47
@@ -115,8 +118,8 @@ and the decision, and a_k = a0 + a1 k is fitted so that it separates the ones fr
 smallest slope a1 that violates the fewest decisions is kept, and a0 is the middle of the widest gap that
 it leaves, so a1 is zero unless the decisions need a stage-dependent offset. The bench prints a0, a1, the
 gap and the count of decisions left wrong. Because a_k is linear in k, it moves no INL. The mismatch model
-takes the offset from its own sample's single conversion, which brackets it at one stage, so the offset
-spread from stage to stage is not in its INL.
+takes the offset from its own sample's single conversion, which brackets it at one stage only, so its
+slope is held at zero there, and the offset spread from stage to stage is not in its INL.
 
 Noise
 -----
