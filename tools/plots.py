@@ -4,6 +4,7 @@
 """
 
 import csv
+import os
 import sys
 from pathlib import Path
 
@@ -68,11 +69,42 @@ def code_curve(runs, out):
     figure.savefig(out, metadata={"Description": MARK})
 
 
+def inl_curves(runs, out):
+    sys.path.insert(0, str(ROOT / "model"))
+    import bench
+    import decks
+    import equations
+    import figures
+    import measure
+    import mismatch
+
+    samples = sorted((runs / "spec" / "model_mismatch").glob("tt_sample_*"), key=lambda path: int(path.name.split("_")[-1]))
+    if not samples:
+        raise SystemExit(f"plots: no model_mismatch samples under {runs}")
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    for folder in samples:
+        # the deck text is rebuilt only for its conversion times, from the sample's own header and cells
+        os.environ |= {"SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
+                       "SIGNOFF_DIR": str(folder)}
+        dll_slow, dll_fast = measure.dll(folder / "dll_slow", "slow"), measure.dll(folder / "dll_fast", "fast")
+        _, starts = decks.array_deck(dll_slow["vctrl"], dll_fast["vctrl"], mismatch.ARRAY_INTERVALS, bench.ARRAY_RESET)
+        array = measure.array(folder / "array", starts, bench.SAMPLE_AFTER)
+        points, _, _, _ = figures.common(array, dll_slow, dll_fast, mismatch.BOUNDARY_INTERVAL_PS)
+        axes.plot(range(1, len(points) + 1), equations.inl(points), linewidth=0.9, label=folder.name.split("_")[-1])
+    axes.axhspan(-2, 2, color="grey", alpha=0.15)
+    axes.set(xlabel="code", ylabel="INL after an endpoint fit (LSB)", ylim=(-2.2, 2.2),
+             title="INL of the 8 mismatch samples at typical, model")
+    axes.legend(fontsize=7, ncol=4, title="sample", title_fontsize=7, loc="lower right")
+    figure.tight_layout()
+    figure.savefig(out, metadata={"Description": MARK})
+
+
 def main():
     runs = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "badtick"
     delay_curves(DOC / "delay_cell.png")
     lock_curves(runs, DOC / "dll_lock.png")
     code_curve(runs, DOC / "codes.png")
+    inl_curves(runs, DOC / "inl.png")
 
 
 if __name__ == "__main__":
