@@ -28,6 +28,72 @@ Operating conditions
    * - Logic clock for the handshake
      - 500 MHz
 
+Ports
+-----
+
+The channel and its timestamp logic together form one readout channel. The chip sees the logic's outputs,
+and the channel's own ready only through the logic's handshake (doc/logic.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Block
+     - Direction
+     - Function
+   * - vdd, vss
+     - channel
+     - supply
+     - 1.2 V (1.08 to 1.32 V)
+   * - ref_clk
+     - channel
+     - in
+     - 1 GHz reference, rising edges used
+   * - hit
+     - channel
+     - in
+     - discriminator output, the rising edge is the event
+   * - rst_n
+     - channel and logic
+     - in
+     - resets both DLLs to minimum delay, the conversion path and the logic
+   * - therm0 to therm47
+     - channel to logic
+     - out
+     - thermometer word, held in the arbiters until the next STOP
+   * - stop_out
+     - channel to logic
+     - out
+     - STOP, clocks the logic's Gray capture register
+   * - word_valid
+     - channel to logic
+     - out
+     - the word is latched and the lines are reset, held until ack
+   * - ack
+     - logic to channel
+     - in
+     - the logic has read the word
+   * - clk
+     - logic
+     - in
+     - 500 MHz logic clock
+   * - gray[11:0]
+     - logic
+     - in
+     - the chip's coarse count, changes 0.2 to 0.4 ns after each rising reference edge
+   * - timestamp[17:0], ts_valid
+     - logic
+     - out
+     - (40 x coarse - fine) mod 163840 in 25 ps units, one clk cycle valid with each kept word
+   * - fine[5:0], coarse[11:0], overflow
+     - logic
+     - out
+     - the word's number of ones, the captured count in binary, an all-ones word
+   * - ready
+     - logic
+     - out
+     - low for 64 clk cycles (128 reference cycles) after rst_n rises, while words are acked and dropped
+
 Channel
 -------
 
