@@ -235,7 +235,9 @@ def logic_words(waves, records, sources=None):
         if record["words"] == 0:
             continue
         word = record["hit"] + record["ready"]
-        following = records[index + 1]["hit"] if index + 1 < len(records) else time[-1]
+        # the logic reads the next word only once it has arrived, so this word's ack and output come before it
+        later = [other["hit"] + other["ready"] for other in records[index + 1:] if other["words"]]
+        following = later[0] if later else time[-1]
         mine = [edge for edge in acks if word < edge <= following]
         given = [edge for edge in outputs if word < edge <= following]
         claimed.update(given)

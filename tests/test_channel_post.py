@@ -284,7 +284,7 @@ def test_a_tail_at_re_arm_is_reported():
     assert result["bias_excursion_mv"] < 0.05
 
 
-def logic_waves(waves, codes, coarse_shift=0, fine_shift=0, ack_delay=4e-9, extra_output=None):
+def logic_waves(waves, codes, coarse_shift=0, fine_shift=0, ack_delay=4e-9, extra_output=None, output_delay=6e-9):
     """Add the logic's pins to a channel: reset released at 5 ns, clk rising at 0.1 ns + 2n, ack a fixed
     time after each word and ts_valid 6 ns after ack for a word read after the 64th clk edge of the hold."""
     times = np.asarray(waves["time"])
@@ -294,7 +294,7 @@ def logic_waves(waves, codes, coarse_shift=0, fine_shift=0, ack_delay=4e-9, extr
     acks = [word + ack_delay for word in words]
     hold_end = 0.1e-9 + 66 * 2e-9
     kept = [ack for ack in acks if ack > hold_end + 1e-9]
-    outputs = [ack + 6e-9 for ack in kept] + ([extra_output] if extra_output else [])
+    outputs = [ack + output_delay for ack in kept] + ([extra_output] if extra_output else [])
     waves["v(rst_n)"] = list(pulses(times, [5e-9], 1.0))
     waves["v(clk_logic)"] = list(pulses(times, np.arange(0.1e-9, times[-1], 2e-9), 1e-9))
     waves["v(ack)"] = list(pulses(times, acks, 6e-9))
@@ -307,7 +307,7 @@ def logic_waves(waves, codes, coarse_shift=0, fine_shift=0, ack_delay=4e-9, extr
         count = sources[hit][0] + coarse_shift
         fine = code + fine_shift
         stamp = (40 * count - fine) % 163840
-        window = (times >= ack + 6e-9) & (times < ack + 8e-9)
+        window = (times >= ack + output_delay) & (times < ack + output_delay + 2e-9)
         for name, value, width in (("timestamp", stamp, 18), ("fine", fine, 6), ("coarse", count, 12)):
             for bit in range(width):
                 if value >> bit & 1:
@@ -340,6 +340,15 @@ def test_a_count_or_a_code_one_off_is_a_timestamp_error(coarse_shift, fine_shift
     waves, _ = logic_waves(waves, codes, coarse_shift=coarse_shift, fine_shift=fine_shift)
     result, _ = logic_figures(waves)
     assert result["timestamp_errors"] == 4
+
+
+def test_an_output_after_the_next_hit_belongs_to_its_own_word():
+    waves, codes = channel(INTERVALS)
+    waves, _ = logic_waves(waves, codes, output_delay=12e-9)
+    result, records = logic_figures(waves)
+    assert result["logic_word_errors"] == 0
+    assert result["timestamp_errors"] == 0
+    assert result["words_kept"] >= 3
 
 
 def test_a_word_kept_in_the_hold_or_an_extra_output_is_a_word_error():
