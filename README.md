@@ -112,25 +112,29 @@ routing violations, the setup and hold slack at both corners, and the logic's po
 
 ## Results
 
-The figures come from the sign-off run of this landing (`signoff run` on both configurations in `signoff/`,
-at the corners of the limits file), except where a row names another run. The channel decks simulate the
+The figures come from the clean-clone sign-off run of this landing (`signoff run` on both configurations in
+`signoff/`, at the corners of the limits file), except where a row names another run. The model's figures
+are model figures, taken from its own decks on the extracted array. The channel decks simulate the
 extracted array; every other bench simulates the schematic. The datasheet (`doc/datasheet.rst`) has every
 figure at every corner.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| function_typical, code error at tt | 1 LSB | 0.37 LSB | met |
-| function, code error at every corner | 1 LSB | 0.37 at tt, 0.67 at ss_hot, 2.12 at ss_cold, 0.50 LSB at ff_cold | pending (ss_cold) |
+| function_typical, code error at tt | 1 LSB | 0.34 LSB | met |
+| function, code error at every corner | 1 LSB | 0.34 at tt, 0.67 at ss_hot, 2.13 at ss_cold, 0.61 LSB at ff_cold | pending (ss_cold) |
 | conversion, hit to word with the lines reset | 10 ns | 8.29 at tt, 9.21 at ss_hot, 9.22 at ss_cold, 7.75 ns at ff_cold | met |
-| mean_lsb on the extracted array | 22 to 28 ps | 25.95 at tt, 24.98 at ss_hot, 30.50 at ss_cold, 25.97 ps at ff_cold | pending (ss_cold) |
+| mean_lsb on the extracted array | 22 to 28 ps | 26.27 at tt, 25.00 at ss_hot, 30.55 at ss_cold, 26.47 ps at ff_cold | pending (ss_cold) |
 | power at tt with 10 MHz hits | 3 mW | 5.27 mW (4.99 mW idle, 27.4 pJ a hit) | pending |
 | dll_slow_lock, dll_fast_lock | 200 cycles | 57.8 to 95.6 (slow) and 37.8 to 95.6 cycles (fast); within the project's 100 at every corner | met |
 | dll_slow_phase_error, dll_fast_phase_error | 5 ps | -2.09 to +0.56 ps (slow), -1.48 to +0.86 ps (fast) | met |
 | dll_slow_phase_error_mismatch, dll_fast_phase_error_mismatch (8 seeds) | 5 ps | slow: samples 2, 6 and 8 outside (worst -11.51 ps); fast: samples 2 and 4 outside (-6.19 and -5.31 ps); the same samples never settle, so the 100-cycle mismatch lock rows are pending too | pending |
 | cp_buffer_stability | 45 deg | 69.2 at tt, 65.2 deg worst (ff_cold) | met |
 | area of the drawn array | reported | 112,059 um2 (115.78 x 967.82 um) | reported |
-| inl, precision, model_agreement | 2 LSB, 12 ps, 1 LSB | the model is not built | pending |
-| logic and flow rows | | the logic is not built | pending |
+| inl, over the 8 mismatch samples (model) | 2 LSB | 0.51 to 1.09 LSB; the 1 LSB stretch is missed by samples 1, 5, 6 and 8 | met |
+| precision at tt (model, jitter an estimate from .noise) | 12 ps | 10.29 ps (worst code, code 2); the 10 ps stretch is missed | met |
+| model_agreement, model code against transistor code | 1 LSB | 1 at tt and ss_hot, 5 at ss_cold, no figure at ff_cold | pending (ss_cold, ff_cold) |
+| logic_bench, logic_reset (Icarus) | 0 | 0 failures over 215 words, 0 unknown outputs | met |
+| flow: period, derate, violations, setup and hold at slow and fast | 2 ns, 5 %, 0, 0 ns | 2 ns, 5 %, 0; setup +0.076 / +0.885 ns, hold +0.189 / +0.050 ns (slow / fast) | met |
 
 At ss_cold a constant code offset spoils the fit: an interval of 82 to 89 ps reads code 7 at tt, 10 at
 ss_hot and 19 at ss_cold, and the 1020 ps hit gives an all-ones word at both ss corners, while the fast line
@@ -168,28 +172,37 @@ stretch of ±15 ps) are on the pending list.
 ## CPU
 
 Every run is one ngspice thread. The table gives each job's time in the clean-clone run of `.ci/run` for
-this landing, taken from its run folders (from the deck's writing to its last output, with up to eight
-runs at once on an 8-core machine, so each is its CPU time within that load), against the budgets of the
-architecture on this machine.
+this landing, taken from its run folders (first to last file written, with up to eight runs at once on an
+8-core machine, so each is its CPU time within that load; the model benches print their own ngspice CPU),
+against the budgets of the architecture on this machine.
 
 | Job | Runs | Minutes each | Minutes in all | Budget in all |
 |---|---|---|---|---|
-| channel deck, extracted array, 216 ns | 4 corners | 35.4 at tt, 32.9 at ss_hot, 33.5 at ss_cold, 41.8 at ff_cold | 143.6 | 120 |
-| handshake-case deck, extracted array, 68 ns | tt | 11.2 | 11.2 | 15 |
-| dll_slow and dll_fast, 150 cycles | 4 corners and 8 samples each | 3.0 to 6.1 | 91.8 | 72 |
-| block benches (delay_cell, arbiter, synchroniser, pump, pfd_release, cp_buffer) | 4 corners | 0.0 to 4.5 | 31.6 | 20 |
-| faults (pump_swapped: dll_slow at every corner; the layout fault: drawing and LVS) | 4 and 1 | 2.8 to 5.3; 0.7 | 15.4 | 60 with the layout checks |
-| drawn array: drawing and extraction, DRC, LVS, idle current at 3 corners | 3 corners | 8.9 to 9.4 | 30.1 | |
+| channel deck with the logic, extracted array, 236 ns | 4 corners | 65.1 at tt, 61.1 at ss_hot, 63.4 at ss_cold, 76.0 at ff_cold | 265.6 | 120 |
+| handshake-case deck with the logic, extracted array, 68 ns | tt | 15.9 | 15.9 | 15 |
+| dll_slow and dll_fast, 150 cycles | 4 corners and 8 samples each | 4.9 to 10.5 | 160.6 | 72 |
+| model | 4 corners | 29.8 to 30.4 (ff_cold stopped after 4.8) | 95.0 | 60 |
+| model_mismatch | 8 samples | 5.2 to 7.8 | 47.0 | 48 |
+| block benches (synchroniser, arbiter, delay_cell, pump, pfd_release, cp_buffer) | 4 corners | 1.5 to 7.8 | about 40 | 20 |
+| logic bench and flow | 1 each | under 0.5; 3.6 | 4.1 | 7 |
+| faults (pump_swapped, replica_slow_taps, logic_gray_neighbour), after the rows | | | 17.3 minutes of wall time | 60 with the layout checks |
+| drawn array: drawing and extraction, DRC, LVS, idle current | 3 corners | | 16.2 minutes of wall time | |
 
-The whole `.ci/run` took 48.6 minutes of wall time on 8 cores, against the 60 budgeted, and 295 CPU
-minutes in all (user time of the whole run) against 400, and exited 0: signoff/array.toml ended SIGNOFF
-PASS and signoff/badtick.toml SIGNOFF OPEN, with every failing item on the pending list and no stale row.
-Every channel deck is over its 30-minute budget: the deck runs from reset, the hits wait until cycle 90 for
-the loops, and ngspice evaluates the extracted array's 3618 transistors and its coupling capacitors at
-every time point. The dll benches are over their share because each of the 24 runs takes 3.0 to 6.1
-minutes against the 3 budgeted, and the block benches because the synchroniser bench takes 2.7 to 4.5
-minutes a corner. The array's idle-current bench runs 26 ns so that the bias nets have settled.
-signoff's time-outs are doubled (patience = 2).
+The whole `.ci/run` took 98.2 minutes of wall time on 8 cores and 671 CPU minutes (user time of the whole
+run), against the 60 minutes and 400 CPU minutes budgeted, and so is over both; it stays inside CI's 120
+minutes on this machine but not on one twice as slow. signoff/array.toml ended SIGNOFF PASS. signoff/badtick.toml
+ended SIGNOFF FAIL in that run for one row, channel_logic_words, whose post script sought each word's output
+only up to the next hit while the five-stage encode puts it after that hit; the post now seeks it up to the
+next word, and run on that run's own waveforms it gives no word error at any corner. Every other failing
+item of that run is on the pending list. The run was not repeated after that fix.
+
+The jobs over their budget: each channel deck runs 236 ns (hits 26 ns apart, past the dead time with the
+logic, design review L5) through 3618 extracted transistors and their coupling capacitors, and the model
+bench repeats a six-hit run of 80 ns on the same netlist; both wait for the strip's smaller netlist and the
+cells' first sizes. The dll benches took longer per run than at the last landing (4.9 to 10.5 against 3.0
+to 6.1 minutes) because they shared the machine with the channel decks and the model benches for the whole
+run. The faults rerun their rows only after every row has finished, so the model fault's 30-minute model
+run adds to the wall time. signoff's time-outs are doubled (patience = 2).
 
 ## Running
 
