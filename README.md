@@ -183,7 +183,7 @@ against the budgets of the architecture on this machine.
 | dll_slow and dll_fast, 150 cycles | 4 corners and 8 samples each | 4.9 to 10.5 | 160.6 | 72 |
 | model | 4 corners | 29.8 to 30.4 (ff_cold stopped after 4.8) | 95.0 | 60 |
 | model_mismatch | 8 samples | 5.2 to 7.8 | 47.0 | 48 |
-| block benches (synchroniser, arbiter, delay_cell, pump, pfd_release, cp_buffer) | 4 corners | 1.5 to 7.8 | about 40 | 20 |
+| block benches (synchroniser, arbiter, delay_cell, pump, pfd_release, cp_buffer) | 4 corners | 0.0 to 7.8 | 52.9 | 20 |
 | logic bench and flow | 1 each | under 0.5; 3.6 | 4.1 | 7 |
 | faults (pump_swapped, replica_slow_taps, logic_gray_neighbour), after the rows | | | 17.3 minutes of wall time | 60 with the layout checks |
 | drawn array: drawing and extraction, DRC, LVS, idle current | 3 corners | | 16.2 minutes of wall time | |
