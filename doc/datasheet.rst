@@ -94,6 +94,125 @@ and the channel's own ready only through the logic's handshake (doc/logic.rst).
      - out
      - low for 64 clk cycles (128 reference cycles) after rst_n rises, while words are acked and dropped
 
+Specification
+-------------
+
+Every row of the specification, from the clean-clone sign-off run of this landing. The channel rows come
+from the channel deck on the extracted array, the DLL rows from the schematic dll benches, and INL,
+precision and agreement from the error model, whose decks simulate the extracted array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Source
+   * - mean LSB (ps)
+     - 25 ± 3
+     - 26.27
+     - 25.00
+     - 30.55 (missed)
+     - 26.47
+     - extracted
+   * - hit to word with the lines reset (ns)
+     - 10
+     - 8.27
+     - 9.21
+     - 9.21
+     - 7.69
+     - extracted
+   * - code error (LSB)
+     - 1
+     - 0.34
+     - 0.67
+     - 2.13 (missed)
+     - 0.61
+     - extracted
+   * - power at 10 MHz hits (mW)
+     - 3 at tt
+     - 5.27 (missed)
+     -
+     -
+     -
+     - extracted
+   * - DLL lock, slow / fast (cycles)
+     - 200
+     - 60.7 / 60.7
+     - 57.8 / 37.8
+     - 57.8 / 50.8
+     - 95.6 / 95.6
+     - schematic
+   * - static phase error, slow / fast (ps)
+     - ±5
+     - -0.69 / -0.35
+     - +0.56 / +0.86
+     - +0.05 / -0.33
+     - -2.09 / -1.48
+     - schematic
+   * - static phase error under mismatch (ps)
+     - ±5
+     - slow -11.51 to +4.23, fast -6.19 to +3.57 (missed by 3 and 2 of 8 samples)
+     -
+     -
+     -
+     - schematic
+   * - INL after an endpoint fit, 8 samples (LSB)
+     - 2
+     - 0.51 to 1.09
+     -
+     -
+     -
+     - model
+   * - precision (ps rms)
+     - 12 at tt
+     - 10.29
+     -
+     -
+     -
+     - model, jitter estimated from .noise
+   * - model against transistor code (LSB)
+     - 1
+     - 1
+     - 1
+     - 5 (missed)
+     - no figure
+     - model and extracted
+   * - logic bench failures, unknown outputs
+     - 0, 0
+     - 0, 0
+     -
+     -
+     -
+     - Icarus
+   * - flow setup / hold slack at slow and fast (ns)
+     - 0
+     - slow +0.076 / +0.189, fast +0.885 / +0.050, no routing violation, 5 % derate
+     -
+     -
+     -
+     - OpenROAD flow
+   * - area of the drawn array (um2)
+     - reported
+     - 112,059
+     -
+     -
+     -
+     - drawn
+
+The timestamp logic takes 23,085 um2 of standard cells and 1.79 mW at typical (flow's power report at
+1.2 V and 25 C, inputs once in 50 clk cycles, words gated into their registers by clock gates); it is
+reported beside the channel's power and is not part of the channel's 3 mW. The model's figures at every
+corner and sample are in doc/model.rst.
+
+.. image:: inl.png
+
+INL of the eight fixed-seed mismatch samples at typical, from model_mismatch of the clean-clone sign-off
+run (model, extracted array, plotted by tools/plots.py).
+
 Channel
 -------
 
