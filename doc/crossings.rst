@@ -5,7 +5,8 @@ The corners of the sign-off run pair slow devices with low supply and fast devic
 specification's ranges also allow the crossings below, and each block's shortest bench was run once at each
 of them with `make crossings` (tools/crossings.py, `signoff sim` on a configuration generated under
 build/crossings with the same library, benches and rows). The figures are from the schematic, with the
-design of this landing's sign-off run. Rows marked missed are listed in signoff/pending, or are stretch rows;
+design before the delay cells were resized for the drawn array's wiring, and were not taken again on the
+resized cells. Rows marked missed are listed in signoff/pending, or are stretch rows;
 "no figure" means that the bench gave no value there.
 
 .. list-table::

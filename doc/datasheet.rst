@@ -56,7 +56,9 @@ and the channel's own ready only through the logic's handshake (doc/logic.rst).
    * - rst_n
      - channel and logic
      - in
-     - resets both DLLs to minimum delay, the conversion path and the logic
+     - resets both DLLs to minimum delay, the conversion path and the logic. After power-up it must stay low
+       for at least 1 us once vdd is within 1.08 to 1.32 V, because a shorter reset can leave both loops with
+       no edges, never locked (Power-up reset)
    * - therm0 to therm47
      - channel to logic
      - out
@@ -94,6 +96,43 @@ and the channel's own ready only through the logic's handshake (doc/logic.rst).
      - out
      - low for 64 clk cycles (128 reference cycles) after rst_n rises, while words are acked and dropped
 
+Power-up reset
+--------------
+
+Under rst_n each pump drives its loop filter up to the pump ceiling, the minimum-delay end, against the
+three-quarter bleeder, while the pump's rppd reference is still charging its mirror gates. Until vctrl
+is near that value, the shaping cell that drives the detector's reference input is starved, so a reset
+released earlier can leave neither detector input toggling. The pump then never acts, neither loop locks,
+and only another reset recovers. rst_n must therefore stay low for at least 1 us after vdd is within
+1.08 to 1.32 V, a little over twice the longest settling below. Every bench of the project starts from
+the operating point with rst_n low, whose vctrl (the pump ceiling under reset, Delay-locked loops) equals
+the value that the run below reaches at each corner.
+
+The settling comes from the power-up reset run: dll_control with its bias nets loaded by a line's starving
+gates and its detector inputs held low, vdd ramped from 0 V in 1 ns with rst_n held low, simulated for 2 us
+at each corner of the limits file (schematic, `signoff sim` through a configuration under build/, run once
+for this landing, deck not kept). Settling is counted from the end of the ramp until vctrl stays within
+10 mV of its value at 2 us. vbn and vbp settle before vctrl at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - vctrl under reset (V)
+     - 0.962
+     - 0.876
+     - 0.884
+     - 1.049
+   * - settling of vctrl after a 1 ns ramp (ns)
+     - 342
+     - 451
+     - 484
+     - 255
+
 Specification
 -------------
 
@@ -125,7 +164,7 @@ precision and agreement from the error model, whose decks simulate the extracted
      - 9.21
      - 7.69
      - extracted
-   * - code error (LSB)
+   * - code error over the channel deck's six hits (LSB)
      - 1
      - 0.34
      - 0.67
@@ -228,7 +267,9 @@ delay, and every pin that the logic reads carries a kit inverter as its input lo
 falls in the logic's ready hold and is acked and dropped. Each kept word's timestamp, fine and coarse must
 equal 40 times the count of the reference edge that became STOP less the channel's own code. The code error is the largest residual
 of a straight-line fit of code against the interval at the array's inputs, mean LSB is the inverse slope of
-that fit, and a hit that gives no word or two words counts as a full-scale error (48). Power is the idle
+that fit, and a hit that gives no word or two words counts as a full-scale error (48). The six hits' shortest
+intervals are 82 to 100 ps, so they leave out the shortest intervals of the window, where the arbiters'
+offset compresses the codes, and the code error does not describe that end of the window. Power is the idle
 power over the 15 ns before the first hit plus 10 MHz times the mean energy of the first five hits, each
 taken up to the next hit. stop_out is timed from the rising reference edge whose gate clock passed STOP.
 The bias excursion is the largest change of a bias net's one-period average while the lines run, against
@@ -253,7 +294,7 @@ from the channel decks of the sign-off run of this landing (extracted array).
      - 84 to 1024
      - 82 to 1018
      - 100 to 1042
-   * - code error (LSB)
+   * - code error over the six hits (LSB)
      - 0.37
      - 0.67
      - 2.12

@@ -177,7 +177,9 @@ Ready hold
 ----------
 
 ready is low after rst_n rises and goes high at the 64th clk edge after the release (128 reference
-cycles), once both delay-locked loops have locked. A word read while ready is low is acknowledged as
+cycles), once both delay-locked loops have locked. This holds for a reset that stays low for at least 1 us
+after vdd is within its range (datasheet, Power-up reset). After a shorter reset at power-up the loops can
+stay unlocked, and ready still rises at the end of the hold. A word read while ready is low is acknowledged as
 usual, so the channel never stalls, but it does not enter the encode and no ts_valid is given for it. The
 hold is judged at the read edge.
 A reset at any time clears the words in flight and restarts the hold.

@@ -81,7 +81,7 @@ the switches of their first sizing. The array is 115.78 x 967.82 um (112,059 um2
 | vdd, vss | supply | 1.2 V |
 | ref_clk | in | 1 GHz reference |
 | hit | in | discriminator output, the rising edge is the event |
-| rst_n | in | resets both DLLs to minimum delay and the conversion path |
+| rst_n | in | resets both DLLs to minimum delay and the conversion path. After power-up it must stay low for at least 1 us once vdd is within 1.08 to 1.32 V (datasheet, Power-up reset), because a shorter reset can leave both loops with no edges, never locked |
 | ack | in | the logic has read the word |
 | therm0 to therm47 | out | thermometer word, held in the arbiters until the next STOP |
 | stop_out | out | STOP, for the logic's Gray capture |
@@ -120,8 +120,8 @@ figure at every corner.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| function_typical, code error at tt | 1 LSB | 0.34 LSB | met |
-| function, code error at every corner | 1 LSB | 0.34 at tt, 0.67 at ss_hot, 2.13 at ss_cold, 0.61 LSB at ff_cold | pending (ss_cold) |
+| function_typical, code error at tt | 1 LSB | 0.34 LSB over the channel deck's six hits | met |
+| function, code error at every corner | 1 LSB | 0.34 at tt, 0.67 at ss_hot, 2.13 at ss_cold, 0.61 LSB at ff_cold, over the channel deck's six hits | pending (ss_cold) |
 | conversion, hit to word with the lines reset | 10 ns | 8.29 at tt, 9.21 at ss_hot, 9.22 at ss_cold, 7.75 ns at ff_cold | met |
 | mean_lsb on the extracted array | 22 to 28 ps | 26.27 at tt, 25.00 at ss_hot, 30.55 at ss_cold, 26.47 ps at ff_cold | pending (ss_cold) |
 | power at tt with 10 MHz hits | 3 mW | 5.27 mW (4.99 mW idle, 27.4 pJ a hit) | pending |
@@ -135,6 +135,8 @@ figure at every corner.
 | model_agreement, model code against transistor code | 1 LSB | 1 at tt and ss_hot, 5 at ss_cold, no figure at ff_cold | pending (ss_cold, ff_cold) |
 | logic_bench, logic_reset (Icarus) | 0 | 0 failures over 215 words, 0 unknown outputs | met |
 | flow: period, derate, violations, setup and hold at slow and fast | 2 ns, 5 %, 0, 0 ns | 2 ns, 5 %, 0; setup +0.076 / +0.885 ns, hold +0.189 / +0.050 ns (slow / fast) | met |
+
+The code error is taken over the channel deck's six hits, whose shortest intervals are 82 to 100 ps. They leave out the shortest intervals of the window, where the arbiters' offset compresses the codes, so the figure does not describe the whole window.
 
 At ss_cold a constant code offset spoils the fit: an interval of 82 to 89 ps reads code 7 at tt, 10 at
 ss_hot and 19 at ss_cold, and the 1020 ps hit gives an all-ones word at both ss corners, while the fast line
