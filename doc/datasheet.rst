@@ -309,11 +309,11 @@ from the channel decks of the sign-off run of this landing (extracted array).
      - 9.21
      - 9.22
      - 7.75
-   * - hit to ready again, worst hit (ns)
-     - 17.3
-     - 18.1
-     - 18.2
-     - 14.8
+   * - hit to ready again with the logic, worst of the first five hits (ns)
+     - 21.1
+     - 21.9
+     - 21.9
+     - 18.7
    * - stop_out after its reference edge (ns)
      - 0.678 to 0.680
      - 0.846 to 0.849
@@ -344,6 +344,11 @@ from the channel decks of the sign-off run of this landing (extracted array).
      - 5.46
      - 5.52
      - 6.23
+
+The time from a hit to ready again is the dead_time_ns that the channel deck prints, over its first five
+hits, with the logic's handshake at 500 MHz, in the clean-clone sign-off run of this landing (commit
+df4c63a). It moves with the hit's phase against the reference and against clk, and the five hits do not
+cover every phase, so these figures are not a bound, and hits spaced at them can find the channel busy.
 
 At both ss corners the codes carry a constant offset that grows from tt: the shortest interval reads code 7
 at tt, 10 at ss_hot and 19 at ss_cold, and the longest reads 48, an all-ones word. At ss_cold the offset
