@@ -268,7 +268,7 @@ falls in the logic's ready hold and is acked and dropped. Each kept word's times
 equal 40 times the count of the reference edge that became STOP less the channel's own code. The code error is the largest residual
 of a straight-line fit of code against the interval at the array's inputs, mean LSB is the inverse slope of
 that fit, and a hit that gives no word or two words counts as a full-scale error (48). The six hits' shortest
-intervals are 82 to 100 ps, so they leave out the shortest intervals of the window, where the arbiters'
+intervals are 81 to 100 ps, so they leave out the shortest intervals of the window, where the arbiters'
 offset compresses the codes, and the code error does not describe that end of the window. Power is the idle
 power over the 15 ns before the first hit plus 10 MHz times the mean energy of the first five hits, each
 taken up to the next hit. stop_out is timed from the rising reference edge whose gate clock passed STOP.
@@ -285,50 +285,50 @@ from the channel decks of the sign-off run of this landing (extracted array).
      - ss_cold
      - ff_cold
    * - codes of the six hits
-     - 7, 14, 21, 28, 36, 43
+     - 7, 14, 21, 28, 35, 43
      - 10, 19, 25, 33, 40, 48
      - 19, 22, 30, 36, 43, 48
-     - 5, 12, 20, 27, 34, 41
+     - 5, 13, 19, 27, 33, 41
    * - intervals at the line inputs, shortest to longest (ps)
-     - 89 to 1032
-     - 84 to 1024
-     - 82 to 1018
-     - 100 to 1042
+     - 89 to 1034
+     - 84 to 1025
+     - 81 to 1020
+     - 100 to 1041
    * - code error over the six hits (LSB)
-     - 0.37
+     - 0.34
      - 0.67
-     - 2.12
-     - 0.50
+     - 2.13
+     - 0.61
    * - mean LSB (ps)
-     - 25.95
-     - 24.98
-     - 30.50
-     - 25.97
+     - 26.27
+     - 25.00
+     - 30.55
+     - 26.47
    * - hit to word_valid with the lines reset, worst hit (ns)
-     - 8.29
+     - 8.27
      - 9.21
-     - 9.22
-     - 7.75
+     - 9.21
+     - 7.69
    * - hit to ready again with the logic, worst of the first five hits (ns)
      - 21.1
      - 21.9
      - 21.9
      - 18.7
    * - stop_out after its reference edge (ns)
-     - 0.678 to 0.680
+     - 0.678 to 0.681
      - 0.846 to 0.849
-     - 0.849 to 0.854
-     - 0.588 to 0.598
+     - 0.849 to 0.853
+     - 0.583 to 0.596
    * - bias excursion while the lines run, worst net (mV)
-     - 2.45
-     - 1.61
-     - 1.46
-     - 5.56
+     - 1.32
+     - 1.29
+     - 1.09
+     - 7.23
    * - bias residual at re-arm, worst net (mV)
-     - 2.78
-     - 1.23
-     - 1.57
-     - 6.42
+     - 1.40
+     - 0.70
+     - 0.69
+     - 4.35
    * - idle power (mW)
      - 4.99
      - 5.20
@@ -338,27 +338,27 @@ from the channel decks of the sign-off run of this landing (extracted array).
      - 27.4
      - 26.7
      - 27.8
-     - 31.9
+     - 31.7
    * - power at a 10 MHz hit rate (mW)
      - 5.27
      - 5.46
      - 5.52
      - 6.23
 
-The time from a hit to ready again is the dead_time_ns that the channel deck prints, over its first five
-hits, with the logic's handshake at 500 MHz, in the clean-clone sign-off run of this landing (commit
-df4c63a). It moves with the hit's phase against the reference and against clk, and the five hits do not
-cover every phase, so these figures are not a bound, and hits spaced at them can find the channel busy.
+The time from a hit to ready again is the dead_time_ns that the channel deck prints over its first five
+hits, with the logic's handshake at 500 MHz, on the extracted array. It moves with the hit's phase against
+the reference and against clk, and the five hits do not cover every phase, so these figures are not a
+bound, and hits spaced at them can find the channel busy.
 
 At both ss corners the codes carry a constant offset that grows from tt: the shortest interval reads code 7
 at tt, 10 at ss_hot and 19 at ss_cold, and the longest reads 48, an all-ones word. At ss_cold the offset
-breaks the straight line, so the code error (2.12 LSB) and the mean LSB (30.50 ps) miss their rows. The
+breaks the straight line, so the code error (2.13 LSB) and the mean LSB (30.55 ps) miss their rows. The
 lines themselves are right: a copy of the deck that saved the line taps shows STOP passing START between
 stages 2 and 3 at tt and ss_cold, while the arbiters of stages 3 to 6 at tt and 3 to 18 at ss_cold still
 read START first. The offset lies between the taps and the arbiters' decisions on the drawn array, most
 likely the clock tap's run to the core (Design failures, section Channel deck). stop_out is within the 0.5 to 1.1 ns of the project's own rows at every corner. The bias
 excursion at every corner is far above the 0.12 mV that 0.1 ps a cell allows at typical (a stretch row). At
-ff_cold the excursion and the residual are 5.6 and 6.4 mV, because the loops, which overshoot by 267 and
+ff_cold the excursion and the residual are 7.2 and 4.3 mV, because the loops, which overshoot by 267 and
 312 ps after the release, are still settling when the hits start.
 
 The power is 5.27 mW at tt against 3 mW. On the schematic array with the first cell sizes it was 3.38 mW

@@ -122,7 +122,7 @@ figure at every corner.
 |---|---|---|---|
 | function_typical, code error at tt | 1 LSB | 0.34 LSB over the channel deck's six hits | met |
 | function, code error at every corner | 1 LSB | 0.34 at tt, 0.67 at ss_hot, 2.13 at ss_cold, 0.61 LSB at ff_cold, over the channel deck's six hits | pending (ss_cold) |
-| conversion, hit to word with the lines reset | 10 ns | 8.29 at tt, 9.21 at ss_hot, 9.22 at ss_cold, 7.75 ns at ff_cold | met |
+| conversion, hit to word with the lines reset | 10 ns | 8.27 at tt, 9.21 at ss_hot, 9.21 at ss_cold, 7.69 ns at ff_cold | met |
 | mean_lsb on the extracted array | 22 to 28 ps | 26.27 at tt, 25.00 at ss_hot, 30.55 at ss_cold, 26.47 ps at ff_cold | pending (ss_cold) |
 | power at tt with 10 MHz hits | 3 mW | 5.27 mW (4.99 mW idle, 27.4 pJ a hit) | pending |
 | dll_slow_lock, dll_fast_lock | 200 cycles | 57.8 to 95.6 (slow) and 37.8 to 95.6 cycles (fast); within the project's 100 at every corner | met |
@@ -136,9 +136,11 @@ figure at every corner.
 | logic_bench, logic_reset (Icarus) | 0 | 0 failures over 215 words, 0 unknown outputs | met |
 | flow: period, derate, violations, setup and hold at slow and fast | 2 ns, 5 %, 0, 0 ns | 2 ns, 5 %, 0; setup +0.076 / +0.885 ns, hold +0.189 / +0.050 ns (slow / fast) | met |
 
-The code error is taken over the channel deck's six hits, whose shortest intervals are 82 to 100 ps. They leave out the shortest intervals of the window, where the arbiters' offset compresses the codes, so the figure does not describe the whole window.
+The code error is taken over the channel deck's six hits on the extracted array, whose shortest intervals
+are 81 to 100 ps. They leave out the shortest intervals of the window, where the arbiters' offset
+compresses the codes, so the figure does not describe the whole window.
 
-At ss_cold a constant code offset spoils the fit: an interval of 82 to 89 ps reads code 7 at tt, 10 at
+At ss_cold a constant code offset spoils the fit: an interval of 81 to 89 ps reads code 7 at tt, 10 at
 ss_hot and 19 at ss_cold, and the 1020 ps hit gives an all-ones word at both ss corners, while the fast line
 runs at its locked delay during the conversion. A copy of the deck that saved the line taps shows both lines
 right at tt and ss_cold, with STOP passing START between stages 2 and 3, while later arbiters still read
@@ -158,13 +160,13 @@ of the slow loop and two of the fast never settle within 5 ps, so the mismatch l
 pump's offset with aligned inputs stays within ±2 ps at every corner (met), while the PFD's reset pulse
 (68.3 to 157.6 ps against 60 to 100 ps) is pending after three attempts: the gate-delay reset, a reset
 starved from the loop's own bias (design review D1 to D7) and a reset from an rppd ramp less an enable delay
-(design review E1 to E11), which met the window but made the loops lose lock. stop_out comes 0.59 to 0.85 ns
+(design review E1 to E11), which met the window but made the loops lose lock. stop_out comes 0.58 to 0.85 ns
 after its reference edge at every corner in the channel deck and 749 to 1026 ps in the synchroniser bench,
 within its rows. On the drawn array alone (`signoff/array.toml`) the kit's DRC deck finds nothing, LVS
 matches, the idle current stays below 25 uA and the layout fault is caught. Stretch rows print the
 architecture's budgets that are not met yet: the first edge after rest (13.9 ps at tt with the resized
 cell), the arbiter's time constant, the synchroniser window's upper end at ff_cold and the bias excursion
-of a conversion (1.5 to 5.6 mV against 0.12 mV).
+of a conversion (1.1 to 7.2 mV against 0.12 mV).
 
 The crossings (`make crossings`, doc/crossings.rst) were run once on the design before the delay cells were
 resized. Both loops locked within 62 cycles and 2.2 ps at all six. The pump's offset at fs (-2.92 ps, from
