@@ -288,6 +288,6 @@ a control 24.5 mV lower than the clean chain at tt, and the line cells run slow.
 ``signoff sim signoff/badtick.toml model --corner tt`` on the patched tree, lsb_error_fit_ps is +13.01 ps
 (mean_lsb_ps 38.45, agreement 5 LSB), against +0.16 ps on the clean tree, so the model_lsb_fit row of
 ±3 ps catches it. The sign-off run aims the fault at model_lsb_fit_nominal, the same ±3 ps on the
-mismatch bench run once with no mismatch drawn, which takes about 3 ngspice CPU minutes against the model
-bench's 16. From ``signoff sim signoff/badtick.toml model_mismatch --corner tt --samples 0`` its
+mismatch bench run once with no mismatch drawn, which took 3.4 ngspice CPU minutes against the model
+bench's 17.2 at tt in the clean-clone sign-off run of this landing. From ``signoff sim signoff/badtick.toml model_mismatch --corner tt --samples 0`` its
 lsb_error_fit_ps is +6.03 ps on the patched tree and +0.85 ps on the clean tree (extracted array).

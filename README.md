@@ -176,37 +176,35 @@ stretch of ±15 ps) are on the pending list.
 ## CPU
 
 Every run is one ngspice thread. The table gives each job's time in the clean-clone run of `.ci/run` for
-this landing, taken from its run folders (first to last file written, with up to eight runs at once on an
-8-core machine, so each is its CPU time within that load; the model benches print their own ngspice CPU),
-against the budgets of the architecture on this machine.
+this landing (commit e1de4a7), taken from its run folders (from the command file to the last file written,
+with up to eight runs at once on an 8-core machine, so each is its CPU time within that load; the model
+benches print their own ngspice CPU), against the budgets of the architecture on this machine.
 
 | Job | Runs | Minutes each | Minutes in all | Budget in all |
 |---|---|---|---|---|
-| channel deck with the logic, extracted array, 236 ns | 4 corners | 65.1 at tt, 61.1 at ss_hot, 63.4 at ss_cold, 76.0 at ff_cold | 265.6 | 120 |
-| handshake-case deck with the logic, extracted array, 68 ns | tt | 15.9 | 15.9 | 15 |
-| dll_slow and dll_fast, 150 cycles | 4 corners and 8 samples each | 4.9 to 10.5 | 160.6 | 72 |
-| model | 4 corners | 29.8 to 30.4 (ff_cold stopped after 4.8) | 95.0 | 60 |
-| model_mismatch | 8 samples | 5.2 to 7.8 | 47.0 | 48 |
-| block benches (synchroniser, arbiter, delay_cell, pump, pfd_release, cp_buffer) | 4 corners | 0.0 to 7.8 | 52.9 | 20 |
-| logic bench and flow | 1 each | under 0.5; 3.6 | 4.1 | 7 |
-| faults (pump_swapped, replica_slow_taps, logic_gray_neighbour), after the rows | | | 17.3 minutes of wall time | 60 with the layout checks |
-| drawn array: drawing and extraction, DRC, LVS, idle current | 3 corners | | 16.2 minutes of wall time | |
+| channel deck with the logic, extracted array, 236 ns | 4 corners | 41.8 at tt, 39.3 at ss_hot, 39.3 at ss_cold, 49.0 at ff_cold | 169.4 | 120 |
+| handshake-case deck with the logic, extracted array, 68 ns | tt | 10.2 | 10.2 | 15 |
+| dll_slow and dll_fast, 150 cycles | 4 corners and 8 samples each | 3.1 to 6.6 | 97.6 | 72 |
+| model | 4 corners | 17.2 at tt, 17.1 at ss_hot, 17.8 at ss_cold (ff_cold stopped after 2.3) | 54.4 | 60 |
+| model_mismatch | 8 samples and one run with no mismatch at tt | 3.3 to 3.8 | 31.5 | 48 |
+| block benches (synchroniser, arbiter, delay_cell, pump, pfd_release, cp_buffer) | 4 corners | 0.0 to 4.1 | 29.1 | 20 |
+| logic bench and flow | 1 each | under 0.5; 2.2 | 2.2 | 7 |
+| faults (pump_swapped, replica_slow_taps, logic_gray_neighbour), after the rows | | | 3.6 minutes of wall time | 60 with the layout checks |
+| drawn array: drawing and extraction, DRC, LVS, idle current | 3 corners | | 11.8 minutes of wall time | |
 
-The whole `.ci/run` took 98.2 minutes of wall time on 8 cores and 671 CPU minutes (user time of the whole
-run), against the 60 minutes and 400 CPU minutes budgeted, and so is over both; it stays inside CI's 120
-minutes on this machine but not on one twice as slow. signoff/array.toml ended SIGNOFF PASS. signoff/badtick.toml
-ended SIGNOFF FAIL in that run for one row, channel_logic_words, whose post script sought each word's output
-only up to the next hit while the five-stage encode puts it after that hit; the post now seeks it up to the
-next word, and run on that run's own waveforms it gives no word error at any corner. Every other failing
-item of that run is on the pending list. The run was not repeated after that fix.
+The whole `.ci/run` took 54.2 minutes of wall time on 8 cores and 392 CPU minutes (user and system time
+of the whole run), against the 60 minutes and 400 CPU minutes budgeted. signoff/array.toml ended SIGNOFF
+PASS and signoff/badtick.toml SIGNOFF OPEN, with every failing item on the pending list.
 
-The jobs over their budget: each channel deck runs 236 ns (hits 26 ns apart, past the dead time with the
-logic, design review L5) through 3618 extracted transistors and their coupling capacitors, and the model
-bench repeats a six-hit run of 80 ns on the same netlist; both wait for the strip's smaller netlist and the
-cells' first sizes. The dll benches took longer per run than at the last landing (4.9 to 10.5 against 3.0
-to 6.1 minutes) because they shared the machine with the channel decks and the model benches for the whole
-run. The faults rerun their rows only after every row has finished, so the model fault's 30-minute model
-run adds to the wall time. signoff's time-outs are doubled (patience = 2).
+The jobs over their budget are the channel decks, the dll benches and the block benches. Each channel deck
+runs 236 ns (hits 26 ns apart, past the dead time with the logic, design review L5) through 3618 extracted
+transistors and their coupling capacitors, and the model bench, inside its total but over its 15 minutes a
+corner, repeats a six-hit run of 80 ns on the same netlist; both wait for the strip's smaller netlist and
+the cells' first sizes. The dll and block bench times are taken while the channel decks and the model
+benches load the other cores, so they include that load. The channel deck at ff_cold is the longest run and ends the rows, after which the faults
+run. Each fault is therefore aimed at a row at typical alone: pump_swapped at dll_slow_window_typical (one
+dll bench) and replica_slow_taps at model_lsb_fit_nominal (the mismatch model bench with no mismatch
+drawn, about 3 CPU minutes against the model bench's 17). signoff's time-outs are doubled (patience = 2).
 
 ## Running
 
